@@ -1,9 +1,11 @@
 """The cleat command."""
 
 import argparse
+import os
 import sys
+from pathlib import Path
 
-from . import build as builder
+from . import build as builder, char, liberty, verilog
 from .compiler import CompileError
 from .rules import KitError
 from .stick import StickError
@@ -20,13 +22,54 @@ def main(argv=None):
     build.add_argument("-o", "--output", required=True, help="library GDS, e.g. build/lib.gds")
     build.add_argument("--kit", default="ihp-sg13g2")
 
+    characterise = commands.add_parser("char", help="characterise the extracted cells into Liberty")
+    characterise.add_argument("--cells", default="char/cells.toml", help="functions, drives and roles")
+    characterise.add_argument("--limits", default="signoff/cleat.limits.toml", help="the corners")
+    characterise.add_argument("--extracted", default="build/extracted", help="CELL.spice from signoff extract")
+    characterise.add_argument("--lef", default="build/lef", help="CELL.lef, for the area")
+    characterise.add_argument("--runs", default="build/char", help="one folder a run")
+    characterise.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)),
+                              help="ngspice runs at once (default: the cores this process may use)")
+    characterise.add_argument("-o", "--output", default="build/liberty", help="folder for the Liberty files")
+    characterise.add_argument("--prefix", default="cleat_dense")
+
+    views = commands.add_parser("views", help="Verilog models from the typical Liberty")
+    views.add_argument("liberty", help="e.g. build/liberty/cleat_dense_tt.lib")
+    views.add_argument("-o", "--output", default="build/verilog", help="folder for CELL.v")
+
     args = parser.parse_args(argv)
     try:
+        if args.command == "char":
+            return _char(args)
+        if args.command == "views":
+            written = verilog.write(args.liberty, args.output)
+            print(f"cleat: wrote {len(written)} Verilog models into {args.output}")
+            return 0
         names = builder.build(args.cells, args.template, args.output, kit=args.kit)
-    except (CompileError, KitError, StickError, TemplateError) as error:
+    except (CompileError, KitError, StickError, TemplateError, char.CharError) as error:
         print(f"cleat: {error}", file=sys.stderr)
         return 1
     print(f"cleat: built {len(names)} cells into {args.output}")
+    return 0
+
+
+def _char(args):
+    if args.jobs < 1:
+        raise char.CharError(f"--jobs {args.jobs}: at least one worker is needed")
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise char.CharError("PDK_ROOT must name the folder that holds ihp-sg13g2")
+    grid = liberty.kit_grid(pdk_root)
+    corners = char.load_corners(args.limits)
+    cells = char.load_cells(args.cells, args.extracted)
+    results, runs, seconds = char.characterise(cells, corners, grid, pdk_root, args.extracted,
+                                               args.lef, args.runs, args.jobs)
+    written = liberty.write_corners(results, corners, grid, args.output, args.prefix,
+                                    f"{Path(args.cells).as_posix()} and {Path(args.extracted).as_posix()}")
+    for path in written:
+        print(f"cleat: wrote {path}")
+    print(f"cleat char: {runs} ngspice runs, {len(cells)} cells, {len(corners)} corners,"
+          f" {seconds:.1f} s on {args.jobs} workers")
     return 0
 
 

@@ -51,8 +51,12 @@ tap, drawn by hand to the fixed plan, which is not part of the project.
      - Builders write to ``build/`` only, and one ``[[rebuilt]]`` entry per
        folder pairs the built copy with the committed one.
      - ``tests/test_build.py`` (``cleat build`` writes only under its ``-o``
-       folder and ``build/``). The planted stale view that must fail
-       ``rebuilt`` comes with characterisation.
+       folder and ``build/``). ``cleat char`` and ``cleat views`` write to
+       ``build/liberty`` and ``build/verilog``, and ``signoff/cleat.toml``
+       pairs each of the four committed folders with its built twin. The
+       fault ``stale_liberty`` (``tests/faults/stale_liberty.py``) lowers one
+       committed capacitance by a fifth, and signoff ``faults`` in
+       ``make check`` shows that ``rebuilt`` then fails.
    * - R4
      - A single ``min_pulse_width`` taken at ss (about 1.2 ns) fails signoff's
        ``arcs`` at tt and ff, where a pulse 30% shorter still passes. The rise
@@ -116,8 +120,11 @@ tap, drawn by hand to the fixed plan, which is not part of the project.
      - ``set num_threads=1`` in our ``.spiceinit`` copy and in signoff's
        ``[spice] init``.
      - ``set num_threads=1`` in the ``[spice] init`` of
-       ``signoff/cleat.toml``. The characterisation run's time comes with
-       characterisation.
+       ``signoff/cleat.toml``, and in the ``.spiceinit`` that ``cleat char``
+       writes beside each deck. Shown by a run: two copies of one
+       ``cleat_buf_4`` deck on cores 0 and 1 (``taskset -c 0,1``) took 8.6 s
+       with the line and 62 s without it. ``cleat char`` prints its runs and
+       wall time in ``make check``, so CI's output carries the figure.
    * - R11
      - End contacts at 0.34 um (Cnt.c above the diffusion edge) put a strap's
        endcap 0.15 um from a 0.28 um rail, or 0.14 um from the 0.30 um rail

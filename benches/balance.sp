@@ -1,0 +1,21 @@
+* balance: rise and fall delay of each clock cell into four of its own inputs
+* A clock cell of the same kind drives the one under test, so its input edge is a real one.
+
+vin clk 0 pulse(0 {vdd} 0.2n 0.05n 0.05n 3n 6n)
+
+* cleat_clkbuf_2
+xdrive_clkbuf_2 clk a_clkbuf_2 VDD 0 cleat_clkbuf_2
+xdut_clkbuf_2 a_clkbuf_2 x_clkbuf_2 VDD 0 cleat_clkbuf_2
+xload1_clkbuf_2 x_clkbuf_2 o1_clkbuf_2 VDD 0 cleat_clkbuf_2
+xload2_clkbuf_2 x_clkbuf_2 o2_clkbuf_2 VDD 0 cleat_clkbuf_2
+xload3_clkbuf_2 x_clkbuf_2 o3_clkbuf_2 VDD 0 cleat_clkbuf_2
+xload4_clkbuf_2 x_clkbuf_2 o4_clkbuf_2 VDD 0 cleat_clkbuf_2
+
+vdd VDD 0 {vdd}
+
+* the second period, after the driver has settled
+.tran 1p 12n
+.meas tran rise_clkbuf_2 trig v(a_clkbuf_2) val={vdd/2} rise=2 targ v(x_clkbuf_2) val={vdd/2} rise=2
+.meas tran fall_clkbuf_2 trig v(a_clkbuf_2) val={vdd/2} fall=2 targ v(x_clkbuf_2) val={vdd/2} fall=2
+.meas tran cleat_clkbuf_2_pct param='abs(rise_clkbuf_2 - fall_clkbuf_2) / ((rise_clkbuf_2 + fall_clkbuf_2) / 2) * 100'
+.end

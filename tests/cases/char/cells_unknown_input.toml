@@ -1,0 +1,4 @@
+# Y reads C, which char_nand2.spice does not have
+
+[char_nand2]
+outputs = { Y = "!(A&C)" }

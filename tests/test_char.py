@@ -1,0 +1,365 @@
+import pytest
+
+from cleat import char
+from cleat.char import CellResult, CellSpec, CharError, Corner, Grid, Run
+from cleat.function import Function
+
+from conftest import CASES, ROOT
+
+CHAR = CASES / "char"
+TT = Corner("tt", "tt", 1.2, 25.0)
+THRESHOLDS = {
+    "input_threshold_pct_rise": 50.0, "input_threshold_pct_fall": 50.0,
+    "output_threshold_pct_rise": 50.0, "output_threshold_pct_fall": 50.0,
+    "slew_lower_threshold_pct_rise": 20.0, "slew_lower_threshold_pct_fall": 20.0,
+    "slew_upper_threshold_pct_rise": 80.0, "slew_upper_threshold_pct_fall": 80.0,
+    "slew_derate_from_library": 1.0,
+}
+SMALL_GRID = Grid((0.1, 0.4), (0.01, 0.05), THRESHOLDS)
+ONE_POINT = Grid((0.1,), (0.01,), THRESHOLDS)
+
+
+def logic(name, inputs, **outputs):
+    functions = {pin: Function(text) for pin, text in outputs.items()}
+    return CellSpec(name, [*inputs, *functions, "VDD", "VSS"], functions)
+
+
+INVERTER = logic("inv", ["A"], Y="!A")
+BUFFER = logic("buf", ["A"], X="A")
+NAND2 = logic("nand2", ["A", "B"], Y="!(A&B)")
+XOR2 = logic("xor2", ["A", "B"], Y="A^B")
+
+
+def finished_runs(cell, grid, corner=TT):
+    """The runs that plan() makes for one cell, filled as if every output settled at its rail."""
+    runs = char.plan([cell], [corner], grid, "/pdk", "extracted", "runs")
+    for key, run in runs.items():
+        if key[2] == "leakage":
+            run.values = {name: 20e-12 for name in run.expected}
+            continue
+        _, _, _, pin, output, number, _ = key
+        high = char.sensitising(cell, pin, output)[number][1]
+        for name in run.expected:
+            kind, tag = name[0], name[1]
+            output_rises = (tag == "r") == bool(high)
+            run.values[name] = {
+                "d": 50e-12,
+                "t": 40e-12,
+                "e": -20e-15,
+                "q": -2e-15 if tag == "r" else 2e-15,
+                "s": corner.vdd if output_rises else 0.0,
+            }[kind]
+    return runs
+
+
+def collect_one(cell, grid, runs):
+    return char.collect([cell], TT, grid, runs, {cell.name: 1.0})[0]
+
+
+# corners
+
+def test_corners_of_the_specification():
+    corners = char.load_corners(ROOT / "signoff" / "cleat.limits.toml")
+    assert [(corner.name, corner.process, corner.vdd, corner.temp) for corner in corners] == [
+        ("tt", "tt", 1.2, 25.0),
+        ("ss", "ss", 1.08, 125.0),
+        ("ff", "ff", 1.32, -40.0),
+    ]
+
+
+def test_garbled_limits(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('[[corner]\nname = "tt"\n')
+    with pytest.raises(CharError, match="limits.toml"):
+        char.load_corners(path)
+
+
+def test_limits_without_corners(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('kind = "cells"\n')
+    with pytest.raises(CharError, match=r"no \[\[corner\]\]"):
+        char.load_corners(path)
+
+
+def test_corner_without_vdd(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\ntemp = 25\n')
+    with pytest.raises(CharError, match="corner tt: 'vdd'"):
+        char.load_corners(path)
+
+
+def test_missing_limits(tmp_path):
+    with pytest.raises(CharError, match="absent.toml"):
+        char.load_corners(tmp_path / "absent.toml")
+
+
+# cells
+
+def test_cells_from_spec_and_netlist():
+    nand2, tie = char.load_cells(CHAR / "cells.toml", CHAR)
+    assert (nand2.name, nand2.drive, nand2.role) == ("char_nand2", 2, "logic")
+    assert nand2.ports == ["A", "B", "Y", "VDD", "VSS"]
+    assert nand2.inputs == ["A", "B"]
+    assert nand2.outputs["Y"].text == "!(A&B)"
+    assert (tie.name, tie.role, tie.inputs) == ("char_tie", "tie", [])
+
+
+def test_function_reads_a_non_port():
+    with pytest.raises(CharError, match="char_nand2: Y reads C, not an input port"):
+        char.load_cells(CHAR / "cells_unknown_input.toml", CHAR)
+
+
+def test_output_not_a_port(tmp_path):
+    spec = tmp_path / "cells.toml"
+    spec.write_text('[char_nand2]\noutputs = { Z = "!(A&B)" }\n')
+    with pytest.raises(CharError, match="char_nand2: output Z is not a port"):
+        char.load_cells(spec, CHAR)
+
+
+def test_garbled_function_in_spec(tmp_path):
+    spec = tmp_path / "cells.toml"
+    spec.write_text('[char_nand2]\noutputs = { Y = "A &" }\n')
+    with pytest.raises(CharError, match="char_nand2: function 'A &'"):
+        char.load_cells(spec, CHAR)
+
+
+def test_missing_netlist(tmp_path):
+    spec = tmp_path / "cells.toml"
+    spec.write_text('[char_nor2]\noutputs = { Y = "!(A|B)" }\n')
+    with pytest.raises(CharError, match="char_nor2.spice: no extracted netlist"):
+        char.load_cells(spec, CHAR)
+
+
+# logic
+
+@pytest.mark.parametrize("cell, pin, output, found, sense", [
+    (INVERTER, "A", "Y", [({}, 0)], "negative_unate"),
+    (BUFFER, "A", "X", [({}, 1)], "positive_unate"),
+    (NAND2, "A", "Y", [({"B": 1}, 0)], "negative_unate"),
+    (NAND2, "B", "Y", [({"A": 1}, 0)], "negative_unate"),
+    (XOR2, "A", "Y", [({"B": 0}, 1), ({"B": 1}, 0)], "non_unate"),
+], ids=["inverter", "buffer", "nand2_A", "nand2_B", "xor2"])
+def test_sensitising_and_sense(cell, pin, output, found, sense):
+    assert char.sensitising(cell, pin, output) == found
+    assert char.timing_sense(found) == sense
+
+
+def test_when():
+    assert char.when({"A": 1, "B": 0}) == "A&!B"
+    assert char.when({}) == ""
+
+
+# decks
+
+def test_leakage_deck_sums_vdd_and_high_inputs():
+    deck, expected = char.leakage_deck(NAND2, TT, "/pdk", "nand2.spice")
+    lines = deck.splitlines()
+    assert lines[0] == "* nand2 leakage at tt"
+    assert expected == [f"{kind}_{index}" for index in range(4) for kind in ("leak", "rail")]
+
+    # states run A B = 00, 01, 10, 11
+    assert [line for line in lines if line.startswith("vin_")] == [
+        "vin_a_0 a_0 0 0", "vin_b_0 b_0 0 0",
+        "vin_a_1 a_1 0 0", "vin_b_1 b_1 0 1.2",
+        "vin_a_2 a_2 0 1.2", "vin_b_2 b_2 0 0",
+        "vin_a_3 a_3 0 1.2", "vin_b_3 b_3 0 1.2",
+    ]
+    assert [line for line in lines if line.startswith("let leak_")] == [
+        "let leak_0 = -(i(vdd_0)) * 1.2",
+        "let leak_1 = -(i(vdd_1) + i(vin_b_1)) * 1.2",
+        "let leak_2 = -(i(vdd_2) + i(vin_a_2)) * 1.2",
+        "let leak_3 = -(i(vdd_3) + i(vin_a_3) + i(vin_b_3)) * 1.2",
+    ]
+    assert "let rail_2 = -i(vdd_2) * 1.2" in lines
+    assert [line for line in lines if line.startswith("print ")] == [f"print {name}" for name in expected]
+
+
+def test_arc_deck_measures_every_expected_name_once():
+    deck, expected = char.arc_deck(NAND2, TT, SMALL_GRID, "A", "Y", {"B": 1}, 0.1, "/pdk", "nand2.spice")
+    measured = [line.split()[2] for line in deck.splitlines() if line.startswith(".meas ")]
+    assert sorted(measured) == sorted(expected)
+    assert len(expected) == 10 * len(SMALL_GRID.loads)
+    assert "vside_b_0 b_0 0 1.2" in deck.splitlines()
+
+
+# ngspice output
+
+def test_values_from_real_logs():
+    leakage = char.parse_output((CHAR / "leakage_ngspice.txt").read_text(), ["leak_0", "leak_1"], "leakage")
+    assert leakage == {"leak_0": 3.604116e-11, "leak_1": 7.535738e-11}
+
+    names = [f"{kind}{tag}_0" for tag in "rf" for kind in "dteqs"]
+    arc = char.parse_output((CHAR / "arc_ngspice.txt").read_text(), names, "arc")
+    assert arc["dr_0"] == 3.817795e-11
+    assert arc["qr_0"] == -3.54917e-15
+    assert arc["sf_0"] == 1.2
+
+
+def test_missing_measurement():
+    with pytest.raises(CharError, match="^leakage: leak_2 missing$"):
+        char.parse_output((CHAR / "leakage_ngspice.txt").read_text(), ["leak_0", "leak_1", "leak_2"], "leakage")
+
+
+@pytest.mark.parametrize("garbled", ["failed", "nan", "1.2.3", "inf"])
+def test_garbled_measurement(garbled):
+    text = (CHAR / "leakage_ngspice.txt").read_text().replace("7.535738e-11", garbled)
+    assert garbled in text
+    with pytest.raises(CharError, match=f"^leakage: leak_1 = '{garbled}'$"):
+        char.parse_output(text, ["leak_0", "leak_1"], "leakage")
+
+
+# runs, with stand-ins for ngspice
+
+def leakage_run(tmp_path):
+    return Run(tmp_path / "leakage", "* stand-in deck\n.end\n", ["leak_0", "leak_1"])
+
+
+def test_run_reads_values(tmp_path):
+    run = char.simulate(leakage_run(tmp_path), "set num_threads=1\n", ngspice=str(CHAR / "ngspice_ok"))
+    assert run.values == {"leak_0": 3.604116e-11, "leak_1": 7.535738e-11}
+    assert (run.folder / "deck.sp").read_text() == "* stand-in deck\n.end\n"
+    assert (run.folder / ".spiceinit").read_text() == "set num_threads=1\n"
+    assert (run.folder / "ngspice.log").read_text() == (CHAR / "leakage_ngspice.txt").read_text()
+
+
+# every stand-in prints all expected values, so only the exit status or the fatal line can fail it
+@pytest.mark.parametrize("stand_in, fragment", [
+    ("ngspice_exit1", "ngspice exited 1"),
+    ("ngspice_library_error", "Error: Library psp103_nqs.osdi couldn't be loaded!"),
+    ("ngspice_unknown_model", "Unknown model type sg13_lv_nmos"),
+])
+def test_failed_run(tmp_path, stand_in, fragment):
+    run = leakage_run(tmp_path)
+    with pytest.raises(CharError) as error:
+        char.simulate(run, "", ngspice=str(CHAR / stand_in))
+    assert fragment in str(error.value)
+    assert str(run.folder) in str(error.value)
+    assert run.values == {}
+    assert (run.folder / "ngspice.log").is_file()
+
+
+def test_ngspice_not_on_path(tmp_path):
+    with pytest.raises(CharError, match="cannot start cleat-no-ngspice"):
+        char.simulate(leakage_run(tmp_path), "", ngspice="cleat-no-ngspice")
+
+
+def test_ngspice_not_executable(tmp_path):
+    script = tmp_path / "ngspice_plain"
+    script.write_text("#!/bin/sh\nexit 0\n")
+    with pytest.raises(CharError, match="cannot start"):
+        char.simulate(leakage_run(tmp_path / "run"), "", ngspice=str(script))
+
+
+def test_empty_table_refused():
+    with pytest.raises(CharError, match="no table"):
+        char.worst_table([[]])
+
+
+# worst and greatest, with the larger value in either place
+
+FIRST = [[1.0, 5.0], [3.0, 4.0]]
+SECOND = [[2.0, 1.0], [3.0, 6.0]]
+
+
+@pytest.mark.parametrize("tables", [[FIRST, SECOND], [SECOND, FIRST]], ids=["first_second", "second_first"])
+def test_worst_table_entry_by_entry(tables):
+    assert char.worst_table(tables) == [[2.0, 5.0], [3.0, 6.0]]
+
+
+@pytest.mark.parametrize("other", [
+    [[1.0, 2.0, 3.0], [4.0, 5.0, 6.0]],
+    [[1.0, 2.0]],
+    [[1.0, 2.0], [3.0]],
+], ids=["extra_column", "missing_row", "short_row"])
+def test_worst_table_of_wrong_shape(other):
+    with pytest.raises(CharError, match="different shapes"):
+        char.worst_table([FIRST, other])
+    with pytest.raises(CharError, match="different shapes"):
+        char.worst_table([other, FIRST])
+
+
+def test_worst_table_of_nothing():
+    with pytest.raises(CharError):
+        char.worst_table([])
+
+
+@pytest.mark.parametrize("leakage", [
+    [("!A", 36.0), ("A", 75.0)],
+    [("A", 75.0), ("!A", 36.0)],
+], ids=["worst_last", "worst_first"])
+def test_worst_leakage(leakage):
+    assert CellResult(INVERTER, 1.0, leakage).worst_leakage == 75.0
+
+
+GRID_LOW = {"rise": [[1.0, 2.0]], "fall": [[4.0, 3.0]]}
+GRID_HIGH = {"rise": [[6.0, 3.0]], "fall": [[0.5, 2.5]]}
+
+
+@pytest.mark.parametrize("grids", [[GRID_LOW, GRID_HIGH], [GRID_HIGH, GRID_LOW]], ids=["low_high", "high_low"])
+def test_capacitance_summary(grids):
+    assert char.capacitance_summary(grids) == {
+        "rise": 3.0, "rise_low": 1.0, "rise_high": 6.0,
+        "fall": 2.5, "fall_low": 0.5, "fall_high": 4.0,
+    }
+
+
+def test_capacitance_summary_of_nothing():
+    with pytest.raises(CharError, match="no capacitance"):
+        char.capacitance_summary([{"rise": [], "fall": []}])
+
+
+# collecting finished runs
+
+def test_collect_inverter():
+    runs = finished_runs(INVERTER, SMALL_GRID)
+    for (_, _, kind, *arc), run in runs.items():
+        if kind != "arc":
+            continue
+        slew_index = arc[-1]
+        for load_index in range(len(SMALL_GRID.loads)):
+            code = slew_index / 10 + load_index / 100
+            run.values[f"dr_{load_index}"] = (1 + code) * 1e-10
+            run.values[f"df_{load_index}"] = (2 + code) * 1e-10
+            run.values[f"tr_{load_index}"] = (3 + code) * 1e-10
+            run.values[f"tf_{load_index}"] = (4 + code) * 1e-10
+    result = collect_one(INVERTER, SMALL_GRID, runs)
+
+    # a rising A gives the falling Y
+    [arc] = result.arcs
+    assert (arc.pin, arc.output, arc.sense) == ("A", "Y", "negative_unate")
+    expected = {"cell_fall": 1, "cell_rise": 2, "fall_transition": 3, "rise_transition": 4}
+    for key, base in expected.items():
+        assert len(arc.tables[key]) == len(SMALL_GRID.slews), key
+        for slew, row in enumerate(arc.tables[key]):
+            assert row == pytest.approx([(base + slew / 10 + load / 100) * 0.1 for load in range(2)]), key
+    assert result.leakage == [("!A", pytest.approx(20.0)), ("A", pytest.approx(20.0))]
+    assert result.capacitance["A"]["rise"] == pytest.approx(2e-15 / 1.2 * 1e12)
+    assert result.capacitance["A"]["fall"] == pytest.approx(2e-15 / 1.2 * 1e12)
+
+
+# ngspice prints seven significant digits, so one step past the limit is one in the last digit
+@pytest.mark.parametrize("name, settled", [
+    ("sr_0", "1.200000e-02"),
+    ("sf_0", "1.188000e+00"),
+], ids=["falling_output", "rising_output"])
+def test_settle_at_limit_passes(name, settled):
+    runs = finished_runs(INVERTER, ONE_POINT)
+    runs[("tt", "inv", "arc", "A", "Y", 0, 0)].values[name] = float(settled)
+    assert collect_one(INVERTER, ONE_POINT, runs).arcs
+
+
+@pytest.mark.parametrize("name, settled", [
+    ("sr_0", "1.200001e-02"),
+    ("sf_0", "1.187999e+00"),
+], ids=["falling_output", "rising_output"])
+def test_settle_past_limit_fails(name, settled):
+    runs = finished_runs(INVERTER, ONE_POINT)
+    runs[("tt", "inv", "arc", "A", "Y", 0, 0)].values[name] = float(settled)
+    with pytest.raises(CharError, match="Y did not settle"):
+        collect_one(INVERTER, ONE_POINT, runs)
+
+
+@pytest.mark.parametrize("cell", [NAND2, XOR2], ids=["nand2", "xor2"])
+def test_collect_two_input_cell(cell):
+    result = collect_one(cell, ONE_POINT, finished_runs(cell, ONE_POINT))
+    assert [arc.pin for arc in result.arcs] == ["A", "B"]

@@ -1,0 +1,155 @@
+import os
+import re
+from pathlib import Path
+
+import pytest
+from liberty.parser import parse_liberty
+
+from cleat import liberty as writer
+from cleat.char import ArcResult, CellResult, CellSpec, CharError, Corner, Grid
+from cleat.function import Function
+
+TT = Corner("tt", "tt", 1.2, 25.0)
+SS = Corner("ss", "ss", 1.08, 125.0)
+FF = Corner("ff", "ff", 1.32, -40.0)
+THRESHOLDS = {
+    "input_threshold_pct_rise": 50.0, "input_threshold_pct_fall": 50.0,
+    "output_threshold_pct_rise": 50.0, "output_threshold_pct_fall": 50.0,
+    "slew_lower_threshold_pct_rise": 20.0, "slew_lower_threshold_pct_fall": 20.0,
+    "slew_upper_threshold_pct_rise": 80.0, "slew_upper_threshold_pct_fall": 80.0,
+    "slew_derate_from_library": 1.0,
+}
+SMALL_GRID = Grid((0.1, 0.5), (0.01, 0.04), THRESHOLDS)
+CAPACITANCE = {"rise": 0.002, "fall": 0.0018, "rise_low": 0.0019, "rise_high": 0.0021,
+               "fall_low": 0.0017, "fall_high": 0.0019}
+
+
+def table(grid, base):
+    return [[base + slew / 10 + load / 100 for load in range(len(grid.loads))] for slew in range(len(grid.slews))]
+
+
+def inverter(grid, leakage=(("!A", 30.0), ("A", 70.0)), drive=1):
+    cell = CellSpec("lib_inv", ["A", "Y", "VDD", "VSS"], {"Y": Function("!A")}, drive)
+    tables = {key: table(grid, number) for number, key in enumerate(writer.TABLES + writer.ENERGIES, 1)}
+    arc = ArcResult("A", "Y", "negative_unate", tables, {})
+    return CellResult(cell, 1.44, list(leakage), [arc], {"A": dict(CAPACITANCE)})
+
+
+def read_cell(text, name):
+    return parse_liberty(text).get_group("cell", name)
+
+
+def pdk_root():
+    return Path(os.environ["PDK_ROOT"])
+
+
+# the kit's axes and thresholds
+
+def test_kit_grid():
+    grid = writer.kit_grid(pdk_root())
+    assert grid.slews == (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
+    assert grid.loads == (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
+    assert grid.thresholds["slew_lower_threshold_pct_rise"] == grid.thresholds["slew_lower_threshold_pct_fall"] == 20
+    assert grid.thresholds["slew_upper_threshold_pct_rise"] == grid.thresholds["slew_upper_threshold_pct_fall"] == 80
+    assert grid.thresholds["input_threshold_pct_rise"] == grid.thresholds["output_threshold_pct_fall"] == 50
+    assert grid.slew_share == pytest.approx(0.6)
+
+
+@pytest.mark.parametrize("key", writer.THRESHOLDS)
+def test_kit_grid_missing_threshold(tmp_path, key):
+    lines = (pdk_root() / writer.KIT_LIBERTY).read_text().splitlines(keepends=True)
+    kept = [line for line in lines if not re.match(rf"\s*{key}\s*:", line)]
+    assert len(kept) == len(lines) - 1
+    copy = tmp_path / writer.KIT_LIBERTY
+    copy.parent.mkdir(parents=True)
+    copy.write_text("".join(kept))
+    with pytest.raises(CharError, match=f"no {key} in the header"):
+        writer.kit_grid(tmp_path)
+
+
+def test_kit_liberty_missing(tmp_path):
+    with pytest.raises(CharError, match="the kit's Liberty is missing"):
+        writer.kit_grid(tmp_path)
+
+
+# writing corners
+
+def test_every_corner_written(tmp_path):
+    results = {corner.name: [inverter(SMALL_GRID)] for corner in (TT, SS, FF)}
+    written = writer.write_corners(results, [TT, SS, FF], SMALL_GRID, tmp_path, "lib", "test")
+    assert [path.name for path in written] == ["lib_tt.lib", "lib_ss.lib", "lib_ff.lib"]
+    for path, corner in zip(written, (TT, SS, FF)):
+        library = parse_liberty(path.read_text())
+        assert library["nom_voltage"] == corner.vdd
+        assert library["nom_temperature"] == corner.temp
+        assert library.get_group("cell", "lib_inv") is not None
+
+
+def test_missing_corner(tmp_path):
+    results = {"tt": [inverter(SMALL_GRID)], "ff": [inverter(SMALL_GRID)]}
+    with pytest.raises(CharError, match="corner ss: not characterised"):
+        writer.write_corners(results, [TT, SS, FF], SMALL_GRID, tmp_path, "lib", "test")
+
+    # the whole corners are not written either
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_corner_without_cells():
+    with pytest.raises(CharError, match="no characterised cell"):
+        writer.library("lib_tt", TT, SMALL_GRID, [], "test")
+
+
+@pytest.mark.parametrize("shape", ["missing_row", "short_row", "extra_column"])
+def test_table_of_wrong_shape(shape):
+    result = inverter(SMALL_GRID)
+    values = result.arcs[0].tables["cell_fall"]
+    if shape == "missing_row":
+        values.pop()
+    elif shape == "short_row":
+        values[1].pop()
+    else:
+        values[0].append(9.0)
+    with pytest.raises(CharError, match="lib_inv: A to Y cell_fall is not 2 x 2"):
+        writer.library("lib_tt", TT, SMALL_GRID, [result], "test")
+
+
+def test_missing_table():
+    result = inverter(SMALL_GRID)
+    del result.arcs[0].tables["fall_power"]
+    with pytest.raises(CharError, match="A to Y has no fall_power"):
+        writer.library("lib_tt", TT, SMALL_GRID, [result], "test")
+
+
+def test_tables_written_as_given():
+    text = writer.library("lib_tt", TT, SMALL_GRID, [inverter(SMALL_GRID)], "test")
+    [timing] = read_cell(text, "lib_inv").get_group("pin", "Y").get_groups("timing")
+    assert timing.get_group("cell_rise").get_array("values").tolist() == table(SMALL_GRID, 1)
+    assert timing.get_group("cell_fall").get_array("values").tolist() == table(SMALL_GRID, 3)
+
+
+# worst and greatest, with the larger value in either place
+
+@pytest.mark.parametrize("leakage", [
+    (("!A", 30.0), ("A", 70.0)),
+    (("A", 70.0), ("!A", 30.0)),
+], ids=["worst_last", "worst_first"])
+def test_cell_leakage_is_worst_state(leakage):
+    text = writer.library("lib_tt", TT, SMALL_GRID, [inverter(SMALL_GRID, leakage)], "test")
+    cell = read_cell(text, "lib_inv")
+    assert cell["cell_leakage_power"] == 70.0
+    assert sorted(group["value"] for group in cell.get_groups("leakage_power")) == [30.0, 70.0]
+
+
+@pytest.mark.parametrize("slews, loads", [
+    ((2.5, 0.1, 0.4), (0.3, 0.001, 0.02)),
+    ((0.1, 0.4, 2.5), (0.001, 0.02, 0.3)),
+], ids=["greatest_first", "greatest_last"])
+def test_max_capacitance_and_transition(slews, loads):
+    grid = Grid(slews, loads, THRESHOLDS)
+    text = writer.library("lib_tt", TT, grid, [inverter(grid, drive=2)], "test")
+    library = parse_liberty(text)
+    cell = library.get_group("cell", "lib_inv")
+    assert library["default_max_transition"] == 2.5
+    assert cell.get_group("pin", "A")["max_transition"] == 2.5
+    assert cell.get_group("pin", "Y")["max_capacitance"] == 0.6
+    assert cell.get_group("pin", "Y")["min_capacitance"] == 0.002

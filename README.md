@@ -13,20 +13,24 @@ descriptions.
 
 | command | what it does |
 | --- | --- |
-| `make` | builds the library from source: virtual environments, netlists in `build/netlists/`, `build/lib.gds`, one GDS per cell in `build/gds/` and LEF in `build/lef/` |
+| `make` | builds the library from source: virtual environments, netlists in `build/netlists/`, `build/lib.gds`, one GDS per cell in `build/gds/`, LEF in `build/lef/`, the extracted netlists in `build/extracted/`, Liberty at each corner in `build/liberty/` and Verilog models in `build/verilog/` |
 | `make check` | everything `make` does, then the tests (pytest) and `signoff run signoff/cleat.toml`; it prints how long each step took and the pending list, and fails when signoff fails |
 
-`make views` copies the fresh LEF and netlists into the committed `lef/` and `netlists/`, which
-signoff's `rebuilt` check compares with the ones just built. The compiler alone is
-`cleat build cells --template tmpl/dense.toml -o build/lib.gds`.
+`make views` copies the fresh LEF, netlists, Liberty and Verilog into the committed `lef/`,
+`netlists/`, `liberty/` and `verilog/`, which signoff's `rebuilt` check compares with the ones just
+built. The compiler alone is `cleat build cells --template tmpl/dense.toml -o build/lib.gds`.
+`cleat char` characterises the extracted cells with ngspice at the specification's three corners,
+one single-threaded run per worker on every core, and prints how many runs it made and how long
+they took. `cleat views build/liberty/cleat_dense_tt.lib` writes the Verilog models. The
+characterisation is described in doc/characterisation.rst.
 
 ## What the project needs
 
 | tool | use |
 | --- | --- |
 | `signoff` | the project's sign-off; only SIGNOFF PASS is signed off |
-| KLayout, Magic, Netgen, ngspice | called by signoff for the kit's DRC, extraction, LVS and simulation |
-| Python 3.11 with `venv` | the `cleat` package (klayout from PyPI) and, in a second environment, hdl21 and ihp-hdl21 |
+| KLayout, Magic, Netgen, ngspice | called by signoff for the kit's DRC, extraction, LVS and simulation; ngspice also runs our characterisation |
+| Python 3.11 with `venv` | the `cleat` package (klayout and liberty-parser from PyPI) and, in a second environment, hdl21 and ihp-hdl21 |
 | the IHP SG13G2 PDK under `$PDK_ROOT` | rule values, layer map, device models |
 
 We never run the kit's DRC or LVS scripts ourselves: signoff runs the kit's KLayout DRC deck and
@@ -45,10 +49,12 @@ cut while the pending list holds a row.
 | folder | contents |
 | --- | --- |
 | `cells/` | stick diagrams, one per cell |
-| `cleat/` | template and rule loaders, stick parser, compiler, LEF writer, the `cleat` command |
+| `cleat/` | template and rule loaders, stick parser, compiler, LEF writer, characteriser, Liberty and Verilog writers, the `cleat` command |
+| `char/` | each cell's output functions, drive and role, for the characteriser |
+| `benches/` | signoff's own benches (the clock cells' rise and fall balance) |
 | `schematics/` | Hdl21 schematics and their netlister |
 | `tmpl/` | the dense template |
-| `lef/`, `netlists/` | committed views, each first line naming its generator |
+| `lef/`, `netlists/`, `liberty/`, `verilog/` | committed views, each first line naming its generator |
 | `signoff/` | signoff configuration, locked limits and the pending list |
 | `doc/` | the template's budget and the design review table |
-| `tests/` | pytest cases, with their own inputs in `tests/cases/` |
+| `tests/` | pytest cases, with their own inputs in `tests/cases/` and planted faults in `tests/faults/` |
