@@ -13,8 +13,8 @@ xload4_clkbuf_2 x_clkbuf_2 o4_clkbuf_2 VDD 0 cleat_clkbuf_2
 
 vdd VDD 0 {vdd}
 
-* the second period, after the driver has settled
-.tran 1p 12n
+* the second period, after the driver has settled; a third leaves room for a slow cell at ss
+.tran 5p 18n
 .meas tran rise_clkbuf_2 trig v(a_clkbuf_2) val={vdd/2} rise=2 targ v(x_clkbuf_2) val={vdd/2} rise=2
 .meas tran fall_clkbuf_2 trig v(a_clkbuf_2) val={vdd/2} fall=2 targ v(x_clkbuf_2) val={vdd/2} fall=2
 .meas tran cleat_clkbuf_2_pct param='abs(rise_clkbuf_2 - fall_clkbuf_2) / ((rise_clkbuf_2 + fall_clkbuf_2) / 2) * 100'

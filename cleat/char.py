@@ -61,7 +61,8 @@ class Grid:
     thresholds: dict
 
     def loads_for(self, drive):
-        return tuple(round(load * drive, 6) for load in self.loads)
+        """The load axis of a cell of this drive; as in the kit, the first point stays put."""
+        return (self.loads[0],) + tuple(round(load * drive, 6) for load in self.loads[1:])
 
     @property
     def slew_share(self):
@@ -217,6 +218,11 @@ def _instance(cell, index, nodes):
 START_NS = 0.1
 
 
+def side_load(loads):
+    """The load on an output that a run does not measure: the axis' second point."""
+    return loads[min(1, len(loads) - 1)]
+
+
 def edge_window(grid, slew):
     """ns from the start of one input edge to the start of the next."""
     ramp = slew / grid.slew_share
@@ -259,6 +265,9 @@ def arc_deck(cell, corner, grid, pin, output, side, slew, pdk_root, netlist):
             else:
                 lines.append(f"vside_{other.lower()}_{index} {nodes[other]} 0 {vdd if side[other] else 0:g}")
         lines.append(f"cload_{index} {nodes[output]} 0 {load:g}p")
+        for other in cell.outputs:
+            if other != output:
+                lines.append(f"cside_{other.lower()}_{index} {nodes[other]} 0 {side_load(loads):g}p")
         lines.append(_instance(cell, index, nodes))
 
         a, y = nodes[pin], nodes[output]
@@ -396,6 +405,15 @@ class ArcResult:
     sense: str
     tables: dict          # cell_rise, cell_fall, rise_transition, fall_transition, rise_power, fall_power
     capacitance: dict     # rise/fall -> grid of charge over swing, pF
+    books_energy: bool = True
+
+
+def energy_output(cell, pin):
+    """The one output that carries a pin's internal energy, so no edge is counted twice."""
+    for output in cell.outputs:
+        if sensitising(cell, pin, output):
+            return output
+    return None
 
 
 @dataclass
@@ -518,10 +536,14 @@ def collect(cells, corner, grid, runs, areas):
                                 # what VDD alone leaks in the state that the edge leaves behind
                                 after = {name: (1 if in_edge == "rise" else 0) if name == pin else side[name]
                                          for name in cell.inputs}
+                                before = {**after, pin: 1 - after[pin]}
                                 supplied = -values[f"e{tag}_{index}"] * vdd
                                 supplied -= leaking[when(after)] * window
                                 if out_edge == "rise":
                                     supplied -= load * 1e-12 * vdd * vdd
+                                for other, function in cell.outputs.items():
+                                    if other != output and function(after) > function(before):
+                                        supplied -= side_load(loads) * 1e-12 * vdd * vdd
                                 row[f"{out_edge}_power"].append(supplied * 1e12)
                                 pushed = -values[f"q{tag}_{index}"] if in_edge == "rise" else values[f"q{tag}_{index}"]
                                 row_charge[in_edge].append(pushed / vdd * 1e12)
@@ -534,7 +556,10 @@ def collect(cells, corner, grid, runs, areas):
                     capacitance["rise"].append(charge["rise"])
                     capacitance["fall"].append(charge["fall"])
                 merged = {key: worst_table(value) for key, value in collected.items()}
-                result.arcs.append(ArcResult(pin, output, timing_sense(found), merged, capacitance))
+                books = energy_output(cell, pin) == output
+                if not books:
+                    del merged["rise_power"], merged["fall_power"]
+                result.arcs.append(ArcResult(pin, output, timing_sense(found), merged, capacitance, books))
                 pin_grids.setdefault(pin, []).extend(
                     {"rise": rise, "fall": fall} for rise, fall in zip(capacitance["rise"], capacitance["fall"]))
         for pin in cell.inputs:

@@ -30,7 +30,8 @@ class Function:
     def verilog(self):
         return _verilog(self._tree)
 
-    # recursive descent: or > xor > and > not > atom
+    # recursive descent, loosest first: or, and, xor, not. Liberty binds ^ tighter than &,
+    # as OpenSTA and Yosys read it, so A^B&C is (A^B)&C.
     def _peek(self):
         return self._tokens[self._position] if self._position < len(self._tokens) else (None, None)
 
@@ -47,13 +48,13 @@ class Function:
         return left
 
     def _or(self):
-        return self._binary("|", self._xor)
-
-    def _xor(self):
-        return self._binary("^", self._and)
+        return self._binary("|", self._and)
 
     def _and(self):
-        return self._binary("&", self._not)
+        return self._binary("&", self._xor)
+
+    def _xor(self):
+        return self._binary("^", self._not)
 
     def _not(self):
         if self._peek() == ("op", "!"):

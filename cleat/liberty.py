@@ -174,6 +174,8 @@ def _cell(result, grid):
                 _check_table(cell.name, f"{arc.pin} to {output}", key, arc.tables[key], slews, loads)
                 lines += _table(key, f"delay_7x7_x{cell.drive}", slews, loads, arc.tables[key], 8)
             lines.append("      }")
+            if not arc.books_energy:
+                continue
             lines += ["      internal_power () {", f"        related_pin : \"{arc.pin}\";"]
             for key in ENERGIES:
                 if key not in arc.tables:

@@ -61,15 +61,18 @@ the kit's typical Liberty, so none of them is typed in by hand.
    * - input slew
      - 0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074 ns
    * - output load
-     - 0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3 pF, times the drive
+     - 0.001, then 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3 pF times the drive
    * - delay
      - input at 50% of VDD to output at 50% of VDD
    * - slew
      - output from 20% to 80% of VDD (80% to 20% when falling),
        slew_derate_from_library 1
 
-The load axis scales with the drive, so cleat_buf_4 runs from 0.004 to
-1.2 pF. At drive 1 our axes are exactly the kit's, and an entry of
+The load axis scales with the drive except for its first point, which stays at
+0.001 pF as in the kit's tables, so cleat_buf_4 runs from 0.001 pF through
+0.0936 pF to 1.2 pF. ``min_capacitance`` is that first point. A drive-4 buffer
+driving one cleat_inv_1 (about 3 fF) would otherwise break a ``min_capacitance``
+of 4 fF in OpenSTA. At drive 1 our axes are exactly the kit's, and an entry of
 cleat_inv_1 sits at the same point as the entry of sg13g2_inv_1.
 
 The input is a straight ramp. A table slew spans 60% of the swing and the
@@ -82,7 +85,8 @@ Runs
 One ngspice run covers one arc (input pin, output and the state of the other
 inputs) at one slew and one corner. It holds seven instances of the cell, one
 per load, and each instance has its own VDD source and input source, so their
-currents can be integrated apart. The input rises at 0.1 ns and falls one
+currents can be integrated apart. A cell's other outputs carry the second point
+of the load axis. The input rises at 0.1 ns and falls one
 window later, and the run ends a window after that. A window is three ramps
 plus 8 ns. The output must be within 1% of VDD of its rail 10 ps before its
 window closes, or ``cleat char`` stops with the cell, arc, slew and load that
@@ -128,7 +132,11 @@ the start of the next one::
        − (VDD's own leakage in the state that the edge leaves behind) x window
        − C_load x VDD²   (only where the output rises)
 
-It goes to ``rise_power`` or ``fall_power`` by the output's edge, in pJ. The
+It goes to ``rise_power`` or ``fall_power`` by the output's edge, in pJ. In a
+cell with several outputs an input edge is booked once, on the first output
+that the pin drives, and the CV² of another output's load is taken off where
+that output rises. Power tools add up the internal energy of every output, so
+booking it on each would count the edge twice. The
 load's CV² is removed because VDD delivers it whenever the output rises, half
 stored in the load and half lost in the PMOS, and power tools count it as the
 net's switching power. The cell's own capacitance stays in.

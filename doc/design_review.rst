@@ -410,3 +410,117 @@ calculation or found by reading.
        equal to its mirror image.
      - None yet. Shown by one OpenROAD tapcell run. Signoff ``routed`` once
        the block is built.
+
+Review of the characterisation
+------------------------------
+
+The characteriser, the Liberty and Verilog writers and the balance bench were
+reviewed by a reviewer who had no part in them. It ran ``cleat char`` on
+stand-in netlists built from kit devices (a NAND2, an XOR2, a MUX2, a cell with
+two outputs, a drive-8 inverter and a 52-device stand-in for the filter buffer),
+read the committed Liberty in OpenSTA and Yosys, and found C1 to C7. C8 was
+shown by signoff's ``arcs`` check during development. Each row says whether it
+was shown by a run or a calculation or found by reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 9 28 30
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - C1
+     - ``min_capacitance`` was the drive-scaled first load (0.004 pF on
+       ``cleat_buf_4``). With the committed tt Liberty, ``cleat_buf_4``
+       driving one ``cleat_inv_1`` broke it in OpenSTA (limit 0.0040 pF, load
+       0.0029 pF). The kit keeps the first load at 0.001 pF for every drive.
+     - wrong result
+     - Fixed. The first point of the load axis stays at the kit's 0.001 pF and
+       the others scale with the drive, so ``min_capacitance`` is 0.001 pF.
+     - ``tests/test_liberty.py::test_first_load_not_scaled`` (drives 1, 2, 4
+       and 8). Shown before the fix by OpenSTA's ``report_check_types
+       -violators`` on a ``cleat_buf_4`` driving a ``cleat_inv_1``.
+   * - C2
+     - In a cell with two outputs, each output's runs measured the energy of
+       the whole cell, so an input edge was booked twice. On a two-output
+       stand-in OpenSTA's ``report_power`` gave 74.7 fJ per cycle against the
+       37.4 fJ that ngspice drew. The output not measured was also left open.
+     - wrong result
+     - Fixed. An input edge is booked once, on the first output that the pin
+       drives, less the CV² of the other outputs' loads where they rise, and
+       every output not measured carries the axis' second load. Not fixed: a
+       pin that toggles only a later output under some side states has those
+       edges' energy booked nowhere. No planned cell does so.
+     - ``tests/test_char.py::test_two_outputs_book_energy_once`` and
+       ``test_second_output_has_no_internal_power_group``. Shown before the
+       fix by ``cleat char`` and OpenSTA on the stand-in.
+   * - C3
+     - Our function parser bound ``&`` tighter than ``^``, so ``A^B&C`` was
+       ``A^(B&C)``, while OpenSTA's ``report_lib_cell`` and Yosys's ``eval``
+       read ``(A^B)&C``. Verilog, side states and Liberty would disagree on
+       any cell that mixes them.
+     - wrong result
+     - Fixed. ``^`` binds tighter than ``&``, which binds tighter than ``|``.
+     - ``tests/test_function.py::test_xor_binds_tighter_than_and`` and its
+       neighbours. Shown before the fix by OpenSTA and Yosys on one Liberty.
+   * - C4
+     - Every run steps at most 5 ps through a window of three ramps plus
+       8 ns, so its cost is the simulated time times the devices. The five
+       cells take 107.6 s on two workers under ``taskset -c 0,1``, and the
+       stand-ins (a filter at 634 CPU-seconds, a MUX2 at 1,175) extrapolate to
+       about 14 minutes on 2 cores for the ten timing cells of the limits,
+       against the plan's 10 minutes.
+     - costly
+     - None yet. Sizing the hold per cell and corner from a probe run is the
+       fix proposed, for the issue that adds the next cells, which must
+       measure the 2-core time again. A maximum step that grows with the ramp
+       saved 7% on the five cells and moved a slew by 1.5 ps, so it was not
+       taken.
+     - ``cleat char`` prints its runs and wall time in ``make check``. The
+       stand-in figures are the reviewer's runs and an extrapolation by
+       device count.
+   * - C5
+     - ``benches/balance.sp`` stopped at 12 ns. With the filter stand-in at
+       ss the second falling edge of X came at 11.85 ns, so a filter 6%
+       slower would void the run at ss. Its measures pair a rising input with
+       a rising output, which does not serve ``cleat_clkinv_2``.
+     - blocks
+     - The run now lasts three periods (18 ns). ``cleat_clkinv_2`` is not
+       drawn yet. Its section must pair each input edge with the output edge
+       it causes. The case of a cell 30% slower is not written.
+     - ``tests/test_balance_bench.py`` runs the bench on the extracted
+       ``cleat_clkbuf_2`` at tt and compares its rise and fall delays with
+       the tt Liberty within 5% (61.0 and 63.7 ps against 61.2 and 64.1 ps).
+       Shown before the fix by a run of the bench on the filter stand-in at ss.
+   * - C6
+     - ``liberty`` and ``verilog`` in the Makefile did not depend on the views
+       before them, so ``make -j views`` could characterise a stale extraction
+       and commit it.
+     - costly
+     - Fixed with ``.NOTPARALLEL``, so ``make`` keeps the order of ``all``
+       under ``-j``. ``make liberty`` alone still uses the extraction at hand,
+       as doc/characterisation.rst says.
+     - None. Found by reading, and no ``make -j`` run was made.
+   * - C7
+     - The Liberty writer has no ``min_pulse_width`` and the cell list no key
+       for it, so the filter's Liberty would lack it, and A1 says signoff
+       does not notice.
+     - wrong result
+     - None yet. ``cleat_clkfilt_2`` and its glitch bench are not built.
+       The writer gains ``min_pulse_width`` high and low per corner with them.
+     - Not built yet. The planted Liberty files of A1 (swapped, doubled) will
+       cover it, under the pending rows ``cell:cleat_clkfilt_2`` and
+       ``study:glitch_window``.
+   * - C8
+     - Leakage counted only the VDD source. A high input feeds the gates'
+       tunnelling current, and signoff, which sums every source, found
+       cleat_inv_1 with A high at 50.9 pW in Liberty and 75.4 pW in ngspice at
+       tt, and 27.7 pW against 149.9 pW at ff.
+     - wrong result
+     - Fixed. Leakage sums the VDD source and every high input. The internal
+       energy takes off only what VDD leaks, since its integral holds VDD
+       alone.
+     - ``tests/test_char.py::test_leakage_deck_sums_vdd_and_high_inputs``,
+       and signoff ``arcs`` in ``make check``.

@@ -1,6 +1,6 @@
 import pytest
 
-from cleat import char
+from cleat import char, liberty
 from cleat.char import CellResult, CellSpec, CharError, Corner, Grid, Run
 from cleat.function import Function
 
@@ -28,6 +28,7 @@ INVERTER = logic("inv", ["A"], Y="!A")
 BUFFER = logic("buf", ["A"], X="A")
 NAND2 = logic("nand2", ["A", "B"], Y="!(A&B)")
 XOR2 = logic("xor2", ["A", "B"], Y="A^B")
+DUAL = logic("dual", ["A"], X="A", XN="!A")
 
 
 def finished_runs(cell, grid, corner=TT):
@@ -363,3 +364,31 @@ def test_settle_past_limit_fails(name, settled):
 def test_collect_two_input_cell(cell):
     result = collect_one(cell, ONE_POINT, finished_runs(cell, ONE_POINT))
     assert [arc.pin for arc in result.arcs] == ["A", "B"]
+
+
+# two outputs: each input edge's energy is booked once, on the first output it drives,
+# less the CV2 of the other output's nominal load where that one rises
+def test_two_outputs_book_energy_once():
+    deck, _ = char.arc_deck(DUAL, TT, SMALL_GRID, "A", "X", {}, 0.1, "/pdk", "dual.spice")
+    assert "cside_xn_1 xn_1 0 0.05p" in deck.splitlines()
+
+    result = collect_one(DUAL, SMALL_GRID, finished_runs(DUAL, SMALL_GRID))
+    arcs = {arc.output: arc for arc in result.arcs}
+    assert arcs["X"].books_energy and not arcs["XN"].books_energy
+    assert "rise_power" not in arcs["XN"].tables
+
+    supplied = 20e-15 * 1.2
+    for slew_index, slew in enumerate(SMALL_GRID.slews):
+        leaked = 20e-12 * char.edge_window(SMALL_GRID, slew) * 1e-9
+        for load_index, load in enumerate(SMALL_GRID.loads):
+            rise = (supplied - leaked - load * 1e-12 * 1.44) * 1e12
+            fall = (supplied - leaked - 0.05e-12 * 1.44) * 1e12
+            assert arcs["X"].tables["rise_power"][slew_index][load_index] == pytest.approx(rise)
+            assert arcs["X"].tables["fall_power"][slew_index][load_index] == pytest.approx(fall)
+
+
+def test_second_output_has_no_internal_power_group():
+    result = collect_one(DUAL, SMALL_GRID, finished_runs(DUAL, SMALL_GRID))
+    text = liberty.library("lib_tt", TT, SMALL_GRID, [result], "test")
+    assert text.count("internal_power ()") == 1
+    assert text.count("timing ()") == 2

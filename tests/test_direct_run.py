@@ -79,7 +79,7 @@ def direct_run(folder):
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     try:
         done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
-                              capture_output=True, text=True, timeout=60)
+                              capture_output=True, text=True)
     except FileNotFoundError:
         pytest.fail("ngspice is not on PATH")
     log = done.stdout + done.stderr

@@ -50,14 +50,21 @@ def test_not_binds_tighter_than_and():
     assert not agrees("!A&B", lambda A, B: 1 - (A & B), "AB")
 
 
-def test_and_binds_tighter_than_xor():
-    assert agrees("A^B&C", lambda A, B, C: A ^ (B & C), "ABC")
-    assert not agrees("A^B&C", lambda A, B, C: (A ^ B) & C, "ABC")
+# Liberty binds ^ tighter than &, as OpenSTA's report_lib_cell and Yosys's eval read it
+def test_xor_binds_tighter_than_and():
+    assert agrees("A^B&C", lambda A, B, C: (A ^ B) & C, "ABC")
+    assert not agrees("A^B&C", lambda A, B, C: A ^ (B & C), "ABC")
+    assert agrees("A&B^C", lambda A, B, C: A & (B ^ C), "ABC")
 
 
 def test_xor_binds_tighter_than_or():
     assert agrees("A|B^C", lambda A, B, C: A | (B ^ C), "ABC")
     assert not agrees("A|B^C", lambda A, B, C: (A | B) ^ C, "ABC")
+
+
+def test_and_binds_tighter_than_or():
+    assert agrees("A|B&C", lambda A, B, C: A | (B & C), "ABC")
+    assert not agrees("A|B&C", lambda A, B, C: (A | B) & C, "ABC")
 
 
 # constants and inputs
@@ -101,7 +108,7 @@ def test_garbled(text, fragment):
     ("!A", "~A"),
     ("!(A&B)", "~(A & B)"),
     ("A^B|C", "((A ^ B) | C)"),
-    ("A|B^C&!D", "(A | (B ^ (C & ~D)))"),
+    ("A|B^C&!D", "(A | ((B ^ C) & ~D))"),
     ("1", "1'b1"),
     ("0", "1'b0"),
 ])

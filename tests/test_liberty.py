@@ -140,16 +140,29 @@ def test_cell_leakage_is_worst_state(leakage):
     assert sorted(group["value"] for group in cell.get_groups("leakage_power")) == [30.0, 70.0]
 
 
-@pytest.mark.parametrize("slews, loads", [
-    ((2.5, 0.1, 0.4), (0.3, 0.001, 0.02)),
-    ((0.1, 0.4, 2.5), (0.001, 0.02, 0.3)),
+# at drive 2 the first load stays put and the others double
+@pytest.mark.parametrize("slews, loads, greatest, least", [
+    ((2.5, 0.1, 0.4), (0.3, 0.001, 0.02), 0.3, 0.002),
+    ((0.1, 0.4, 2.5), (0.001, 0.02, 0.3), 0.6, 0.001),
 ], ids=["greatest_first", "greatest_last"])
-def test_max_capacitance_and_transition(slews, loads):
+def test_max_capacitance_and_transition(slews, loads, greatest, least):
     grid = Grid(slews, loads, THRESHOLDS)
     text = writer.library("lib_tt", TT, grid, [inverter(grid, drive=2)], "test")
     library = parse_liberty(text)
     cell = library.get_group("cell", "lib_inv")
     assert library["default_max_transition"] == 2.5
     assert cell.get_group("pin", "A")["max_transition"] == 2.5
-    assert cell.get_group("pin", "Y")["max_capacitance"] == 0.6
-    assert cell.get_group("pin", "Y")["min_capacitance"] == 0.002
+    assert cell.get_group("pin", "Y")["max_capacitance"] == greatest
+    assert cell.get_group("pin", "Y")["min_capacitance"] == least
+
+
+# A drive-4 buffer driving one drive-1 inverter (about 3 fF) must not break min_capacitance,
+# so the first load stays at the kit's 1 fF whatever the drive, as in the kit's own tables.
+@pytest.mark.parametrize("drive", [1, 2, 4, 8])
+def test_first_load_not_scaled(drive):
+    grid = writer.kit_grid(os.environ["PDK_ROOT"])
+    loads = grid.loads_for(drive)
+    assert loads[0] == 0.001
+    assert loads[1:] == pytest.approx([load * drive for load in grid.loads[1:]])
+    text = writer.library("lib_tt", TT, grid, [inverter(grid, drive=drive)], "test")
+    assert read_cell(text, "lib_inv").get_group("pin", "Y")["min_capacitance"] == 0.001

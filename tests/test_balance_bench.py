@@ -1,0 +1,98 @@
+# benches/balance.sp at tt on the extracted cleat_clkbuf_2, against the tt Liberty
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+from liberty.parser import parse_liberty
+
+from conftest import ROOT
+
+BENCH = ROOT / "benches" / "balance.sp"
+NETLIST = ROOT / "build" / "extracted" / "cleat_clkbuf_2.spice"
+LIBERTY = ROOT / "build" / "liberty" / "cleat_dense_tt.lib"
+CELL = "cleat_clkbuf_2"
+LOADS = 4
+
+# the driver's output edge, so the Liberty can be read at the slew the cell under test sees
+EDGE_MEASURES = """
+.meas tran slew_rise trig v(a_clkbuf_2) val={0.2*vdd} rise=2 targ v(a_clkbuf_2) val={0.8*vdd} rise=2
+.meas tran slew_fall trig v(a_clkbuf_2) val={0.8*vdd} fall=2 targ v(a_clkbuf_2) val={0.2*vdd} fall=2
+"""
+
+
+def require(path, target):
+    if not path.is_file():
+        pytest.fail(f"{path} is missing, run {target}")
+
+
+def run_bench(folder):
+    """The bench as signoff runs it: models, temperature, vdd and the cell put in around it."""
+    require(NETLIST, "make extracted")
+    pdk_root = Path(os.environ["PDK_ROOT"])
+    models = pdk_root / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
+    title, body = BENCH.read_text().split("\n", 1)
+    body = body.replace("\n.end", EDGE_MEASURES + ".end")
+    deck = "\n".join([title, f".lib {models} mos_tt", f".include {NETLIST}", ".temp 25",
+                      ".param vdd=1.2", body])
+    (folder / "deck.sp").write_text(deck)
+    kit_init = pdk_root / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    (folder / ".spiceinit").write_text(kit_init.read_text() + "\nset num_threads=1\n")
+    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
+                          capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    assert done.returncode == 0, log[-2000:]
+    values = {}
+    for name in ("rise_clkbuf_2", "fall_clkbuf_2", "cleat_clkbuf_2_pct", "slew_rise", "slew_fall"):
+        match = re.search(rf"^{name}\s*=\s*([-0-9.eE+]+)", log, re.MULTILINE)
+        if not match:
+            pytest.fail(f"the bench printed no {name}:\n{log[-2000:]}")
+        values[name] = float(match.group(1))
+    return values
+
+
+def interpolate(table, slew, load):
+    """Bilinear, and straight on past the first or last point, as STA reads a table."""
+    slews = [float(value) for value in table.get_array("index_1")[0]]
+    loads = [float(value) for value in table.get_array("index_2")[0]]
+    values = table.get_array("values")
+
+    def bracket(axis, point):
+        index = 0
+        while index < len(axis) - 2 and point > axis[index + 1]:
+            index += 1
+        return index, (point - axis[index]) / (axis[index + 1] - axis[index])
+
+    row, across = bracket(slews, slew)
+    column, down = bracket(loads, load)
+    low = values[row][column] * (1 - down) + values[row][column + 1] * down
+    high = values[row + 1][column] * (1 - down) + values[row + 1][column + 1] * down
+    return float(low * (1 - across) + high * across)
+
+
+def liberty_delays(slew_rise, slew_fall):
+    require(LIBERTY, "make liberty")
+    cell = parse_liberty(LIBERTY.read_text()).get_group("cell", CELL)
+    capacitance = float(cell.get_group("pin", "A")["capacitance"])
+    timing = cell.get_group("pin", "X").get_groups("timing")[0]
+    load = LOADS * capacitance
+    return (interpolate(timing.get_group("cell_rise"), slew_rise, load),
+            interpolate(timing.get_group("cell_fall"), slew_fall, load))
+
+
+def test_balance_bench_against_liberty(tmp_path):
+    measured = run_bench(tmp_path)
+    rise, fall = measured["rise_clkbuf_2"] * 1e9, measured["fall_clkbuf_2"] * 1e9
+    table_rise, table_fall = liberty_delays(measured["slew_rise"] * 1e9, measured["slew_fall"] * 1e9)
+    print(f"bench rise {rise * 1000:.1f} ps, fall {fall * 1000:.1f} ps;"
+          f" Liberty rise {table_rise * 1000:.1f} ps, fall {table_fall * 1000:.1f} ps")
+
+    # the driver's edge is no ramp, so 5% is allowed; a factor of 2 still fails
+    assert rise == pytest.approx(table_rise, rel=0.05)
+    assert fall == pytest.approx(table_fall, rel=0.05)
+
+    # the figure is the difference over the mean, in percent, and blind to a swap of rise and fall
+    assert measured["cleat_clkbuf_2_pct"] == pytest.approx(abs(rise - fall) / ((rise + fall) / 2) * 100, rel=1e-4)
