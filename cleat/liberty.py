@@ -66,9 +66,18 @@ def _table(name, template, slews, loads, values, indent):
     return lines
 
 
-def _check_table(cell, arc, key, values, slews, loads):
-    if len(values) != len(slews) or any(len(row) != len(loads) for row in values):
-        raise CharError(f"{cell}: {arc} {key} is not {len(slews)} x {len(loads)}")
+def _tables(cell, arc, keys, template, slews, loads):
+    """The arc's tables of the given kinds; each must be there and span both axes."""
+    lines = []
+    for key in keys:
+        values = arc.tables.get(key)
+        where = f"{cell.name}: {arc.pin} to {arc.output}"
+        if values is None:
+            raise CharError(f"{where} has no {key}")
+        if len(values) != len(slews) or any(len(row) != len(loads) for row in values):
+            raise CharError(f"{where} {key} is not {len(slews)} x {len(loads)}")
+        lines += _table(key, template, slews, loads, values, 8)
+    return lines
 
 
 def library(name, corner, grid, results, source):
@@ -168,20 +177,12 @@ def _cell(result, grid):
         for arc in arcs:
             lines += ["      timing () {", f"        related_pin : \"{arc.pin}\";",
                       f"        timing_sense : {arc.sense};", "        timing_type : combinational;"]
-            for key in TABLES:
-                if key not in arc.tables:
-                    raise CharError(f"{cell.name}: {arc.pin} to {output} has no {key}")
-                _check_table(cell.name, f"{arc.pin} to {output}", key, arc.tables[key], slews, loads)
-                lines += _table(key, f"delay_7x7_x{cell.drive}", slews, loads, arc.tables[key], 8)
+            lines += _tables(cell, arc, TABLES, f"delay_7x7_x{cell.drive}", slews, loads)
             lines.append("      }")
             if not arc.books_energy:
                 continue
             lines += ["      internal_power () {", f"        related_pin : \"{arc.pin}\";"]
-            for key in ENERGIES:
-                if key not in arc.tables:
-                    raise CharError(f"{cell.name}: {arc.pin} to {output} has no {key}")
-                _check_table(cell.name, f"{arc.pin} to {output}", key, arc.tables[key], slews, loads)
-                lines += _table(key, f"energy_7x7_x{cell.drive}", slews, loads, arc.tables[key], 8)
+            lines += _tables(cell, arc, ENERGIES, f"energy_7x7_x{cell.drive}", slews, loads)
             lines.append("      }")
         lines.append("    }")
     lines.append("  }")

@@ -11,6 +11,15 @@ CASES = Path(__file__).resolve().parent / "cases"
 TEMPLATE = ROOT / "tmpl" / "dense.toml"
 CELLS = ROOT / "cells"
 
+# the kit's thresholds, for hand-made characterisation grids
+THRESHOLDS = {
+    "input_threshold_pct_rise": 50.0, "input_threshold_pct_fall": 50.0,
+    "output_threshold_pct_rise": 50.0, "output_threshold_pct_fall": 50.0,
+    "slew_lower_threshold_pct_rise": 20.0, "slew_lower_threshold_pct_fall": 20.0,
+    "slew_upper_threshold_pct_rise": 80.0, "slew_upper_threshold_pct_fall": 80.0,
+    "slew_derate_from_library": 1.0,
+}
+
 
 def cell_paths():
     return sorted(CELLS.glob("*.stick"))

@@ -4,17 +4,10 @@ from cleat import char, liberty
 from cleat.char import CellResult, CellSpec, CharError, Corner, Grid, Run
 from cleat.function import Function
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, THRESHOLDS
 
 CHAR = CASES / "char"
 TT = Corner("tt", "tt", 1.2, 25.0)
-THRESHOLDS = {
-    "input_threshold_pct_rise": 50.0, "input_threshold_pct_fall": 50.0,
-    "output_threshold_pct_rise": 50.0, "output_threshold_pct_fall": 50.0,
-    "slew_lower_threshold_pct_rise": 20.0, "slew_lower_threshold_pct_fall": 20.0,
-    "slew_upper_threshold_pct_rise": 80.0, "slew_upper_threshold_pct_fall": 80.0,
-    "slew_derate_from_library": 1.0,
-}
 SMALL_GRID = Grid((0.1, 0.4), (0.01, 0.05), THRESHOLDS)
 ONE_POINT = Grid((0.1,), (0.01,), THRESHOLDS)
 

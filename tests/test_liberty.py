@@ -9,16 +9,11 @@ from cleat import liberty as writer
 from cleat.char import ArcResult, CellResult, CellSpec, CharError, Corner, Grid
 from cleat.function import Function
 
+from conftest import THRESHOLDS
+
 TT = Corner("tt", "tt", 1.2, 25.0)
 SS = Corner("ss", "ss", 1.08, 125.0)
 FF = Corner("ff", "ff", 1.32, -40.0)
-THRESHOLDS = {
-    "input_threshold_pct_rise": 50.0, "input_threshold_pct_fall": 50.0,
-    "output_threshold_pct_rise": 50.0, "output_threshold_pct_fall": 50.0,
-    "slew_lower_threshold_pct_rise": 20.0, "slew_lower_threshold_pct_fall": 20.0,
-    "slew_upper_threshold_pct_rise": 80.0, "slew_upper_threshold_pct_fall": 80.0,
-    "slew_derate_from_library": 1.0,
-}
 SMALL_GRID = Grid((0.1, 0.5), (0.01, 0.04), THRESHOLDS)
 CAPACITANCE = {"rise": 0.002, "fall": 0.0018, "rise_low": 0.0019, "rise_high": 0.0021,
                "fall_low": 0.0017, "fall_high": 0.0019}
