@@ -468,16 +468,18 @@ was shown by a run or a calculation or found by reading.
    * - C4
      - Every run steps at most 5 ps through a window of three ramps plus
        8 ns, so its cost is the simulated time times the devices. The five
-       cells take 107.6 s on two workers under ``taskset -c 0,1``, and the
-       stand-ins (a filter at 634 CPU-seconds, a MUX2 at 1,175) extrapolate to
-       about 14 minutes on 2 cores for the ten timing cells of the limits,
+       cells take 155.1 s on two workers (299 CPU-seconds) in ``.ci/run``
+       under ``taskset -c 0,1`` on a clean clone, and the reviewer's
+       stand-ins (a filter at 634 CPU-seconds, a MUX2 at 1,175) extrapolate
+       to about 14 minutes on 2 cores for the ten timing cells of the limits,
        against the plan's 10 minutes.
      - costly
      - None yet. Sizing the hold per cell and corner from a probe run is the
        fix proposed, for the issue that adds the next cells, which must
-       measure the 2-core time again. A maximum step that grows with the ramp
-       saved 7% on the five cells and moved a slew by 1.5 ps, so it was not
-       taken.
+       measure the 2-core time again. A largest step of a 200th of the input
+       ramp, where that exceeds 5 ps, cut the five cells to 211 CPU-seconds
+       but moved one slew of ``cleat_clkbuf_2`` by 1.5 ps (1.3%), so it was
+       left out while the budget has room.
      - ``cleat char`` prints its runs and wall time in ``make check``. The
        stand-in figures are the reviewer's runs and an extrapolation by
        device count.
