@@ -83,12 +83,16 @@ class Run:
 
 # inputs
 
-def load_corners(limits_path):
-    path = Path(limits_path)
+def _toml(path):
     try:
-        data = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise CharError(f"{path}: {error}") from None
+
+
+def load_corners(limits_path):
+    path = Path(limits_path)
+    data = _toml(path)
     corners = []
     for entry in data.get("corner", []):
         try:
@@ -121,10 +125,7 @@ def subckt_ports(netlist_path, cell):
 
 def load_cells(spec_path, extracted_dir):
     path = Path(spec_path)
-    try:
-        data = tomllib.loads(path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise CharError(f"{path}: {error}") from None
+    data = _toml(path)
     cells = []
     for name, entry in data.items():
         role = entry.get("role", "logic")
@@ -144,7 +145,7 @@ def load_cells(spec_path, extracted_dir):
         for pin, function in outputs.items():
             if pin not in ports:
                 raise CharError(f"{path}: {name}: output {pin} is not a port of the netlist")
-            unknown = [name for name in function.inputs if name not in cell.inputs]
+            unknown = [read for read in function.inputs if read not in cell.inputs]
             if unknown:
                 raise CharError(f"{path}: {name}: {pin} reads {', '.join(unknown)}, not an input port")
         missing = [supply for supply in SUPPLIES if supply not in ports]
@@ -201,7 +202,7 @@ def spiceinit(pdk_root):
     return source.read_text().rstrip() + "\n\n* one thread a run, many runs share the cores\nset num_threads=1\n"
 
 
-def header(cell, corner, pdk_root, netlist):
+def header(corner, pdk_root, netlist):
     models = Path(pdk_root) / KIT / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
     return [
         f".lib {models} mos_{corner.process}",
@@ -251,7 +252,7 @@ def arc_deck(cell, corner, grid, pin, output, side, slew, pdk_root, netlist):
     up_fall = threshold["slew_upper_threshold_pct_fall"] / 100 * vdd
 
     lines = [f"* {cell.name} {pin} to {output} at {corner.name}, slew {slew:g} ns, side {when(side) or 'none'}"]
-    lines += header(cell, corner, pdk_root, netlist)
+    lines += header(corner, pdk_root, netlist)
     loads = grid.loads_for(cell.drive)
     expected = []
     for index, load in enumerate(loads):
@@ -296,7 +297,7 @@ def arc_deck(cell, corner, grid, pin, output, side, slew, pdk_root, netlist):
 def leakage_deck(cell, corner, pdk_root, netlist):
     """One instance per input state, operating point only."""
     lines = [f"* {cell.name} leakage at {corner.name}"]
-    lines += header(cell, corner, pdk_root, netlist)
+    lines += header(corner, pdk_root, netlist)
     expected = []
     control = []
     for index, levels in enumerate(states(cell.inputs)):

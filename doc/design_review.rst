@@ -494,7 +494,8 @@ was shown by a run or a calculation or found by reading.
        it causes. The case of a cell 30% slower is not written.
      - ``tests/test_balance_bench.py`` runs the bench on the extracted
        ``cleat_clkbuf_2`` at tt and compares its rise and fall delays with
-       the tt Liberty within 5% (61.0 and 63.7 ps against 61.2 and 64.1 ps).
+       the tt Liberty within 5% (61.0 and 63.7 ps against 60.6 and 63.4 ps in
+       ``pytest -s tests/test_balance_bench.py``).
        Shown before the fix by a run of the bench on the filter stand-in at ss.
    * - C6
      - ``liberty`` and ``verilog`` in the Makefile did not depend on the views

@@ -1,12 +1,12 @@
 # benches/balance.sp at tt on the extracted cleat_clkbuf_2, against the tt Liberty
 
 import os
-import re
-import subprocess
-from pathlib import Path
 
 import pytest
 from liberty.parser import parse_liberty
+
+from cleat import char
+from cleat.char import Corner, Run
 
 from conftest import ROOT
 
@@ -31,27 +31,14 @@ def require(path, target):
 def run_bench(folder):
     """The bench as signoff runs it: models, temperature, vdd and the cell put in around it."""
     require(NETLIST, "make extracted")
-    pdk_root = Path(os.environ["PDK_ROOT"])
-    models = pdk_root / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
+    pdk_root = os.environ["PDK_ROOT"]
     title, body = BENCH.read_text().split("\n", 1)
     body = body.replace("\n.end", EDGE_MEASURES + ".end")
-    deck = "\n".join([title, f".lib {models} mos_tt", f".include {NETLIST}", ".temp 25",
-                      ".param vdd=1.2", body])
-    (folder / "deck.sp").write_text(deck)
-    kit_init = pdk_root / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    (folder / ".spiceinit").write_text(kit_init.read_text() + "\nset num_threads=1\n")
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
-                          capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    assert done.returncode == 0, log[-2000:]
-    values = {}
-    for name in ("rise_clkbuf_2", "fall_clkbuf_2", "cleat_clkbuf_2_pct", "slew_rise", "slew_fall"):
-        match = re.search(rf"^{name}\s*=\s*([-0-9.eE+]+)", log, re.MULTILINE)
-        if not match:
-            pytest.fail(f"the bench printed no {name}:\n{log[-2000:]}")
-        values[name] = float(match.group(1))
-    return values
+    tt = Corner("tt", "tt", 1.2, 25.0)
+    deck = "\n".join([title, *char.header(tt, pdk_root, NETLIST), ".param vdd=1.2", body])
+    names = ["rise_clkbuf_2", "fall_clkbuf_2", "cleat_clkbuf_2_pct", "slew_rise", "slew_fall"]
+    run = char.simulate(Run(folder, deck, names), char.spiceinit(pdk_root), pdk_root=pdk_root)
+    return run.values
 
 
 def interpolate(table, slew, load):
