@@ -1,11 +1,13 @@
 """The cleat command."""
 
 import argparse
+import json
 import os
+import subprocess
 import sys
 from pathlib import Path
 
-from . import block as blocks, build as builder, char, liberty, platform, verilog
+from . import block as blocks, build as builder, char, decks, liberty, platform, verilog
 from .template import load as load_template
 from .compiler import CompileError
 from .rules import KitError
@@ -56,8 +58,17 @@ def main(argv=None):
     usage.add_argument("--netlist", default="block/cleat_block.v", help="the block's netlist")
     usage.add_argument("--template", default="tmpl/dense.toml", help="for the tap cell and pitch")
 
+    drc = commands.add_parser("drc", help="signoff's drc and abutment on a GDS, then the library deck")
+    drc.add_argument("gds", help="the layout, one top cell per library cell")
+    drc.add_argument("--template", default="tmpl/dense.toml")
+    drc.add_argument("--tap-from", default="build/gds",
+                     help="folder of the library's own tap, for a file without one")
+    drc.add_argument("--out", default="build/drc", help="folder for the split files")
+
     args = parser.parse_args(argv)
     try:
+        if args.command == "drc":
+            return _drc(args)
         if args.command == "platform":
             return _platform(args)
         if args.command == "block-check":
@@ -73,7 +84,7 @@ def main(argv=None):
             return 0
         names = builder.build(args.cells, args.template, args.output, kit=args.kit)
     except (CompileError, KitError, StickError, TemplateError, char.CharError,
-            platform.PlatformError, blocks.BlockError) as error:
+            platform.PlatformError, blocks.BlockError, decks.DeckError) as error:
         print(f"cleat: {error}", file=sys.stderr)
         return 1
     print(f"cleat: built {len(names)} cells into {args.output}")
@@ -98,6 +109,44 @@ def _char(args):
     print(f"cleat char: {runs} ngspice runs, {len(cells)} cells, {len(corners)} corners,"
           f" {seconds:.1f} s on {args.jobs} workers")
     return 0
+
+
+def _drc(args):
+    template = load_template(args.template)
+    folder, config, cells = decks.prepare(args.gds, template, args.out, args.tap_from)
+    print(f"cleat drc: {len(cells)} cells of {args.gds} split into {folder}")
+    print(f"cleat drc: signoff run {config} --only drc,abutment", flush=True)
+    passed = _signoff(config, f"drc-{Path(args.gds).stem}")
+
+    findings = decks.run("drc", args.gds, template, run_dir=folder / "deck")
+    for line in decks.table(findings):
+        print(line)
+    report = folder / "deck" / "library.lyrdb"
+    print(f"cleat drc: signoff's drc and abutment {'passed' if passed else 'did not pass'}; "
+          f"decks/library.drc left {len(findings)} findings on {len(cells)} cells ({report})")
+    return 0 if passed and not findings else 1
+
+
+def _signoff(config, name):
+    """Run signoff on a generated configuration, echoing its lines; True when drc and abutment pass."""
+    report = Path("build/signoff") / name / "report.json"
+    if report.exists():
+        report.unlink()
+    try:
+        process = subprocess.Popen(["signoff", "run", str(config), "--only", "drc,abutment"],
+                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    except OSError as error:
+        raise decks.DeckError(f"cannot start signoff: {error.strerror}") from None
+    for line in process.stdout:
+        print(line, end="", flush=True)
+    process.wait()
+    try:
+        checks = json.loads(report.read_text())["checks"]
+        statuses = [checks[check]["status"] for check in ("drc", "abutment")]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        print(f"cleat drc: signoff left no readable verdict in {report} ({error})", flush=True)
+        return False
+    return process.returncode == 0 and all(status == "pass" for status in statuses)
 
 
 def _platform(args):

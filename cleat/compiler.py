@@ -61,9 +61,6 @@ class Dimensions:
         self.psd_width = rule("pSD.a")
         self.psd_to_nactiv = rule("pSD.d")
         self.psd_to_nwell_nactiv = rule("pSD.d1")
-        via = rule("V1.a")
-        self.landing_long = via + 2 * rule("V1.c1")
-        self.landing_short = via + 2 * rule("V1.c")
 
         self.height = nm(template.height)
         self.site = nm(template.site)
@@ -88,6 +85,25 @@ class Dimensions:
         self.pin_tracks = (template["tracks.pin_first"], template["tracks.pin_last"])
         self.tie_inset = nm(template["tap.tie_inset"])
         self.ntie_top_max = nm(template["tap.ntie_top_max"])
+        self.pactiv_keepout = nm(template["keepout.pactiv"])
+        self.psd_keepout = nm(template["keepout.psd"])
+        self.hole_margin = nm(template["tap.hole_margin"])
+        self.landing_long = nm(template["landing.long"])
+        self.landing_short = nm(template["landing.short"])
+
+        # template values that stand for a rule of the kit may be larger, never smaller
+        via = rule("V1.a")
+        floors = (
+            ("keepout.pactiv", self.pactiv_keepout, self.psd_enclosure, "pSD.c"),
+            ("keepout.psd", self.psd_keepout, -(-self.psd_space // 2), "half of pSD.b"),
+            ("tap.hole_margin", self.hole_margin, self.psd_to_nwell_nactiv, "pSD.d1"),
+            ("landing.long", self.landing_long, via + 2 * rule("V1.c1"), "V1.a + 2 V1.c1"),
+            ("landing.short", self.landing_short, via + 2 * rule("V1.c"), "V1.a + 2 V1.c"),
+        )
+        for key, value, floor, source in floors:
+            if value < floor:
+                raise CompileError(f"{template.path}: {key} = {value / 1000} um is under "
+                                   f"{source} ({floor / 1000} um)")
 
         # derived widths
         self.strap = self.landing_short
@@ -400,7 +416,7 @@ class Compiler:
         keep = self.d.keepout[feature.layer]
         if feature.layer == "activ" and feature.net.startswith("p"):
             # a tap's N+ tie opens the pSD beside it, so P diffusion keeps pSD.c inside its own
-            keep = max(keep, self.d.psd_enclosure)
+            keep = max(keep, self.d.pactiv_keepout)
         return keep
 
     def place(self):
@@ -550,14 +566,12 @@ class Compiler:
         for tie in self.stick.ties:
             if tie.row == "n":
                 x0, y0, x1, y1 = self.tie_boxes[tie.row]
-                psd -= db.Region(box(0, y0 - d.psd_to_nwell_nactiv, self.width,
-                                     y1 + d.psd_to_nwell_nactiv))
+                psd -= db.Region(box(0, y0 - d.hole_margin, self.width, y1 + d.hole_margin))
             else:
                 # half of pSD.b from every edge, so islands of neighbouring taps in any
                 # flip stay apart, and the island keeps clear of the neighbours' NFET gates
                 x0, y0, x1, y1 = self.tie_boxes[tie.row]
-                inset = -(-d.psd_space // 2)
-                inset += (-inset) % d.grid
+                inset = d.psd_keepout
                 psd += db.Region(box(inset, inset, self.width - inset, y1 + d.psd_enclosure))
         shapes("pSD.drawing").insert(psd.merged())
 
@@ -586,8 +600,8 @@ class Compiler:
                       f"{d.ntie_top_max / 1000} um", tie.line)
         # the pSD left beside the N+ tie's hole, and the P+ tie's island under the line
         if tie.row == "n":
-            low = d.well_line + d.psd_width + d.psd_to_nwell_nactiv
-            high = d.height + d.psd_over - d.psd_width - d.psd_to_nwell_nactiv
+            low = d.well_line + d.psd_width + d.hole_margin
+            high = d.height + d.psd_over - d.psd_width - d.hole_margin
             if y0 < low:
                 self.fail(f"N+ tie bottom {y0 / 1000} um leaves pSD under pSD.a below its hole "
                           f"(lowest {low / 1000} um)", tie.line)

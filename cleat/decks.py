@@ -1,0 +1,348 @@
+"""Drivers for the library's KLayout decks, and the files that `cleat drc` hands to signoff."""
+
+import shutil
+import subprocess
+import tempfile
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as db
+import klayout.rdb as rdb
+
+from . import lef, rules as kit_rules, template as dense
+
+DECKS = Path(__file__).resolve().parent.parent / "decks"
+
+# categories of decks/library.drc, in the order the deck writes them
+LIBRARY_RULES = (
+    "cell.height",
+    "cell.width",
+    "rail.width",
+    "rail.centre",
+    "well.edge",
+    "implant.edge",
+    "pin.track",
+    "edge.keepout",
+    "flip.keepout",
+    "tap.reach",
+)
+
+# template keys that decks/library.drc reads with Float(), Integer() or as a name
+LIBRARY_KEYS = (
+    "site.width",
+    "site.height",
+    "tracks.pitch",
+    "tracks.pin_first",
+    "tracks.pin_last",
+    "columns.pitch",
+    "columns.offset",
+    "landing.long",
+    "landing.short",
+    "rail.width",
+    "well.line",
+    "well.nwell_overhang",
+    "well.psd_overhang",
+    "keepout.activ",
+    "keepout.pactiv",
+    "keepout.gatpoly",
+    "keepout.cont",
+    "keepout.metal1",
+    "keepout.psd",
+    "tap.cell",
+    "tap.max_cell_sites",
+    "tap.hole_margin",
+)
+
+BOUNDARY = (189, 4)
+METAL1 = (8, 0)
+METAL1_PIN = (8, 2)
+METAL1_TEXT = (8, 25)
+ACTIV = (1, 0)
+
+
+class DeckError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Finding:
+    rule: str
+    cell: str
+    value: float
+    limit: float
+    where: tuple          # (x0, y0, x1, y1) in um, the bounding box of the markers
+    note: str = ""
+
+
+def deck_arguments(template, keys=LIBRARY_KEYS):
+    """-rd pairs for a deck, after checking each key that the deck reads."""
+    values = getattr(template, "values", None)
+    if not isinstance(values, dict):
+        raise DeckError("the decks need a loaded template (cleat.template.load)")
+    arguments = []
+    for key in keys:
+        if key not in values:
+            raise DeckError(f"{template.path}: the template has no {key}, which the deck reads")
+        kind = dense.SCHEMA[key]
+        value = values[key]
+        if kind is str:
+            good = isinstance(value, str) and value != ""
+        elif kind is int:
+            good = isinstance(value, int) and not isinstance(value, bool)
+        else:
+            good = isinstance(value, (int, float)) and not isinstance(value, bool)
+        if not good:
+            raise DeckError(f"{template.path}: {key} = {value!r} is not a {kind.__name__}")
+        arguments += ["-rd", f"{key.replace('.', '_')}={value}"]
+    return arguments
+
+
+def run(kind, gds, template="tmpl/dense.toml", run_dir=None, klayout="klayout"):
+    """Run one deck on a GDS in a KLayout process of its own; return its findings."""
+    if kind != "drc":
+        raise DeckError(f"no deck for {kind!r} yet; decks/library.drc ('drc') is the only one")
+    if not isinstance(template, dense.Template):
+        try:
+            template = dense.load(template)
+        except dense.TemplateError as error:
+            raise DeckError(str(error)) from None
+    arguments = deck_arguments(template)
+    gds = Path(gds)
+    if not gds.is_file():
+        raise DeckError(f"{gds}: no such layout")
+
+    if run_dir is None:
+        root = Path("build/decks")
+        root.mkdir(parents=True, exist_ok=True)
+        run_dir = Path(tempfile.mkdtemp(prefix=f"{kind}-{gds.stem}-", dir=root))
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    report = run_dir / "library.lyrdb"
+    log = run_dir / "library.log"
+    if report.exists():
+        report.unlink()
+
+    command = [klayout, "-b", "-r", str(DECKS / "library.drc"),
+               "-rd", f"gds={gds.resolve()}", "-rd", f"report={report.resolve()}"] + arguments
+    try:
+        done = subprocess.run(command, capture_output=True, text=True)
+    except OSError as error:
+        raise DeckError(f"cannot start {klayout}: {error.strerror}") from None
+    log.write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        tail = "\n".join((done.stdout + done.stderr).strip().splitlines()[-6:])
+        raise DeckError(f"decks/library.drc stopped with exit {done.returncode} on {gds}; "
+                        f"see {log}\n{tail}")
+    return read_report(report, LIBRARY_RULES)
+
+
+def read_report(path, known):
+    """Findings from a report database; anything unexpected in it is an error."""
+    path = Path(path)
+    if not path.is_file():
+        raise DeckError(f"{path}: the deck wrote no report database")
+    database = rdb.ReportDatabase("")
+    try:
+        database.load(str(path))
+    except Exception as error:      # KLayout raises its own RuntimeError text
+        raise DeckError(f"{path}: unreadable report database: {error}") from None
+
+    names = {category.rdb_id(): category.name() for category in database.each_category()}
+    unknown = sorted(set(names.values()) - set(known))
+    if unknown:
+        raise DeckError(f"{path}: unknown categories {', '.join(unknown)}")
+    absent = [name for name in known if name not in names.values()]
+    if absent:
+        raise DeckError(f"{path}: the deck wrote no category for {', '.join(absent)}")
+
+    findings = []
+    for item in database.each_item():
+        rule = names.get(item.category_id())
+        cell = database.cell_by_id(item.cell_id())
+        if rule is None or cell is None:
+            raise DeckError(f"{path}: an item without a known category or cell")
+        value = limit = None
+        note = ""
+        boxes = []
+        for entry in item.each_value():
+            tag = database.tag_name(entry.tag_id) if entry.tag_id else ""
+            if entry.is_float() and tag == "value" and value is None:
+                value = entry.float()
+            elif entry.is_float() and tag == "limit" and limit is None:
+                limit = entry.float()
+            elif entry.is_string() and not note:
+                note = entry.string()
+            elif entry.is_box():
+                boxes.append(entry.box())
+            elif entry.is_polygon():
+                boxes.append(entry.polygon().bbox())
+            else:
+                raise DeckError(f"{path}: {rule} on {cell.name()}: unexpected value "
+                                f"{entry.to_s()}")
+        if value is None or limit is None or not boxes:
+            raise DeckError(f"{path}: {rule} on {cell.name()}: an item without its value, "
+                            f"limit and place")
+        where = boxes[0]
+        for box in boxes[1:]:
+            where = where + box
+        findings.append(Finding(rule, cell.name(), value, limit,
+                                (where.left, where.bottom, where.right, where.top), note))
+    return findings
+
+
+def table(findings):
+    """The findings as text lines, per rule and cell."""
+    if not findings:
+        return []
+    rows = sorted(findings, key=lambda f: (LIBRARY_RULES.index(f.rule)
+                                           if f.rule in LIBRARY_RULES else 99, f.cell, f.where))
+    lines = [f"{'rule':<14} {'cell':<24} {'value':>9} {'limit':>9}  where (um)  note"]
+    for f in rows:
+        where = ",".join(f"{v:g}" for v in f.where)
+        note = f.note.split(": ", 1)[-1].rsplit(" (", 1)[0]
+        lines.append(f"{f.rule:<14} {f.cell:<24} {f.value:>9.4g} {f.limit:>9.4g}  {where}  {note}")
+    return lines
+
+
+# cleat drc: the named file, split for signoff
+
+def _layer(layout, pair):
+    return layout.find_layer(db.LayerInfo(*pair))
+
+
+def _region(cell, layout, pair):
+    index = _layer(layout, pair)
+    if index is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(index)).merged()
+
+
+def cells_of(gds):
+    """The top cells of a GDS, each checked for a prBoundary at the origin."""
+    gds = Path(gds)
+    if not gds.is_file():
+        raise DeckError(f"{gds}: no such file")
+    layout = db.Layout()
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        raise DeckError(f"{gds}: cannot read it as a layout: {error}") from None
+    tops = [cell for cell in layout.top_cells()]
+    if not tops or all(cell.is_empty() for cell in tops):
+        raise DeckError(f"{gds}: the file holds no cell")
+    for cell in tops:
+        boundary = _region(cell, layout, BOUNDARY)
+        if boundary.is_empty():
+            raise DeckError(f"{gds}: cell {cell.name} has no prBoundary ({BOUNDARY[0]}/{BOUNDARY[1]})")
+        box = boundary.bbox()
+        if box.left != 0 or box.bottom != 0:
+            raise DeckError(f"{gds}: the prBoundary of {cell.name} starts at "
+                            f"{box.left * layout.dbu:g},{box.bottom * layout.dbu:g}, not at 0,0")
+    return layout, tops
+
+
+def lef_of(cell, layout, template, source):
+    """A LEF macro of a GDS cell: labelled Metal1 pieces as pins, the rest as OBS."""
+    if abs(layout.dbu - 0.001) > 1e-12:
+        raise DeckError(f"{source}: database unit {layout.dbu} um; our LEF writer needs 0.001 um")
+    box = _region(cell, layout, BOUNDARY).bbox()
+    metal = _region(cell, layout, METAL1)
+    labels = []
+    for pair in (METAL1_TEXT, METAL1_PIN):
+        index = _layer(layout, pair)
+        if index is None:
+            continue
+        shapes = cell.begin_shapes_rec(index)
+        while not shapes.at_end():
+            shape = shapes.shape()
+            if shape.is_text():
+                labels.append((shape.text.string, shapes.trans() * shape.text.trans.disp))
+            shapes.next()
+
+    nets = {}
+    used = set()
+    for name, point in labels:
+        for number, piece in enumerate(metal.each()):
+            if piece.inside(point):
+                nets.setdefault(name, db.Region()).insert(piece)
+                used.add(number)
+    hidden = db.Region()
+    for number, piece in enumerate(metal.each()):
+        if number not in used:
+            hidden.insert(piece)
+    if not hidden.is_empty():
+        nets[""] = hidden
+
+    signals = sorted(name for name in nets if name and name not in lef.POWER)
+    pins = [(name, "INOUT") for name in signals] + \
+        [(name, "INOUT") for name in ("VDD", "VSS") if name in nets]
+    if cell.name == template["tap.cell"]:
+        cell_class = "CORE WELLTAP"
+    elif _region(cell, layout, ACTIV).is_empty():
+        cell_class = "CORE SPACER"
+    else:
+        cell_class = "CORE"
+    metal_by_net = {(name or "_obs"): region for name, region in nets.items()}
+    header = f"# generated by cleat drc from {Path(source).as_posix()}; do not edit\n"
+    return header + lef.preamble() + lef.macro_text(
+        cell.name, box.width(), box.height(), template["site.name"], pins, metal_by_net,
+        cell_class) + "END LIBRARY\n"
+
+
+def prepare(gds, template, out_root="build/drc", tap_fallback="build/gds"):
+    """Split GDS into one file per cell with LEF, and write signoff's configuration for it.
+
+    Returns (folder, configuration path, the file's cell names).
+    """
+    gds = Path(gds)
+    layout, tops = cells_of(gds)
+    name = gds.stem
+    folder = Path(out_root) / name
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+
+    names = []
+    for cell in tops:
+        single = db.Layout()
+        single.dbu = layout.dbu
+        single.create_cell(cell.name).copy_tree(cell)
+        single.write(str(folder / f"{cell.name}.gds"))
+        (folder / f"{cell.name}.lef").write_text(lef_of(cell, layout, template, gds))
+        names.append(cell.name)
+
+    site = template["site.name"]
+    (folder / f"{site}.lef").write_text(lef.site(template))
+
+    tap = template["tap.cell"]
+    tap_cell = []
+    if tap not in names:
+        fallback = Path(tap_fallback) / f"{tap}.gds"
+        if not fallback.is_file():
+            raise DeckError(f"{gds} holds no {tap}, and the library's {fallback} is missing too; "
+                            f"build it with `make cells` or add {tap} to the file")
+        tap_layout, tap_tops = cells_of(fallback)
+        match = [cell for cell in tap_tops if cell.name == tap]
+        if not match:
+            raise DeckError(f"{fallback} holds no cell {tap}")
+        (folder / f"{tap}.lef").write_text(lef_of(match[0], tap_layout, template, fallback))
+        tap_cell = ["", "[[cell]]", f'name = "{tap}"', f'layout = "{fallback.as_posix()}"']
+
+    where = folder.as_posix()
+    cells = ", ".join(f'"{cell}"' for cell in names + ([tap] if tap_cell else []))
+    text = "\n".join([
+        f"# generated by cleat drc from {gds.as_posix()}; do not edit",
+        'kind = "cells"',
+        f'kit = "{kit_rules.KIT}"',
+        f'name = "drc-{name}"',
+        "",
+        "[library]",
+        f"cells = [{cells}]",
+        f'layout = "{where}/{{cell}}.gds"',
+        f'lef = ["{where}/{{cell}}.lef", "{where}/{site}.lef"]',
+        f'tap = "{tap}"',
+        'joined = ["VDD", "VSS"]',
+    ] + tap_cell) + "\n"
+    config = folder / f"{name}.toml"
+    config.write_text(text)
+    return folder, config, names

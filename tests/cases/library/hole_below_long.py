@@ -1,0 +1,7 @@
+"""Plants the pSD hole of cleat_tap 5 nm long under its N+ tie (margin 0.035 um)."""
+
+from edit import Cell
+
+cell = Cell()
+cell.cut("pSD", 0, 2.305, cell.width, 2.31)
+cell.save()

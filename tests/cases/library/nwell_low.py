@@ -1,0 +1,7 @@
+"""Plants the NWell of cleat_inv_1 starting 5 nm under the well line, at 1.315 um."""
+
+from edit import Cell
+
+cell = Cell()
+cell.add("NWell", 0, 1.315, cell.width, 1.32)
+cell.save()
