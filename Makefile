@@ -3,7 +3,8 @@
 PYTHON ?= python3
 VENV := build/venv/cleat
 HDL21 := build/venv/hdl21
-CLEAT := $(VENV)/bin/cleat
+# run from the working tree, so that a patched copy of the project runs its own sources
+CLEAT := $(VENV)/bin/python -m cleat.cli
 TIMED := scripts/timed
 # the block's platform is made at run time outside the repository, one folder per clone
 BLOCK_PLATFORM ?= $(or $(TMPDIR),/tmp)/cleat-platform-$(shell printf %s '$(CURDIR)' | md5sum | cut -c1-8)
@@ -11,7 +12,10 @@ BLOCK_WORK := build/block
 BLOCK_RESULTS := $(BLOCK_WORK)/results/ihp-sg13g2/cleat_block/base
 BLOCK_REPORTS := $(BLOCK_WORK)/reports/ihp-sg13g2/cleat_block/base
 
-.PHONY: all cells netlists extracted liberty verilog views venvs block test signoff check clean
+DECK_FAULT := build/deck-fault
+
+.PHONY: all cells netlists extracted liberty verilog views venvs block test signoff check clean \
+	drc-one-cell deck-fault-gds deck-fault bench-deck
 
 # each view is made from the one before it, in the order that `all` lists
 .NOTPARALLEL:
@@ -68,6 +72,26 @@ block: $(VENV)/.installed
 	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_WORK)/
 	@echo "cleat block: $$(awk 'NR > 1 { n += $$2 } END { print n }' $(BLOCK_WORK)/cell_usage.txt) instances," \
 		"flow $$(cat $(BLOCK_WORK)/flow_seconds) s on $$(nproc) cores"
+
+# cleat drc on one cell with no tap of its own: signoff's drc and abutment, then the library deck
+drc-one-cell: $(VENV)/.installed
+	$(CLEAT) drc build/gds/cleat_inv_1.gds
+
+# a deck fault: the faulty cell, one neighbour and the tap, built alone and judged by cleat drc;
+# no venv prerequisite, because signoff runs this in copies whose timestamps may differ
+deck-fault-gds:
+	$(if $(FAULT),,$(error FAULT must name the fault))
+	$(if $(CELLS),,$(error CELLS must name the faulty cell and its neighbour))
+	rm -rf $(DECK_FAULT)/$(FAULT)
+	$(CLEAT) build cells --template tmpl/dense.toml --only $(CELLS) cleat_tap \
+		-o $(DECK_FAULT)/$(FAULT)/$(FAULT).gds
+
+deck-fault: deck-fault-gds
+	$(CLEAT) drc $(DECK_FAULT)/$(FAULT)/$(FAULT).gds
+
+# the library deck's time against the kit's DRC in signoff, on the same cells
+bench-deck: $(VENV)/.installed
+	$(VENV)/bin/python scripts/bench_deck.py build/lib.gds
 
 # refresh the committed views from a fresh build
 views: cells netlists extracted liberty verilog

@@ -7,8 +7,9 @@ import klayout.db as db
 from . import compiler, lef, rules as kit_rules, stick, template as dense
 
 
-def build(cells_dir, template_path, output, kit=kit_rules.KIT):
-    """Compile every CELL.stick; write the library GDS, one GDS per cell and the LEF views.
+def build(cells_dir, template_path, output, kit=kit_rules.KIT, only=None):
+    """Compile every CELL.stick, or those named in `only`; write the library GDS, one GDS
+    per cell and the LEF views.
 
     Everything lands beside `output` (build/lib.gds gives build/gds and build/lef).
     Returns the list of cell names in build order.
@@ -20,6 +21,11 @@ def build(cells_dir, template_path, output, kit=kit_rules.KIT):
     paths = sorted(Path(cells_dir).glob("*.stick"))
     if not paths:
         raise stick.StickError(f"{cells_dir}: no .stick files")
+    if only:
+        missing = sorted(set(only) - {path.stem for path in paths})
+        if missing:
+            raise stick.StickError(f"{cells_dir}: no stick for {', '.join(missing)}")
+        paths = [path for path in paths if path.stem in only]
 
     library = db.Layout()
     library.dbu = 0.001

@@ -24,6 +24,7 @@ def main(argv=None):
     build.add_argument("--template", required=True, help="the template, e.g. tmpl/dense.toml")
     build.add_argument("-o", "--output", required=True, help="library GDS, e.g. build/lib.gds")
     build.add_argument("--kit", default="ihp-sg13g2")
+    build.add_argument("--only", nargs="+", metavar="CELL", help="compile these cells alone")
 
     characterise = commands.add_parser("char", help="characterise the extracted cells into Liberty")
     characterise.add_argument("--cells", default="char/cells.toml", help="functions, drives and roles")
@@ -82,7 +83,7 @@ def main(argv=None):
             written = verilog.write(args.liberty, args.output)
             print(f"cleat: wrote {len(written)} Verilog models into {args.output}")
             return 0
-        names = builder.build(args.cells, args.template, args.output, kit=args.kit)
+        names = builder.build(args.cells, args.template, args.output, kit=args.kit, only=args.only)
     except (CompileError, KitError, StickError, TemplateError, char.CharError,
             platform.PlatformError, blocks.BlockError, decks.DeckError) as error:
         print(f"cleat: {error}", file=sys.stderr)

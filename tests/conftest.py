@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from cleat import compiler, rules as kit_rules, stick, template as dense
+from cleat import build as builder, compiler, rules as kit_rules, stick, template as dense
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -42,3 +42,11 @@ def compile_case(template, rules):
         parsed = stick.parse(CASES / name)
         return compiler.compile_stick(parsed, template, rules)
     return run
+
+
+@pytest.fixture(scope="session")
+def library(tmp_path_factory):
+    """The library built from cells/ into a folder of its own: lib.gds, gds/ and lef/."""
+    out = tmp_path_factory.mktemp("library")
+    builder.build(CELLS, TEMPLATE, out / "lib.gds")
+    return out

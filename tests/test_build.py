@@ -101,3 +101,15 @@ def test_views_of_removed_cells_are_cleared(tmp_path):
     assert (tmp_path / "lef" / "notes.txt").exists()
     assert sorted(path.stem for path in (tmp_path / "gds").glob("*.gds")) == \
         [path.stem for path in cell_paths()]
+
+
+def test_only_named_cells_are_built(tmp_path):
+    assert build("--only", "cleat_inv_1", "cleat_tap", "-o", str(tmp_path / "lib.gds")) == 0
+    assert listing(tmp_path) == ["gds/cleat_inv_1.gds", "gds/cleat_tap.gds", "lef/cleat_dense_site.lef",
+                                 "lef/cleat_inv_1.lef", "lef/cleat_tap.lef", "lib.gds"]
+
+
+def test_only_a_cell_without_stick_fails(tmp_path, capsys):
+    assert build("--only", "cleat_inv_1", "cleat_nand2_1", "-o", str(tmp_path / "lib.gds")) == 1
+    assert "no stick for cleat_nand2_1" in capsys.readouterr().err
+    assert not (tmp_path / "lib.gds").exists()

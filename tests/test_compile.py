@@ -1,9 +1,11 @@
+import re
+
 import klayout.db as db
 import pytest
 
-from cleat import compiler, stick
+from cleat import compiler, stick, template as dense
 
-from conftest import cell_paths
+from conftest import CELLS, cell_paths
 
 NM = 1000
 COLUMN = 480
@@ -190,3 +192,33 @@ def test_filler_holds_rails_and_wells_only(template, rules, sites):
     expected = db.Region([db.Box(0, -140, width, 140), db.Box(0, 2800, width, 3080)])
     assert (rails ^ expected).is_empty()
     assert sorted(result.metal) == ["VDD", "VSS"]
+
+
+# template values that stand for a kit rule: at the rule passes, 5 nm under fails
+
+@pytest.mark.parametrize("key, floor, rule", [
+    ("keepout.pactiv", 0.18, "pSD.c"),
+    ("keepout.psd", 0.155, "pSD.b"),
+    ("tap.hole_margin", 0.03, "pSD.d1"),
+    ("landing.long", 0.29, "V1.c1"),
+    ("landing.short", 0.21, "V1.c"),
+])
+def test_template_value_under_its_rule_fails(template, rules, key, floor, rule):
+    parsed = stick.parse(CELLS / "cleat_tap.stick")
+    at = dense.Template(template.path, dict(template.values, **{key: floor}))
+    compiler.compile_stick(parsed, at, rules)
+    under = dense.Template(template.path, dict(template.values, **{key: round(floor - 0.005, 3)}))
+    with pytest.raises(compiler.CompileError, match=rf"{re.escape(key)} .* under .*{re.escape(rule)}"):
+        compiler.compile_stick(parsed, under, rules)
+
+
+def test_tap_is_drawn_from_the_template_keys(template, rules):
+    parsed = stick.parse(CELLS / "cleat_tap.stick")
+    wider = dense.Template(template.path, dict(template.values, **{"keepout.psd": 0.2,
+                                                                   "tap.hole_margin": 0.035}))
+    layout, cell, _ = compiler.compile_stick(parsed, wider, rules)
+    psd = db.Region(cell.shapes(layout.layer(14, 0))).merged()
+    island = [p.bbox() for p in psd.each() if p.bbox().top < 1320]
+    assert [(b.left, b.bottom, b.right) for b in island] == [(200, 200, 760)]
+    hole = db.Region(db.Box(0, 1320, 960, 2990)) - psd
+    assert [(b.bottom, b.top) for b in (p.bbox() for p in hole.each())] == [(2305, 2675)]

@@ -91,13 +91,6 @@ def _deck_direct(gds, arguments, folder):
 
 
 @pytest.fixture(scope="session")
-def library(tmp_path_factory):
-    out = tmp_path_factory.mktemp("library")
-    builder.build(CELLS, TEMPLATE, out / "lib.gds")
-    return out
-
-
-@pytest.fixture(scope="session")
 def outcomes(library, tmp_path_factory):
     """Every case that starts KLayout, run at once on the cores this process may use."""
     root = tmp_path_factory.mktemp("deck_cases")
