@@ -116,6 +116,7 @@ check:
 	$(TIMED) verilog $(MAKE) --no-print-directory verilog
 	$(TIMED) block $(MAKE) --no-print-directory block
 	$(TIMED) pytest $(MAKE) --no-print-directory test
+	$(TIMED) drc-one-cell $(MAKE) --no-print-directory drc-one-cell
 	$(TIMED) signoff $(MAKE) --no-print-directory signoff
 	@echo "signoff/pending:"
 	@cat signoff/pending

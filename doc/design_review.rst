@@ -101,8 +101,9 @@ tap, drawn by hand to the fixed plan, which is not part of the project.
      - wrong result
      - The rule allows pSD below the line only around P+ ties, and a hole above
        it only around N+ ties.
-     - Not built yet. The library deck's clean tap case and a case with a pSD
-       island beside a tie will cover it when the deck is built.
+     - The clean library case of tests/test_library_deck.py (the built tap
+       passes ``implant.edge``), and ``psd_island_no_tie``, a second island
+       beside the tap's P+ tie, which fails it.
    * - R8
      - Cases of ±5 nm on a centred 0.30 um rail fall off the 5 nm grid, so the
        kit's off-grid check fires first. A 0.305 um rail also arms M1.e, and a
@@ -111,8 +112,11 @@ tap, drawn by hand to the fixed plan, which is not part of the project.
      - Rails of 0.28 um, never above 0.30 um. Width cases of 0.27 and 0.29 um,
        tap reach stated in sites (56 passes, 57 fails), and every test asserts
        which rule fired.
-     - The template's 0.28 um rail in ``tmpl/dense.toml``. The width cases come
-       later with the library deck.
+     - The template's 0.28 um rail in ``tmpl/dense.toml``. The deck's cases
+       ``rail_vss_027``, ``rail_vss_029``, ``rail_vdd_029``, ``sites_56`` and
+       ``sites_57`` in tests/test_library_deck.py, each of which asserts the
+       rule that fired and that no other did. The ``rail_width`` fault in
+       signoff, where the kit's drc and abutment pass the 0.27 um rail.
    * - R9
      - A template value passed to a deck with ``-rd`` that is missing or garbled
        (``0,30``) reads as 0, so the keep-outs and ``pair.apart`` pass
@@ -120,8 +124,10 @@ tap, drawn by hand to the fixed plan, which is not part of the project.
      - wrong result
      - Decks read values with ``Float()``, the driver checks every key before
        it starts KLayout, and a non-zero exit or a missing report is a failure.
-     - Not built yet. Cases for a dropped key and a garbled value, both of which
-       must fail, will cover it when the library deck is built.
+     - ``test_deck_stops_without_a_value``, ``test_deck_stops_on_a_garbled_value``
+       and ``test_driver_refuses_the_template`` (the ``drop_rail_width`` and
+       ``garbled_rail_width`` patches) in tests/test_library_deck.py; the
+       report tests there for a missing, garbled or incomplete database.
    * - R10
      - The kit's ``.spiceinit`` lets ngspice start its own threads. Two runs on
        two cores took 12 s instead of 0.3 s, which breaks the 60-minute CI
@@ -182,8 +188,9 @@ Second review
 -------------
 
 Four more cases were found by reading the plan. None was simulated. Each part
-has a rule written for it, and none of the parts is built yet, so every case is
-listed as a pending row in ``signoff/pending`` until its part arrives.
+has a rule written for it, and each case stays under the pending rows of its
+part until the part is built. ``cleat drc`` is built, so S1 now names its run
+and keeps only the pending row of ``cleat lvs``.
 
 .. list-table::
    :header-rows: 1
@@ -203,8 +210,10 @@ listed as a pending row in ``signoff/pending`` until its part arrives.
      - wrong result
      - The driver runs signoff with a configuration generated for the named GDS
        and netlists, or exits non-zero and prints no verdict.
-     - not built yet
-     - ``deck:library``, ``deck:pairing``
+     - ``cleat drc`` built. A copy of ``build/lib.gds`` with two Metal1
+       wires 0.10 um apart failed signoff's drc on M1.b through
+       ``cleat drc`` (doc/library_rules.rst). ``cleat lvs`` is not built yet.
+     - ``deck:pairing``
    * - S2
      - Timing-driven placement in a user's block can remove ``cleat_clkfilt_2``
        as a plain buffer, since only our own block sets dont_touch, and repair
@@ -271,8 +280,11 @@ calculation or found by reading.
      - The template gains ``keepout.pactiv = 0.18``, read by the compiler and
        the library deck, with ``edge.keepout`` cases at 0.18 um (passes) and
        0.175 um (fails) beside a tap.
-     - None yet. Shown by kit DRC on rows with taps: P strips set back to
-       0.105 um gave three pSD.c edges, and at 0.18 um none.
+     - ``keepout.pactiv`` in ``tmpl/dense.toml``. The cases ``pactiv_at``
+       (0.18 um passes) and ``pactiv_past`` (0.175 um fails ``edge.keepout``)
+       judge the cell alone, and the kit's pSD.c beside a tap is signoff's
+       abutment. ``test_template_value_under_its_rule_fails`` in
+       tests/test_compile.py.
    * - L2
      - ``edge.keepout`` and ``flip.keepout`` exempt pSD, but the tap's P+
        island must keep 0.155 um from every edge. An island 0.075 um from the
@@ -281,8 +293,10 @@ calculation or found by reading.
      - wrong result
      - Both rules treat pSD below the well line as a layer with a half-space
        of 0.155 um (half of pSD.b), from a new template key.
-     - None yet. Both islands were shown failing by kit DRC on rows with taps
-       and become deck cases.
+     - ``keepout.psd`` in ``tmpl/dense.toml``, read by the compiler for the
+       island and by both rules. The cases ``island_left_past``,
+       ``island_right_past`` and ``island_bottom_past`` (0.15 um fails) and
+       the clean tap (0.155 um passes).
    * - L3
      - ``implant.edge`` allows a pSD hole around N+ ties and pSD below the
        line that encloses P+ ties. The drawn hole spans the tap's width and
@@ -293,8 +307,11 @@ calculation or found by reading.
      - The template carries the hole margin (pSD.d1) and the island inset, and
        the rule accepts the full-width band around each N+ tie and the inset
        box that holds a P+ tie.
-     - None yet. Found by reading. The clean tap as drawn joins the
-       ``implant.edge`` cases of R7.
+     - ``tap.hole_margin`` and ``keepout.psd`` in ``tmpl/dense.toml``. The
+       clean tap passes ``implant.edge``, and ``hole_below_short``,
+       ``hole_below_long``, ``hole_above_short`` and ``hole_above_long``
+       (margins of 0.025 and 0.035 um) fail it.
+       ``test_tap_is_drawn_from_the_template_keys`` in tests/test_compile.py.
    * - L4
      - A tie's ``y=`` is checked only against the N+ tie top of 2.71 um.
        Beside the full-width hole an N+ tie bottom under 1.66 um leaves pSD
@@ -408,7 +425,10 @@ calculation or found by reading.
      - wrong result
      - ``pin.track`` and ``lef.pin_track`` accept the landing in either
        orientation, as the kit's Via1_XX and Via1_YY vias do.
-     - None yet. Found by reading the built layout.
+     - ``pin.track`` accepts either orientation. The built ``cleat_inv_1``
+       passes with Y's vertical landing, and ``pin_y_left`` and
+       ``pin_y_right`` fail it 5 nm off. ``lef.pin_track`` belongs to the QA
+       deck, which is not built yet.
    * - L14
      - A tapcell run on five rows with ``-distance 14`` and ``cleat_tap`` as
        end cap put taps 27.84 um apart in inner rows but every 13.44 um in the
@@ -420,6 +440,86 @@ calculation or found by reading.
        equal to its mirror image.
      - None yet. Shown by one OpenROAD tapcell run. Signoff ``routed`` once
        the block is built.
+
+Review of the revised plan
+--------------------------
+
+Drawing the first cells changed the plan, and one reviewer with no part in it
+read the requirements and the revised plan (Design review of the architecture,
+Review of the revision after the first layouts). The faults came from a signoff
+run (A1), a timed kit DRC run with arithmetic (A4), a calculation (A3) and
+reading (A2, A5). Rows whose part is not built yet name the part and its
+pending rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 9 28 30
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - A1
+     - Signoff's ``arcs`` check does not simulate ``min_pulse_width`` on a cell
+       whose function copies its input. A kit buffer given a 5 ns minimum
+       pulse width passed every item, so a filter Liberty with the high and
+       low widths swapped, or doubled, would pass CI.
+     - wrong result
+     - Our own test compares each corner's ``min_pulse_width`` high and low
+       with the glitch bench. ``arcs`` no longer counts as cover for R4.
+     - Not built yet. It comes with the filter's glitch bench and Liberty
+       (pending rows ``cell:cleat_clkfilt_2``, ``study:glitch_window``), with
+       planted Liberty files (swapped and doubled) that the test must fail.
+   * - A2
+     - A filter whose A or B crosses a block on a Metal2 jumper looks, to a
+       pairing deck that stops at Metal1, like an undriven delay stage with no
+       path from A to B. Taken as clean it passes any layout, and inputs tied
+       together in Metal2 pass ``pair.distinct``.
+     - blocks
+     - The pairing deck extracts through Via1 and Metal2 and fails when A does
+       not reach B through a delay stage. The compiler's two-net check merges
+       Via1 and Metal2 as well.
+     - Not built yet. The filter (``cell:cleat_clkfilt_2``) brings the
+       compiler's check with a jumper that shorts two nets, and the pairing
+       deck (``deck:pairing``, ``fault:filter_inputs_tied``) brings a clean
+       case that crosses on Metal2.
+   * - A3
+     - At ff the low glitches were swallowed up to 500 ps and the high ones up
+       to 565 ps. Taking the gray band from the polarity that needs the longer
+       pulse gives 3%, while the weaker polarity's band is 9%.
+     - wrong result
+     - Each polarity's gray band is taken as a share of that polarity's own
+       window, and the larger share is reported.
+     - Not built yet. The glitch bench (``cleat:spec:filter_gray``) brings
+       bench tests with unequal bands in both orders.
+   * - A4
+     - Every fault command runs twice, and ``cleat drc`` over the whole library
+       runs the kit's deck twice (drc and abutment). Seven such faults cost
+       minutes of kit DRC, against about one minute of slack on two cores.
+     - costly
+     - Each fault command judges a small GDS of the faulty cell, one neighbour
+       and the tap, and CI's time on two cores is measured whenever a step is
+       added.
+     - The four deck faults in ``signoff/cleat.toml`` run ``make deck-fault``
+       on ``cleat_inv_1``, ``cleat_buf_4`` and ``cleat_tap``. The faults check
+       took 132 s on 8 cores on 9ae90c2, and each closing note gives
+       ``.ci/run``'s time on all cores and on two.
+   * - A5
+     - ``cleat drc`` on a GDS of one cell wrote a configuration without a tap.
+       Naming ``cleat_tap`` there finds no layout, which fails the check, and
+       naming none reports an untied well and substrate (R15). ``cleat lvs``
+       has the same fault.
+     - blocks
+     - When the named file has no ``cleat_tap``, the configuration uses the
+       library's ``build/gds/cleat_tap.gds``, and the command stops and names
+       the tap when that file is missing too.
+     - ``test_one_cell_takes_the_library_tap``,
+       ``test_no_tap_anywhere_stops_and_names_it`` and
+       ``test_command_stops_without_a_tap`` in tests/test_drc_command.py, and
+       the ``drc-one-cell`` step of ``make check``, which runs
+       ``cleat drc build/gds/cleat_inv_1.gds`` through signoff. ``cleat lvs``
+       is not built yet (``deck:pairing``).
 
 Review of the characterisation
 ------------------------------

@@ -283,7 +283,10 @@ Pin pads
 Every signal pin holds a Via1 landing on its column and track. Via1 is V1.a
 (0.19 um) square, and Metal1 encloses it by V1.c1 (0.05 um) at two opposite
 ends and V1.c (0.01 um) at the other two sides, so the landing is
-0.19 + 0.10 = 0.29 um by 0.19 + 0.02 = 0.21 um. That is only 0.061 um², under
+0.19 + 0.10 = 0.29 um by 0.19 + 0.02 = 0.21 um. The template holds the two
+sides as ``landing.long`` and ``landing.short``, which the compiler and the
+library deck read, and the compiler refuses a template whose landing is
+smaller than the kit's Via1 rules give. That is only 0.061 um², under
 M1.d (0.09 um²), so a pad must be larger than its landing. At 0.21 um wide it
 must be at least 0.43 um long (0.0903 um²). The pad of A on the drive-1
 inverter runs from x = 0.14 to 0.625 um and y = 1.155 to 1.365 um
@@ -318,6 +321,12 @@ exempt, and NWell and pSD run the full width with their own overhangs.
    * - Metal1
      - 0.09
      - M1.b (0.18)
+   * - P+ Activ, sides only (``keepout.pactiv``)
+     - 0.18
+     - pSD.c, see below
+   * - pSD under the well line (``keepout.psd``)
+     - 0.155
+     - pSD.b (0.31), for the tap's island
 
 The rules between layers then hold across an edge with room. GatPoly to a
 neighbour's Activ is at least 0.09 + 0.105 = 0.195 um (Gat.d, 0.07 um), and Cont
@@ -332,7 +341,9 @@ P+ Activ keeps 0.18 um (pSD.c) from the left and right edges, more than the
 Activ keep-out. The tap opens pSD over its full width around its N+ tie (see
 below), so a neighbour's PMOS beside a tap finds no pSD across the edge at that
 height and must be enclosed by its own pSD. The compiler applies this to every
-P strip, and N strips keep the plain 0.105 um.
+P strip, and N strips keep the plain 0.105 um. The value is the template key
+``keepout.pactiv``, so the library deck checks the same number, and the
+compiler refuses a template that sets it under pSD.c.
 
 Taps
 ----
@@ -420,6 +431,12 @@ sides failed pSD.b between two taps.
    * - pSD island
      - 0.155 to 0.805
      - 0.155 to 0.78
+
+The hole's margin beyond the tie (0.03 um) is the template key
+``tap.hole_margin`` and the island's inset (0.155 um) is ``keepout.psd``. The
+compiler draws the tap from them and refuses values under pSD.d1 and half of
+pSD.b, and the library deck's ``implant.edge`` and keep-out rules check the
+drawn tap against the same keys.
 
 LU.a and LU.b allow 20 um from any P+ Activ in NWell or N+ Activ in PWell to a
 tie. Taps are placed at both ends of every row and at most 28 um apart, so no

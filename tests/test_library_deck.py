@@ -146,6 +146,22 @@ def outcomes(library, tmp_path_factory):
         layout.write(str(folder / "cleat_inv_1.gds"))
         return decks.run("drc", folder / "cleat_inv_1.gds", template, run_dir=folder / "deck")
 
+    def browser():
+        # the report attached to a layout view over its GDS, as the marker browser shows it
+        case = root / "rail_vss_027"
+        script = root / "browser.rb"
+        script.write_text(
+            "view = RBA::LayoutView.current\n"
+            "db = view.rdb(0)\n"
+            "layout = view.cellview(0).layout\n"
+            "db.each_item { |item| name = db.cell_by_id(item.cell_id).name\n"
+            "  puts \"#{db.category_by_id(item.category_id).name} #{name} #{layout.has_cell?(name)}\" }\n")
+        done = subprocess.run(["klayout", "-z", str(case / "cleat_inv_1.gds"), "-m",
+                               str(case / "deck" / "library.lyrdb"), "-r", str(script)],
+                              capture_output=True, text=True,
+                              env=dict(os.environ, QT_QPA_PLATFORM="offscreen"))
+        return done.returncode, done.stdout
+
     tasks = {name: (edit, name, cell) for name, cell, *_ in EDITS}
     tasks.update({name: (patched, name, cell) for name, cell, *_ in PATCHES})
     tasks.update({"clean": (clean,), "without_rail_width": (without_rail_width,),
@@ -160,6 +176,7 @@ def outcomes(library, tmp_path_factory):
 
     with ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool:
         results = dict(zip(tasks, pool.map(attempt, tasks.values())))
+    results["browser"] = attempt((browser,))
     return results
 
 
@@ -200,6 +217,12 @@ def test_case_files_say_what_they_plant():
         if path.suffix in (".py", ".patch") and path.stem != "edit":
             first = path.read_text().lstrip('"').splitlines()[0]
             assert first.startswith(("Plants", "Moves", "Extends", "Adds")), path.name
+
+
+def test_report_opens_over_its_layout(outcomes):
+    status, out = outcomes["browser"]
+    assert status == 0
+    assert out.split() == ["rail.width", "cleat_inv_1", "true"]
 
 
 # hand-worked values of doc/library_rules.rst

@@ -14,7 +14,7 @@ descriptions.
 | command | what it does |
 | --- | --- |
 | `make` | builds the library from source: virtual environments, netlists in `build/netlists/`, `build/lib.gds`, one GDS per cell in `build/gds/`, LEF in `build/lef/`, the extracted netlists in `build/extracted/`, Liberty at each corner in `build/liberty/`, Verilog models in `build/verilog/`, and the routed block in `build/block/` |
-| `make check` | everything `make` does, then the tests (pytest) and `signoff run signoff/cleat.toml`; it prints how long each step took and the pending list, and fails when signoff fails |
+| `make check` | everything `make` does, then the tests (pytest), `cleat drc` on a one-cell GDS and `signoff run signoff/cleat.toml`; it prints how long each step took and the pending list, and fails when signoff fails |
 
 `make views` copies the fresh LEF, netlists, Liberty and Verilog into the committed `lef/`,
 `netlists/`, `liberty/` and `verilog/`, which signoff's `rebuilt` check compares with the ones just
@@ -23,6 +23,11 @@ built. The compiler alone is `cleat build cells --template tmpl/dense.toml -o bu
 one single-threaded run per worker on every core, and prints how many runs it made and how long
 they took. `cleat views build/liberty/cleat_dense_tt.lib` writes the Verilog models. The
 characterisation is described in doc/characterisation.rst.
+`cleat drc FILE.gds` judges any GDS of library cells: it splits the file under `build/drc/`,
+runs `signoff run ... --only drc,abutment` on the split cells (the kit's DRC and abutment), then
+runs the library deck `decks/library.drc`, prints its findings per rule and cell, and exits
+non-zero when either left something. `make bench-deck` times the deck against the kit's DRC.
+doc/library_rules.rst gives the rules, their cases and a worked finding.
 `make block` places and routes `block/cleat_block.v` with the OpenROAD flow scripts on a platform
 that `cleat platform` makes at run time outside the repository. It fails when the routed block
 lacks any row cell, and prints the block's instance count and flow time. doc/block.rst describes
@@ -55,13 +60,14 @@ cut while the pending list holds a row.
 | --- | --- |
 | `cells/` | stick diagrams, one per cell |
 | `block/` | the routed block: structural netlist, SDC, flow configuration and its Tcl hooks |
-| `cleat/` | template and rule loaders, stick parser, compiler, LEF writer, characteriser, Liberty and Verilog writers, the block's platform and usage check, the `cleat` command |
+| `cleat/` | template and rule loaders, stick parser, compiler, LEF writer, characteriser, Liberty and Verilog writers, the block's platform and usage check, the deck driver, the `cleat` command |
+| `decks/` | the library deck, a KLayout Ruby DRC script that `cleat drc` runs in batch |
 | `char/` | each cell's output functions, drive and role, for the characteriser |
 | `benches/` | signoff's own benches (the clock cells' rise and fall balance) |
 | `schematics/` | Hdl21 schematics and their netlister |
 | `tmpl/` | the dense template |
 | `lef/`, `netlists/`, `liberty/`, `verilog/` | committed views, each first line naming its generator |
 | `signoff/` | signoff configuration, locked limits and the pending list |
-| `doc/` | the template's budget, the characterisation, the routed block and the design review table |
-| `tests/` | pytest cases, with their own inputs in `tests/cases/` and planted faults in `tests/faults/` |
-| `scripts/` | the step timer of `make check`, and `block_probe.sh`, which routes the block in a patched copy |
+| `doc/` | the template's budget, the library rules, the characterisation, the routed block and the design review table |
+| `tests/` | pytest cases, with their own inputs in `tests/cases/` (the deck's cases in `tests/cases/library/`) and planted faults in `tests/faults/` |
+| `scripts/` | the step timer of `make check`, `block_probe.sh`, which routes the block in a patched copy, and `bench_deck.py`, the deck's benchmark |
