@@ -99,6 +99,8 @@ class Dimensions:
             ("tap.hole_margin", self.hole_margin, self.psd_to_nwell_nactiv, "pSD.d1"),
             ("landing.long", self.landing_long, via + 2 * rule("V1.c1"), "V1.a + 2 V1.c1"),
             ("landing.short", self.landing_short, via + 2 * rule("V1.c"), "V1.a + 2 V1.c"),
+            ("keepout.via1", nm(template["keepout.via1"]), -(-rule("V1.b") // 2), "half of V1.b"),
+            ("keepout.metal2", nm(template["keepout.metal2"]), -(-rule("Mn.b") // 2), "half of Mn.b"),
         )
         for key, value, floor, source in floors:
             if value < floor:

@@ -48,6 +48,8 @@ LIBRARY_KEYS = (
     "keepout.cont",
     "keepout.metal1",
     "keepout.psd",
+    "keepout.via1",
+    "keepout.metal2",
     "tap.cell",
     "tap.max_cell_sites",
     "tap.hole_margin",
@@ -57,7 +59,11 @@ BOUNDARY = (189, 4)
 METAL1 = (8, 0)
 METAL1_PIN = (8, 2)
 METAL1_TEXT = (8, 25)
+VIA1 = (19, 0)
+METAL2 = (10, 0)
 ACTIV = (1, 0)
+# cleat drc marks the folders it made, and empties no other
+MARK = ".cleat-drc"
 
 
 class DeckError(Exception):
@@ -110,6 +116,7 @@ def run(kind, gds, template="tmpl/dense.toml", run_dir=None, klayout="klayout"):
     gds = Path(gds)
     if not gds.is_file():
         raise DeckError(f"{gds}: no such layout")
+    _, library = cells_of(gds)
 
     if run_dir is None:
         root = Path("build/decks")
@@ -133,11 +140,14 @@ def run(kind, gds, template="tmpl/dense.toml", run_dir=None, klayout="klayout"):
         tail = "\n".join((done.stdout + done.stderr).strip().splitlines()[-6:])
         raise DeckError(f"decks/library.drc stopped with exit {done.returncode} on {gds}; "
                         f"see {log}\n{tail}")
-    return read_report(report, LIBRARY_RULES)
+    return read_report(report, LIBRARY_RULES, [cell.name for cell in library])
 
 
-def read_report(path, known):
-    """Findings from a report database; anything unexpected in it is an error."""
+def read_report(path, known, cells=None):
+    """Findings from a report database; anything unexpected in it is an error.
+
+    With `cells`, the database must list exactly those cells as judged.
+    """
     path = Path(path)
     if not path.is_file():
         raise DeckError(f"{path}: the deck wrote no report database")
@@ -154,6 +164,12 @@ def read_report(path, known):
     absent = [name for name in known if name not in names.values()]
     if absent:
         raise DeckError(f"{path}: the deck wrote no category for {', '.join(absent)}")
+
+    if cells is not None:
+        judged = sorted(cell.name() for cell in database.each_cell())
+        if judged != sorted(cells):
+            raise DeckError(f"{path}: the deck judged {', '.join(judged) or 'no cell'}, "
+                            f"not {', '.join(sorted(cells))}")
 
     findings = []
     for item in database.each_item():
@@ -218,7 +234,11 @@ def _region(cell, layout, pair):
 
 
 def cells_of(gds):
-    """The top cells of a GDS, each checked for a prBoundary at the origin."""
+    """The library cells of a GDS: every cell with a prBoundary of its own.
+
+    A top cell without one (a row, say) is an error, because it would hide the cells it
+    places from the split and from the deck.
+    """
     gds = Path(gds)
     if not gds.is_file():
         raise DeckError(f"{gds}: no such file")
@@ -227,18 +247,32 @@ def cells_of(gds):
         layout.read(str(gds))
     except RuntimeError as error:
         raise DeckError(f"{gds}: cannot read it as a layout: {error}") from None
-    tops = [cell for cell in layout.top_cells()]
+    tops = list(layout.top_cells())
     if not tops or all(cell.is_empty() for cell in tops):
         raise DeckError(f"{gds}: the file holds no cell")
+    index = _layer(layout, BOUNDARY)
+
+    def owns_boundary(cell):
+        return index is not None and not cell.shapes(index).is_empty()
+
     for cell in tops:
-        boundary = _region(cell, layout, BOUNDARY)
-        if boundary.is_empty():
-            raise DeckError(f"{gds}: cell {cell.name} has no prBoundary ({BOUNDARY[0]}/{BOUNDARY[1]})")
-        box = boundary.bbox()
-        if box.left != 0 or box.bottom != 0:
-            raise DeckError(f"{gds}: the prBoundary of {cell.name} starts at "
-                            f"{box.left * layout.dbu:g},{box.bottom * layout.dbu:g}, not at 0,0")
-    return layout, tops
+        if not owns_boundary(cell):
+            raise DeckError(f"{gds}: cell {cell.name} has no prBoundary "
+                            f"({BOUNDARY[0]}/{BOUNDARY[1]}) of its own")
+    library = sorted((cell for cell in layout.each_cell() if owns_boundary(cell)),
+                     key=lambda cell: cell.name)
+    return layout, library
+
+
+def _alone(cell, layout):
+    """A layout of one cell and what it places, moved so that its prBoundary starts at 0,0."""
+    frame = db.Region(cell.shapes(_layer(layout, BOUNDARY))).bbox()
+    single = db.Layout()
+    single.dbu = layout.dbu
+    top = single.create_cell(cell.name)
+    top.copy_tree(cell)
+    top.transform(db.Trans(-frame.left, -frame.bottom))
+    return single, top
 
 
 def lef_of(cell, layout, template, source):
@@ -246,6 +280,8 @@ def lef_of(cell, layout, template, source):
     if abs(layout.dbu - 0.001) > 1e-12:
         raise DeckError(f"{source}: database unit {layout.dbu} um; our LEF writer needs 0.001 um")
     box = _region(cell, layout, BOUNDARY).bbox()
+    if box.left != 0 or box.bottom != 0:
+        raise DeckError(f"{source}: {cell.name} must be moved to the origin before its LEF is written")
     metal = _region(cell, layout, METAL1)
     labels = []
     for pair in (METAL1_TEXT, METAL1_PIN):
@@ -284,9 +320,10 @@ def lef_of(cell, layout, template, source):
         cell_class = "CORE"
     metal_by_net = {(name or "_obs"): region for name, region in nets.items()}
     header = f"# generated by cleat drc from {Path(source).as_posix()}; do not edit\n"
+    above = [("Via1", _region(cell, layout, VIA1)), ("Metal2", _region(cell, layout, METAL2))]
     return header + lef.preamble() + lef.macro_text(
         cell.name, box.width(), box.height(), template["site.name"], pins, metal_by_net,
-        cell_class) + "END LIBRARY\n"
+        cell_class, above) + "END LIBRARY\n"
 
 
 def prepare(gds, template, out_root="build/drc", tap_fallback="build/gds"):
@@ -295,20 +332,23 @@ def prepare(gds, template, out_root="build/drc", tap_fallback="build/gds"):
     Returns (folder, configuration path, the file's cell names).
     """
     gds = Path(gds)
-    layout, tops = cells_of(gds)
+    layout, library = cells_of(gds)
     name = gds.stem
     folder = Path(out_root) / name
+    if folder.resolve() in gds.resolve().parents:
+        raise DeckError(f"{gds} lies inside {folder}, which cleat drc empties; move it or give --out")
     if folder.exists():
+        if not (folder / MARK).is_file():
+            raise DeckError(f"{folder} exists and was not made by cleat drc; remove it or give --out")
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
+    (folder / MARK).write_text(f"made by cleat drc from {gds.as_posix()}\n")
 
     names = []
-    for cell in tops:
-        single = db.Layout()
-        single.dbu = layout.dbu
-        single.create_cell(cell.name).copy_tree(cell)
+    for cell in library:
+        single, top = _alone(cell, layout)
         single.write(str(folder / f"{cell.name}.gds"))
-        (folder / f"{cell.name}.lef").write_text(lef_of(cell, layout, template, gds))
+        (folder / f"{cell.name}.lef").write_text(lef_of(top, single, template, gds))
         names.append(cell.name)
 
     site = template["site.name"]
@@ -321,11 +361,12 @@ def prepare(gds, template, out_root="build/drc", tap_fallback="build/gds"):
         if not fallback.is_file():
             raise DeckError(f"{gds} holds no {tap}, and the library's {fallback} is missing too; "
                             f"build it with `make cells` or add {tap} to the file")
-        tap_layout, tap_tops = cells_of(fallback)
-        match = [cell for cell in tap_tops if cell.name == tap]
+        tap_layout, tap_cells = cells_of(fallback)
+        match = [cell for cell in tap_cells if cell.name == tap]
         if not match:
             raise DeckError(f"{fallback} holds no cell {tap}")
-        (folder / f"{tap}.lef").write_text(lef_of(match[0], tap_layout, template, fallback))
+        single, top = _alone(match[0], tap_layout)
+        (folder / f"{tap}.lef").write_text(lef_of(top, single, template, fallback))
         tap_cell = ["", "[[cell]]", f'name = "{tap}"', f'layout = "{fallback.as_posix()}"']
 
     where = folder.as_posix()

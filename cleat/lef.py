@@ -21,8 +21,9 @@ def _layer_block(name, region, indent):
     return lines
 
 
-def macro_text(name, width, height, site, pins, metal, cell_class="CORE"):
-    """pins: ordered list of (net, direction); metal: net -> klayout Region in nm."""
+def macro_text(name, width, height, site, pins, metal, cell_class="CORE", obstructions=()):
+    """pins: ordered list of (net, direction); metal: net -> klayout Region in nm;
+    obstructions: (LEF layer, Region) pairs on layers above Metal1."""
     lines = [
         f"MACRO {name}",
         f"  CLASS {cell_class} ;",
@@ -47,12 +48,16 @@ def macro_text(name, width, height, site, pins, metal, cell_class="CORE"):
         lines += ["    END", f"  END {net}"]
 
     hidden = [net for net in sorted(metal) if net not in named]
-    if hidden:
+    above = [(layer, region) for layer, region in obstructions if not region.is_empty()]
+    if hidden or above:
         lines.append("  OBS")
-        region = None
-        for net in hidden:
-            region = metal[net].dup() if region is None else region + metal[net]
-        lines += _layer_block("Metal1", region, "    ")
+        if hidden:
+            region = None
+            for net in hidden:
+                region = metal[net].dup() if region is None else region + metal[net]
+            lines += _layer_block("Metal1", region, "    ")
+        for layer, region in above:
+            lines += _layer_block(layer, region, "    ")
         lines.append("  END")
     lines.append(f"END {name}")
     return "\n".join(lines) + "\n"

@@ -34,6 +34,8 @@ SCHEMA = {
     "keepout.metal1": float,
     "keepout.pactiv": float,
     "keepout.psd": float,
+    "keepout.via1": float,
+    "keepout.metal2": float,
     "tap.cell": str,
     "tap.sites": int,
     "tap.max_pitch": float,

@@ -28,6 +28,8 @@ KEEP_POLY = Float($keepout_gatpoly)
 KEEP_CONT = Float($keepout_cont)
 KEEP_METAL1 = Float($keepout_metal1)
 KEEP_PSD = Float($keepout_psd)
+KEEP_VIA1 = Float($keepout_via1)
+KEEP_METAL2 = Float($keepout_metal2)
 TAP_CELL = $tap_cell.to_s
 MAX_SITES = Integer($tap_max_cell_sites)
 HOLE_MARGIN = Float($tap_hole_margin)
@@ -49,7 +51,8 @@ RULES = {
 # the kit's GDS layers
 LAYERS = {
   activ: [1, 0], gatpoly: [5, 0], cont: [6, 0], metal1: [8, 0], metal1_pin: [8, 2],
-  metal1_text: [8, 25], psd: [14, 0], nwell: [31, 0], boundary: [189, 4],
+  metal1_text: [8, 25], via1: [19, 0], metal2: [10, 0], psd: [14, 0], nwell: [31, 0],
+  boundary: [189, 4],
 }
 
 layout = RBA::Layout.new
@@ -72,7 +75,16 @@ end
 rdb = RBA::ReportDatabase.new("cleat library rules")
 rdb.generator = "decks/library.drc"
 rdb.original_file = $gds_path
-rdb.top_cell_name = layout.top_cells.first ? layout.top_cells.first.name : ""
+# library cells: every cell with a prBoundary of its own; a top cell without one (a row,
+# say) would hide the cells it places, so it stops the run
+boundary_index = index[:boundary]
+owns_boundary = lambda { |cell| boundary_index && !cell.shapes(boundary_index).is_empty? }
+raise "library.drc: #{$gds_path} holds no cell" if layout.top_cells.empty?
+layout.top_cells.each do |cell|
+  raise "library.drc: cell #{cell.name} has no prBoundary (189/4)" unless owns_boundary.call(cell)
+end
+library = layout.each_cell.select { |cell| owns_boundary.call(cell) }.sort_by(&:name)
+rdb.top_cell_name = library.first.name
 categories = {}
 RULES.each do |name, text|
   category = rdb.create_category(name)
@@ -111,7 +123,7 @@ checked = 0
 found = 0
 started = Time.now
 
-layout.top_cells.each do |cell|
+library.each do |cell|
   shapes = lambda do |key|
     index[key] ? RBA::Region.new(cell.begin_shapes_rec(index[key])).merged : RBA::Region.new
   end
@@ -134,9 +146,7 @@ layout.top_cells.each do |cell|
     found += 1
   end
 
-  boundary = shapes.call(:boundary)
-  raise "library.drc: cell #{cell.name} has no prBoundary (189/4)" if boundary.is_empty?
-  frame = boundary.bbox
+  frame = RBA::Region.new(cell.shapes(boundary_index)).bbox
   x0 = frame.left
   y0 = frame.bottom
   width = frame.width
@@ -147,6 +157,10 @@ layout.top_cells.each do |cell|
   line = y0 + dbu(WELL_LINE)
   far = [height, width].max
   window = RBA::Box.new(x0, y0 - far, x1, top + far)
+  # everything the cell holds, past its sides too, and the part of it under the well line
+  extent = cell.bbox + frame
+  everywhere = RBA::Box.new(extent.left - far, extent.bottom - far, extent.right + far, extent.top + far)
+  under_line = RBA::Region.new(RBA::Box.new(everywhere.left, everywhere.bottom, everywhere.right, line))
   checked += 1
 
   # cell.height, cell.width
@@ -174,7 +188,8 @@ layout.top_cells.each do |cell|
     end
     lo, hi = band
     rail = RBA::Box.new(x0, lo, x1, hi)
-    rails += RBA::Region.new(rail)
+    # a rail may lap past the sides, as a path with square ends does
+    rails += RBA::Region.new(RBA::Box.new(everywhere.left, lo, everywhere.right, hi))
     if hi - lo != dbu(RAIL)
       report.call("rail.width", rail, um(hi - lo), RAIL, "#{name} rail is #{um(hi - lo)} um wide")
     end
@@ -187,11 +202,12 @@ layout.top_cells.each do |cell|
   signal_metal = metal - rails
 
   # well.edge
-  nwell = shapes.call(:nwell) & RBA::Region.new(window)
+  nwell_all = shapes.call(:nwell)
+  nwell = nwell_all & RBA::Region.new(window)
   if nwell.is_empty?
     report.call("well.edge", frame, 0, WELL_LINE, "no NWell")
   else
-    below = nwell & RBA::Region.new(RBA::Box.new(x0, window.bottom, x1, line))
+    below = nwell_all & under_line
     unless below.is_empty?
       report.call("well.edge", below, um(below.bbox.bottom - y0), WELL_LINE,
                   "NWell reaches down to #{um(below.bbox.bottom - y0)} um, under the well line")
@@ -216,12 +232,12 @@ layout.top_cells.each do |cell|
   activ = shapes.call(:activ)
   poly = shapes.call(:gatpoly)
   cont = shapes.call(:cont)
-  psd = shapes.call(:psd) & RBA::Region.new(window)
+  psd_all = shapes.call(:psd)
+  psd = psd_all & RBA::Region.new(window)
   ties = activ.not_interacting(poly).interacting(cont)
-  upper = RBA::Region.new(RBA::Box.new(x0, line, x1, window.top))
-  lower = RBA::Region.new(RBA::Box.new(x0, window.bottom, x1, line))
-  ntie = ties.inside(upper).not_interacting(psd)
-  ptie = ties.inside(lower).inside(psd)
+  upper = RBA::Region.new(RBA::Box.new(everywhere.left, line, everywhere.right, everywhere.top))
+  ntie = ties.inside(upper).not_interacting(psd_all)
+  ptie = ties.inside(under_line).inside(psd_all)
 
   # implant.edge: the upper band with its holes
   psd_top = top + dbu(PSD_OVER)
@@ -271,29 +287,33 @@ layout.top_cells.each do |cell|
     end
   end
 
-  # implant.edge: under the line, only islands that hold a P+ tie
-  islands = psd & lower
-  islands.each do |polygon|
+  # implant.edge: under the line, past the sides too, only islands that hold a P+ tie
+  tie_islands = RBA::Region.new
+  (psd_all & under_line).each do |polygon|
     island = RBA::Region.new(polygon)
-    next unless ptie.inside(island).is_empty?
-    report.call("implant.edge", island, um(polygon.bbox.bottom - y0), WELL_LINE,
-                "pSD down to #{um(polygon.bbox.bottom - y0)} um under the well line holds no P+ tie")
+    if ptie.inside(island).is_empty?
+      report.call("implant.edge", island, um(polygon.bbox.bottom - y0), WELL_LINE,
+                  "pSD down to #{um(polygon.bbox.bottom - y0)} um under the well line holds no P+ tie")
+    else
+      tie_islands.insert(polygon)
+    end
   end
 
   # edge.keepout and flip.keepout
-  pactiv = activ & psd
-  # tie islands; a band that runs past the well line is implant.edge's alone
-  lower_psd = RBA::Region.new
-  (psd & lower).each { |polygon| lower_psd.insert(polygon) if polygon.bbox.top < line }
+  pactiv = activ & psd_all
+  via1 = shapes.call(:via1)
+  metal2 = shapes.call(:metal2)
   sides = [
-    ["Activ", activ - psd, KEEP_ACTIV, true],
-    ["P+ Activ", pactiv, KEEP_PACTIV, false],
-    ["GatPoly", poly, KEEP_POLY, true],
-    ["Cont", cont, KEEP_CONT, true],
-    ["Metal1", signal_metal, KEEP_METAL1, true],
-    ["pSD under the well line", lower_psd, KEEP_PSD, true],
+    ["Activ", activ - psd_all, KEEP_ACTIV],
+    ["P+ Activ", pactiv, KEEP_PACTIV],
+    ["GatPoly", poly, KEEP_POLY],
+    ["Cont", cont, KEEP_CONT],
+    ["Metal1", signal_metal, KEEP_METAL1],
+    ["Via1", via1, KEEP_VIA1],
+    ["Metal2", metal2, KEEP_METAL2],
+    ["pSD under the well line", tie_islands, KEEP_PSD],
   ]
-  sides.each do |name, region, keep, flips|
+  sides.each do |name, region, keep|
     next if region.is_empty?
     limit = dbu(keep)
     box = region.bbox
@@ -310,7 +330,9 @@ layout.top_cells.each do |cell|
     ["GatPoly", poly, KEEP_POLY],
     ["Cont", cont, KEEP_CONT],
     ["Metal1", signal_metal, KEEP_METAL1],
-    ["pSD under the well line", lower_psd, KEEP_PSD],
+    ["Via1", via1, KEEP_VIA1],
+    ["Metal2", metal2, KEEP_METAL2],
+    ["pSD under the well line", tie_islands, KEEP_PSD],
   ]
   flips.each do |name, region, keep|
     next if region.is_empty?
@@ -325,33 +347,31 @@ layout.top_cells.each do |cell|
     end
   end
 
-  # pin.track
-  pins = shapes.call(:metal1_pin)
+  # pin.track: each labelled Metal1 piece off the rails is a signal pin, as the LEF has it
   labels = []
   [:metal1_text, :metal1_pin].each do |key|
     next unless index[key]
     iterator = cell.begin_shapes_rec(index[key])
     until iterator.at_end?
       shape = iterator.shape
-      if shape.is_text?
-        point = iterator.trans * shape.text.trans.disp
-        labels << [shape.text.string, point]
-      end
+      labels << [shape.text.string, iterator.trans * shape.text.trans.disp] if shape.is_text?
       iterator.next
     end
   end
   crossings = []
-  (1...sites).each do |column|
+  offset = dbu(COLUMN_OFFSET)
+  pitch = dbu(COLUMN)
+  # inner columns only; the side columns lie inside the Metal1 keep-out
+  ((-offset).div(pitch) + 1..(width - offset - 1).div(pitch)).each do |column|
     (PIN_FIRST..PIN_LAST).each do |track|
-      crossings << [x0 + dbu(COLUMN_OFFSET) + column * dbu(COLUMN), y0 + track * dbu(TRACK)]
+      crossings << [x0 + offset + column * pitch, y0 + track * dbu(TRACK)]
     end
   end
-  pins.each do |polygon|
-    box = polygon.bbox
-    next if (box.bottom <= y0 && y0 <= box.top) || (box.bottom <= top && top <= box.top)
+  (metal - metal.interacting(rails)).each do |polygon|
     label = labels.find { |_, point| polygon.inside?(point) }
-    name = label ? label[0] : "unnamed pin"
-    pad = RBA::Region.new(polygon) & metal
+    next unless label
+    name = label[0]
+    pad = RBA::Region.new(polygon)
     best = nil
     [[LANDING_LONG, LANDING_SHORT], [LANDING_SHORT, LANDING_LONG]].each do |along_x, along_y|
       # centres where the landing fits, widened by one unit so that a landing
@@ -364,9 +384,18 @@ layout.top_cells.each do |cell|
         best = gap if best.nil? || gap < best
       end
     end
-    if best.nil?
-      report.call("pin.track", polygon, um([box.width, box.height].min), LANDING_SHORT,
-                  "pin #{name} cannot hold a #{LANDING_LONG} x #{LANDING_SHORT} um landing anywhere")
+    box = polygon.bbox
+    long_side = [box.width, box.height].max
+    short_side = [box.width, box.height].min
+    if best.nil? && long_side < dbu(LANDING_LONG)
+      report.call("pin.track", polygon, um(long_side), LANDING_LONG,
+                  "pin #{name} is #{um(long_side)} um long, too short for any landing")
+    elsif best.nil? && short_side < dbu(LANDING_SHORT)
+      report.call("pin.track", polygon, um(short_side), LANDING_SHORT,
+                  "pin #{name} is #{um(short_side)} um wide, too narrow for any landing")
+    elsif best.nil?
+      report.call("pin.track", polygon, 0, LANDING_SHORT,
+                  "pin #{name} holds a #{LANDING_LONG} x #{LANDING_SHORT} um landing nowhere")
     elsif best > 0
       report.call("pin.track", polygon, um(best), 0,
                   "pin #{name} holds its nearest landing #{um(best)} um from a pin track and column")

@@ -735,3 +735,137 @@ Each row says whether it was shown by a run or found by reading.
      - ``cleat build`` clears the ``.gds`` and ``.lef`` files of its output
        folders before it writes, after every cell has compiled.
      - ``test_views_of_removed_cells_are_cleared`` in tests/test_build.py.
+
+Review of the library deck
+--------------------------
+
+The library deck, its driver and ``cleat drc`` were reviewed by one reviewer
+with no part in them, who ran the deck on edited copies of built cells, on the
+kit's 84 cells (every one gave findings and none stopped the deck), and ran
+``cleat drc`` in a copy of the project. It found D1 to D13. Each row says
+whether it was shown by a run or a calculation. Every fix has its case in
+tests/test_library_deck.py or tests/test_drc_command.py.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 9 28 30
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - D1
+     - NWell and pSD were clipped to the cell's width, so an NWell ear under
+       the well line or a pSD blob past a side edge passed. In a row the ear
+       sits 0.03 um from the neighbour's N Activ (NW.d is 0.31 um). Shown by
+       runs, the row spacing by calculation.
+     - wrong result
+     - NWell under the line and pSD under the line are judged over
+       everything the cell holds. The full-width band tests keep the clip, so
+       wells that overhang the sides above the line, as the kit's cells draw
+       them, still pass.
+     - ``nwell_ear_outside`` (``well.edge``), ``psd_blob_outside``
+       (``implant.edge``).
+   * - D2
+     - pSD under the line that reached the line was left out of the
+       keep-outs, so a tie island joined to the band passed at a side edge or
+       at the bottom edge (the pSD.j fault of L2). Shown by runs.
+     - wrong result
+     - The keep-outs apply to every piece of pSD under the line that holds a
+       P+ tie, joined to the band or not. A piece without a tie stays
+       ``implant.edge``'s alone.
+     - ``island_to_line``, ``island_full_width`` (``edge.keepout`` on both
+       sides), ``island_to_bottom`` (``flip.keepout``).
+   * - D3
+     - ``pin.track`` judged the pin shapes (8/2), while the LEF that
+       ``cleat drc`` writes publishes every labelled Metal1 piece. A pad with
+       a label and no pin shape, 5 nm short of its column, passed the whole
+       command. Shown by a ``cleat drc`` run that exited 0.
+     - wrong result
+     - A signal pin is a labelled Metal1 piece that does not touch a rail,
+       the same geometry as the LEF.
+     - ``pin_label_only`` (``pin.track`` 0.005).
+   * - D4
+     - The other side of D3: a pin shape 5 nm shorter than its pad failed
+       although the metal, the label and the LEF still hold the landing.
+       Shown by a run.
+     - costly
+     - Fixed with D3.
+     - ``pin_shape_inset`` (passes).
+   * - D5
+     - Via1 and Metal2 had no keep-out, so a Metal2 jumper drawn to a side
+       edge passed and two mirrored neighbours would short their jumpers.
+       ``cleat drc``'s LEF wrote no Metal2 obstruction. Shown by a run.
+     - wrong result
+     - Template keys ``keepout.via1`` (0.11 um, half of V1.b) and
+       ``keepout.metal2`` (0.105 um, half of Mn.b) in both keep-out rules,
+       checked against the kit by the compiler. The LEF writer lists Via1 and
+       Metal2 as obstructions.
+     - ``metal2_left_at`` (passes), ``metal2_left_past``, ``via1_left_past``;
+       ``test_template_value_under_its_rule_fails`` in tests/test_compile.py.
+   * - D6
+     - Only top cells were judged and split, so a library cell that another
+       cell of the file places (a demo row) was skipped. Shown by a run that
+       judged one cell and found nothing.
+     - wrong result
+     - Every cell with a prBoundary of its own is a library cell, wherever it
+       is placed. A top cell without one (a row) stops the deck and
+       ``cleat drc`` with its name, since it would hide what it places.
+     - ``test_row_of_cells_without_boundary``,
+       ``test_placed_library_cell_is_split_too``; the driver checks that the
+       report lists every library cell of the file
+       (``test_report_must_list_the_judged_cells``).
+   * - D7
+     - ``decks.run`` on a GDS with no cell returned an empty list. Shown by a
+       run.
+     - wrong result
+     - The deck stops on a file with no cell, and the driver refuses it
+       before KLayout starts.
+     - ``test_file_without_cell_fails``.
+   * - D8
+     - ``cleat drc`` refused any cell whose prBoundary does not start at 0,0,
+       although the deck judges such cells correctly. Shown by runs.
+     - blocks
+     - ``cleat drc`` moves each split cell, and the fallback tap, to the
+       origin before it writes the GDS and LEF for signoff.
+     - ``test_cell_off_the_origin_is_moved``; ``origin_centred`` (passes)
+       and ``origin_centred_pin_left`` (``pin.track``).
+   * - D9
+     - Rails that lap past the side edges, or rails drawn as paths with
+       square ends, counted as signal Metal1 and failed both keep-outs.
+       Shown by runs.
+     - costly
+     - Metal1 in a rail's band is rail past the sides too.
+     - ``rails_past_sides`` and ``rails_as_paths`` (both pass).
+   * - D10
+     - A VDD pin shape drawn inside the rail, short of the edge, failed as an
+       unnamed pin. Shown by a run.
+     - costly
+     - Fixed with D3, since pins are no longer taken from the pin shapes.
+     - ``vdd_pin_inside_rail`` (passes).
+   * - D11
+     - A pad too short for any landing was reported with its short side
+       against the landing's short side (0.21 against 0.21), which reads as a
+       pass. Shown by a run.
+     - wrong result
+     - The side that is too short is reported against the landing side it
+       must hold.
+     - ``pin_pad_short`` (``pin.track`` 0.25 against 0.29).
+   * - D12
+     - ``cleat drc`` emptied ``OUT/NAME/`` without looking, so an input file
+       inside that folder was deleted. Shown by a run.
+     - costly
+     - The command refuses an input inside its folder, and empties only a
+       folder that it marked as its own.
+     - ``test_input_inside_the_folder_is_refused``,
+       ``test_folder_not_made_by_cleat_drc_is_kept``,
+       ``test_own_folder_is_emptied``.
+   * - D13
+     - Pin columns were counted from the number of sites, which holds only
+       while the column pitch equals the site width. Worked by calculation.
+     - wrong result
+     - Columns are counted from their pitch and offset across the cell's
+       width.
+     - ``test_columns_follow_their_pitch`` (columns every 0.24 um).
+

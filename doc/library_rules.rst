@@ -15,10 +15,12 @@ A designer runs both the kit's checks and ours on any GDS::
 
    cleat drc my_cells.gds
 
-The command takes every top cell of the file as a library cell. It first
-writes one GDS per cell under ``build/drc/my_cells/``, writes a LEF for each
-with our own writer (labelled Metal1 becomes a pin, the rest is an
-obstruction), and writes a signoff configuration there,
+Every cell of the file with a prBoundary (189/4) of its own is a library cell,
+wherever it is placed. The command first writes one GDS per library cell under
+``build/drc/my_cells/``, moved so that its prBoundary starts at 0,0, writes a
+LEF for each with our own writer (labelled Metal1 becomes a pin, the rest of
+Metal1, Via1 and Metal2 an obstruction), and writes a signoff configuration
+there,
 ``build/drc/my_cells/my_cells.toml``. That configuration names ``cleat_tap``
 as the tap and VDD and VSS as joined ports, as ``signoff/cleat.toml`` does. If
 the file has no ``cleat_tap``, the configuration uses the library's own
@@ -35,10 +37,12 @@ finding, per rule and cell, and writes its report database to
 ``build/drc/my_cells/deck/library.lyrdb``. The exit status is 0 only when
 signoff's drc and abutment both passed and the deck left no finding.
 
-A missing file, a file with no cell, a cell without a prBoundary (189/4) or
-with a prBoundary that does not start at 0,0 is an error. The command then
-prints the reason and no verdict. Two files with the same name in different
-folders share ``build/drc/NAME/``, so run them one after the other.
+A missing file, a file with no cell, or a top cell without a prBoundary of its
+own (a row of placed cells, say) is an error. The command then prints the
+reason and no verdict. It empties ``build/drc/NAME/`` before it writes, but
+only when an earlier run marked that folder as its own, and it refuses an
+input that lies inside it. Two files with the same name in different folders
+share the folder, so run them one after the other.
 
 From Python, ``decks.run`` returns the findings::
 
@@ -55,9 +59,12 @@ errors (``DeckError``), never an empty list.
 Rules
 -----
 
-Coordinates are measured from the prBoundary's lower-left corner. The top edge
-is taken as the bottom edge plus the template's height, so a cell of the wrong
-height fails ``cell.height`` alone and not every rule above it. Exact rules
+Coordinates are measured from the prBoundary's lower-left corner, wherever
+the cell's origin is (``origin_centred`` passes). The top edge is taken as the
+bottom edge plus the template's height, so a cell of the wrong height fails
+``cell.height`` alone and not every rule above it. Pin columns are counted
+from ``columns.pitch`` and ``columns.offset`` across the cell's width, so
+the columns strictly inside the cell are used. Exact rules
 fail one 5 nm step past the limit on either side. One-sided rules pass at the
 limit and fail one step past it.
 
@@ -90,7 +97,8 @@ limit and fail one step past it.
      - no NWell lies under the well line, full-width NWell starts on the line
        and reaches at least the overhang above the top edge
      - ``well.line``, ``well.nwell_overhang``
-     - ``nwell_low``, ``nwell_high``, ``nwell_overhang_short``
+     - ``nwell_low``, ``nwell_high``, ``nwell_overhang_short``,
+       ``nwell_ear_outside``
    * - ``implant.edge``
      - full-width pSD runs from the well line to exactly the overhang above
        the top edge, except for one full-width hole around each N+ tie that
@@ -98,33 +106,38 @@ limit and fail one step past it.
        only forms islands that each hold a P+ tie
      - ``well.line``, ``well.psd_overhang``, ``tap.hole_margin``
      - ``psd_low``, ``psd_high``, ``psd_top_low``, ``psd_top_high``,
-       ``psd_island_no_tie``, ``hole_below_short``, ``hole_below_long``,
-       ``hole_above_short``, ``hole_above_long``
+       ``psd_island_no_tie``, ``psd_blob_outside``, ``hole_below_short``,
+       ``hole_below_long``, ``hole_above_short``, ``hole_above_long``
    * - ``pin.track``
-     - every signal pin (Metal1 pin shape that does not touch the top or
-       bottom edge) holds a Via1 landing, either way round, centred on a pin
-       track and an inner column
+     - every signal pin (a labelled Metal1 piece that does not touch a rail)
+       holds a Via1 landing, either way round, centred on a pin track and a
+       column inside the cell
      - ``tracks.*``, ``columns.*``, ``landing.long``, ``landing.short``
      - ``pin_y_left``, ``pin_y_right``, ``pin_a_left``, ``pin_a_right``
-       (passes), ``pin_a_track6``
+       (passes), ``pin_track6``, ``pin_label_only``, ``pin_pad_short``,
+       ``pin_shape_inset`` and ``vdd_pin_inside_rail`` (both pass)
    * - ``edge.keepout``
-     - N Activ, P+ Activ, GatPoly, Cont, Metal1 other than the rails, and tie
-       islands of pSD keep their half-space from the left and right edges
+     - N Activ, P+ Activ, GatPoly, Cont, Metal1 other than the rails, Via1,
+       Metal2 and tie islands of pSD keep their half-space from the left and
+       right edges
      - ``keepout.activ``, ``keepout.pactiv``, ``keepout.gatpoly``,
-       ``keepout.cont``, ``keepout.metal1``, ``keepout.psd``
+       ``keepout.cont``, ``keepout.metal1``, ``keepout.via1``,
+       ``keepout.metal2``, ``keepout.psd``
      - ``activ_left_at`` and ``_past``, ``activ_right_at`` and ``_past``,
        ``pactiv_at`` and ``_past``, ``poly_left_at`` and ``_past``,
        ``cont_left_at`` and ``_past``, ``metal_left_at`` and ``_past``,
        ``metal_two_nearer_first`` and ``_second``, ``island_left_past``,
-       ``island_right_past``
+       ``island_right_past``, ``island_to_line``, ``island_full_width``,
+       ``metal2_left_at`` and ``_past``, ``via1_left_past``,
+       ``rails_past_sides`` and ``rails_as_paths`` (both pass)
    * - ``flip.keepout``
-     - Activ, GatPoly, Cont and Metal1 other than the rails keep the same
-       half-spaces from the top and bottom edges, and tie islands from the
-       bottom edge
+     - Activ, GatPoly, Cont, Metal1 other than the rails, Via1 and Metal2
+       keep the same half-spaces from the top and bottom edges, and tie
+       islands from the bottom edge
      - as ``edge.keepout``, without ``keepout.pactiv``
      - ``activ_bottom_at`` and ``_past``, ``activ_top_at`` and ``_past``,
        ``poly_bottom_past``, ``poly_top_past``, ``cont_bottom_at`` and
-       ``_past``, ``island_bottom_past``
+       ``_past``, ``island_bottom_past``, ``island_to_bottom``
    * - ``tap.reach``
      - a cell other than the tap is at most the template's widest cell, and
        the tap holds an N+ tie in NWell and a P+ tie in pSD
@@ -140,7 +153,11 @@ whole width around its N+ tie (L1). The tie islands keep ``keepout.psd``
 taps never come within pSD.b of each other and an island stays clear of the
 NFET gates of the flipped row below (L2). NWell and the pSD band above the
 line run the full width with their own overhangs, so they are judged by
-``well.edge`` and ``implant.edge``, not by the keep-outs.
+``well.edge`` and ``implant.edge``, not by the keep-outs. Both may overhang
+the side edges above the line, as the kit's cells draw them, but NWell or pSD
+under the line is judged wherever it lies, past the sides too. Metal1 in a
+rail's band counts as rail past the side edges as well, so a rail that laps
+its neighbour's, or a path with square ends, is not signal metal.
 
 Each case is a KLayout Python script that edits a copy of one built cell, or
 a patch to a copy of a stick. Its first line says what it plants.
@@ -299,7 +316,8 @@ no larger file has been timed.
 What the deck does not judge
 ----------------------------
 
-The deck reads Activ, GatPoly, Cont, Metal1 with its pin shapes and labels,
-pSD, NWell and the prBoundary. Shapes on other layers, pSD or NWell that
-reaches past the side edges, and shorts between nets are left to the kit's
-DRC, signoff's abutment and LVS.
+The deck reads Activ, GatPoly, Cont, Metal1 with its labels, Via1, Metal2,
+pSD, NWell and the prBoundary. Shapes on other layers, NWell and pSD above the
+well line past the side edges, and shorts between nets are left to the kit's
+DRC, signoff's abutment and LVS. A pad that a short joins to a rail counts as
+rail metal, not as a pin.

@@ -202,6 +202,8 @@ def test_filler_holds_rails_and_wells_only(template, rules, sites):
     ("tap.hole_margin", 0.03, "pSD.d1"),
     ("landing.long", 0.29, "V1.c1"),
     ("landing.short", 0.21, "V1.c"),
+    ("keepout.via1", 0.11, "V1.b"),
+    ("keepout.metal2", 0.105, "Mn.b"),
 ])
 def test_template_value_under_its_rule_fails(template, rules, key, floor, rule):
     parsed = stick.parse(CELLS / "cleat_tap.stick")

@@ -1,3 +1,4 @@
+import shutil
 import subprocess
 import tomllib
 
@@ -26,7 +27,7 @@ def test_one_cell_takes_the_library_tap(tmp_path, library, template):
     assert cells == ["cleat_inv_1"]
     assert folder == tmp_path / "drc" / "cleat_inv_1"
     assert sorted(path.name for path in folder.iterdir()) == [
-        "cleat_dense_site.lef", "cleat_inv_1.gds", "cleat_inv_1.lef", "cleat_inv_1.toml",
+        ".cleat-drc", "cleat_dense_site.lef", "cleat_inv_1.gds", "cleat_inv_1.lef", "cleat_inv_1.toml",
         "cleat_tap.lef"]
     text = config_of(config)
     assert text["library"]["cells"] == ["cleat_inv_1", "cleat_tap"]
@@ -114,13 +115,70 @@ def test_cell_without_boundary(tmp_path, library, template):
         decks.prepare(tmp_path / "lib.gds", template, tmp_path / "drc")
 
 
-def test_boundary_off_the_origin(tmp_path, library, template):
+def test_cell_off_the_origin_is_moved(tmp_path, library, template):
     layout = db.Layout()
     layout.read(str(library / "gds" / "cleat_inv_1.gds"))
-    layout.top_cell().transform(db.Trans(480, 0))
-    layout.write(str(tmp_path / "moved.gds"))
-    with pytest.raises(decks.DeckError, match="starts at 0.48,0"):
-        decks.prepare(tmp_path / "moved.gds", template, tmp_path / "drc")
+    layout.top_cell().transform(db.Trans(-720, -1470))
+    layout.write(str(tmp_path / "centred.gds"))
+    folder, _, _ = decks.prepare(tmp_path / "centred.gds", template, tmp_path / "drc",
+                                 library / "gds")
+    split = db.Layout()
+    split.read(str(folder / "cleat_inv_1.gds"))
+    original = db.Layout()
+    original.read(str(library / "gds" / "cleat_inv_1.gds"))
+    assert db.LayoutDiff().compare(split, original)
+    assert "RECT 0.195 1.155 0.625 1.365 ;" in (folder / "cleat_inv_1.lef").read_text()
+
+
+def test_row_of_cells_without_boundary(tmp_path, library, template):
+    layout = db.Layout()
+    for name in ("cleat_fill_2", "cleat_inv_1"):
+        layout.read(str(library / "gds" / f"{name}.gds"))
+    row = layout.create_cell("row_demo")
+    row.insert(db.CellInstArray(layout.cell("cleat_fill_2").cell_index(), db.Trans(0, 0)))
+    row.insert(db.CellInstArray(layout.cell("cleat_inv_1").cell_index(), db.Trans(960, 0)))
+    layout.write(str(tmp_path / "row_demo.gds"))
+    with pytest.raises(decks.DeckError, match="cell row_demo has no prBoundary"):
+        decks.prepare(tmp_path / "row_demo.gds", template, tmp_path / "drc")
+
+
+def test_placed_library_cell_is_split_too(tmp_path, library, template):
+    layout = db.Layout()
+    layout.read(str(library / "gds" / "cleat_fill_1.gds"))
+    pair = layout.create_cell("cleat_fill_2x")
+    pair.shapes(layout.layer(189, 4)).insert(db.Box(0, 0, 960, 2940))
+    for x in (0, 480):
+        pair.insert(db.CellInstArray(layout.cell("cleat_fill_1").cell_index(), db.Trans(x, 0)))
+    layout.write(str(tmp_path / "fills.gds"))
+    _, _, cells = decks.prepare(tmp_path / "fills.gds", template, tmp_path / "drc",
+                                library / "gds")
+    assert cells == ["cleat_fill_1", "cleat_fill_2x"]
+
+
+def test_folder_not_made_by_cleat_drc_is_kept(tmp_path, library, template):
+    (tmp_path / "drc" / "cleat_inv_1").mkdir(parents=True)
+    (tmp_path / "drc" / "cleat_inv_1" / "notes.txt").write_text("mine\n")
+    with pytest.raises(decks.DeckError, match="was not made by cleat drc"):
+        decks.prepare(library / "gds" / "cleat_inv_1.gds", template, tmp_path / "drc",
+                      library / "gds")
+    assert (tmp_path / "drc" / "cleat_inv_1" / "notes.txt").exists()
+
+
+def test_own_folder_is_emptied(tmp_path, library, template):
+    folder, _, _ = decks.prepare(library / "gds" / "cleat_inv_1.gds", template, tmp_path / "drc",
+                                 library / "gds")
+    (folder / "stale.gds").write_text("")
+    decks.prepare(library / "gds" / "cleat_inv_1.gds", template, tmp_path / "drc", library / "gds")
+    assert not (folder / "stale.gds").exists()
+
+
+def test_input_inside_the_folder_is_refused(tmp_path, library, template):
+    inside = tmp_path / "drc" / "mylib"
+    inside.mkdir(parents=True)
+    shutil.copy(library / "lib.gds", inside / "mylib.gds")
+    with pytest.raises(decks.DeckError, match="lies inside"):
+        decks.prepare(inside / "mylib.gds", template, tmp_path / "drc")
+    assert (inside / "mylib.gds").exists()
 
 
 def test_command_prints_no_verdict_on_an_error(tmp_path, capsys):

@@ -16,8 +16,8 @@ from conftest import CASES, CELLS, ROOT, TEMPLATE
 
 LIBRARY = CASES / "library"
 
-# case, cell it edits, then the one rule that must fire with its value and limit in um,
-# or None where the case sits at a limit and must pass
+# case, cell it edits, then the one rule that must fire with its least value and limit in um
+# (and how often, where it fires on both sides), or None where the case must pass
 EDITS = [
     ("height_short", "cleat_inv_1", "cell.height", 2.935, 2.94),
     ("height_tall", "cleat_inv_1", "cell.height", 2.945, 2.94),
@@ -44,7 +44,7 @@ EDITS = [
     ("pin_y_right", "cleat_inv_1", "pin.track", 0.005, 0.0),
     ("pin_a_left", "cleat_inv_1", "pin.track", 0.005, 0.0),
     ("pin_a_right", "cleat_inv_1", None, None, None),
-    ("pin_a_track6", "cleat_inv_1", "pin.track", 0.42, 0.0),
+    ("pin_track6", "cleat_fill_4", "pin.track", 0.42, 0.0),
     ("activ_left_at", "cleat_inv_1", None, None, None),
     ("activ_left_past", "cleat_inv_1", "edge.keepout", 0.10, 0.105),
     ("activ_right_at", "cleat_inv_1", None, None, None),
@@ -72,6 +72,23 @@ EDITS = [
     ("island_bottom_past", "cleat_tap", "flip.keepout", 0.15, 0.155),
     ("tap_no_ntie", "cleat_tap", "tap.reach", 1.0, 2.0),
     ("tap_no_ptie", "cleat_tap", "tap.reach", 1.0, 2.0),
+    # found in the review of the deck (D rows of doc/design_review.rst)
+    ("nwell_ear_outside", "cleat_inv_1", "well.edge", 0.50, 1.32),
+    ("psd_blob_outside", "cleat_inv_1", "implant.edge", 0.30, 1.32),
+    ("island_to_line", "cleat_tap", "edge.keepout", 0.0, 0.155),
+    ("island_full_width", "cleat_tap", "edge.keepout", 0.0, 0.155, 2),
+    ("island_to_bottom", "cleat_tap", "flip.keepout", 0.0, 0.155),
+    ("pin_label_only", "cleat_inv_1", "pin.track", 0.005, 0.0),
+    ("pin_shape_inset", "cleat_inv_1", None, None, None),
+    ("vdd_pin_inside_rail", "cleat_inv_1", None, None, None),
+    ("pin_pad_short", "cleat_inv_1", "pin.track", 0.25, 0.29),
+    ("rails_past_sides", "cleat_inv_1", None, None, None),
+    ("rails_as_paths", "cleat_inv_1", None, None, None),
+    ("metal2_left_at", "cleat_buf_4", None, None, None),
+    ("metal2_left_past", "cleat_buf_4", "edge.keepout", 0.0, 0.105),
+    ("via1_left_past", "cleat_buf_4", "edge.keepout", 0.105, 0.11),
+    ("origin_centred", "cleat_inv_1", None, None, None),
+    ("origin_centred_pin_left", "cleat_inv_1", "pin.track", 0.005, 0.0),
 ]
 
 # stick patches: the patched cell is compiled, then judged
@@ -162,11 +179,29 @@ def outcomes(library, tmp_path_factory):
                               env=dict(os.environ, QT_QPA_PLATFORM="offscreen"))
         return done.returncode, done.stdout
 
+    def no_boundary_deck():
+        return _deck_direct(root / "no_boundary" / "cleat_inv_1.gds", arguments,
+                            root / "no_boundary")
+
+    def empty_deck():
+        folder = root / "empty"
+        folder.mkdir()
+        layout = db.Layout()
+        layout.write(str(folder / "empty.gds"))
+        return _deck_direct(folder / "empty.gds", arguments, folder)
+
+    def narrow_columns():
+        # columns every half site: the pins of cleat_inv_1 sit on columns 2 and 4
+        values = dict(template.values, **{"columns.pitch": 0.24})
+        return decks.run("drc", library / "gds" / "cleat_inv_1.gds",
+                         dense.Template(template.path, values), run_dir=root / "narrow_columns")
+
     tasks = {name: (edit, name, cell) for name, cell, *_ in EDITS}
     tasks.update({name: (patched, name, cell) for name, cell, *_ in PATCHES})
     tasks.update({"clean": (clean,), "without_rail_width": (without_rail_width,),
                   "garbled_rail_width": (garbled_rail_width,), "garbled_gds": (garbled_gds,),
-                  "no_boundary": (no_boundary,)})
+                  "no_boundary": (no_boundary,), "empty_deck": (empty_deck,),
+                  "narrow_columns": (narrow_columns,)})
 
     def attempt(task):
         try:
@@ -177,6 +212,7 @@ def outcomes(library, tmp_path_factory):
     with ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool:
         results = dict(zip(tasks, pool.map(attempt, tasks.values())))
     results["browser"] = attempt((browser,))
+    results["no_boundary_deck"] = attempt((no_boundary_deck,))
     return results
 
 
@@ -188,18 +224,19 @@ def test_clean_library_has_no_finding(outcomes):
 
 # each case: the rule that fires, on the cell, with the measured value; nothing else fires
 
-@pytest.mark.parametrize("name, cell, rule, value, limit", EDITS + PATCHES,
+@pytest.mark.parametrize("name, cell, rule, value, limit, count",
+                         [case + (1,) * (6 - len(case)) for case in EDITS + PATCHES],
                          ids=[case[0] for case in EDITS + PATCHES])
-def test_case(outcomes, name, cell, rule, value, limit):
+def test_case(outcomes, name, cell, rule, value, limit, count):
     found = outcomes[name]
     if isinstance(found, Exception):
         raise found
     if rule is None:
         assert found == []
         return
-    assert [(f.rule, f.cell) for f in found] == [(rule, cell)], found
-    assert found[0].value == pytest.approx(value, abs=1e-9)
-    assert found[0].limit == pytest.approx(limit, abs=1e-9)
+    assert [(f.rule, f.cell) for f in found] == [(rule, cell)] * count, found
+    assert min(f.value for f in found) == pytest.approx(value, abs=1e-9)
+    assert all(f.limit == pytest.approx(limit, abs=1e-9) for f in found)
 
 
 def test_every_case_file_is_listed():
@@ -216,7 +253,7 @@ def test_case_files_say_what_they_plant():
     for path in LIBRARY.iterdir():
         if path.suffix in (".py", ".patch") and path.stem != "edit":
             first = path.read_text().lstrip('"').splitlines()[0]
-            assert first.startswith(("Plants", "Moves", "Extends", "Adds")), path.name
+            assert first.startswith(("Plants", "Moves", "Extends", "Adds", "Redraws")), path.name
 
 
 def test_report_opens_over_its_layout(outcomes):
@@ -300,6 +337,21 @@ def test_garbled_gds_fails(outcomes):
 def test_cell_without_boundary_fails(outcomes):
     error = outcomes["no_boundary"]
     assert isinstance(error, decks.DeckError) and "prBoundary" in str(error)
+    status, wrote, log = outcomes["no_boundary_deck"]
+    assert status != 0 and not wrote and "prBoundary" in log
+
+
+def test_file_without_cell_fails(outcomes, tmp_path, template):
+    status, wrote, log = outcomes["empty_deck"]
+    assert status != 0 and not wrote and "holds no cell" in log
+    layout = db.Layout()
+    layout.write(str(tmp_path / "empty.gds"))
+    with pytest.raises(decks.DeckError, match="holds no cell"):
+        decks.run("drc", tmp_path / "empty.gds", template)
+
+
+def test_columns_follow_their_pitch(outcomes):
+    assert outcomes["narrow_columns"] == []
 
 
 def test_unknown_kind_fails(library, template):
@@ -374,3 +426,10 @@ def test_table_orders_by_rule_then_cell():
     assert [line.split()[:2] for line in lines[1:]] == [["rail.width", "a"], ["rail.width", "b"],
                                                          ["tap.reach", "a"]]
     assert decks.table([]) == []
+
+
+def test_report_must_list_the_judged_cells(tmp_path):
+    path = _database(tmp_path / "r.lyrdb", list(decks.LIBRARY_RULES))
+    assert len(decks.read_report(path, decks.LIBRARY_RULES, ["cleat_inv_1"])) == 1
+    with pytest.raises(decks.DeckError, match="judged cleat_inv_1, not cleat_inv_1, cleat_tap"):
+        decks.read_report(path, decks.LIBRARY_RULES, ["cleat_tap", "cleat_inv_1"])
