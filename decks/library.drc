@@ -167,12 +167,11 @@ library.each do |cell|
   if frame.height != height
     report.call("cell.height", frame, um(frame.height), HEIGHT, "prBoundary is #{um(frame.height)} um high")
   end
-  sites = (width.to_f / site).round
   if width % site != 0 || width == 0
-    report.call("cell.width", frame, um(width), um([sites, 1].max * site),
+    sites = [(width.to_f / site).round, 1].max
+    report.call("cell.width", frame, um(width), um(sites * site),
                 "prBoundary is #{um(width)} um wide, not a whole number of #{SITE} um sites")
   end
-  sites = [sites, 1].max
 
   # rail.width, rail.centre
   metal = shapes.call(:metal1)
@@ -317,8 +316,8 @@ library.each do |cell|
     next if region.is_empty?
     limit = dbu(keep)
     box = region.bbox
-    [["left", box.left - x0, RBA::Box.new(window.left - far, window.bottom, x0 + limit, window.top)],
-     ["right", x1 - box.right, RBA::Box.new(x1 - limit, window.bottom, window.right + far, window.top)]].each do |side, gap, zone|
+    [["left", box.left - x0, RBA::Box.new(everywhere.left, everywhere.bottom, x0 + limit, everywhere.top)],
+     ["right", x1 - box.right, RBA::Box.new(x1 - limit, everywhere.bottom, everywhere.right, everywhere.top)]].each do |side, gap, zone|
       next if gap >= limit
       report.call("edge.keepout", region & RBA::Region.new(zone), um(gap), keep,
                   "#{name} #{um(gap)} um from the #{side} edge")
@@ -338,8 +337,8 @@ library.each do |cell|
     next if region.is_empty?
     limit = dbu(keep)
     box = region.bbox
-    [["bottom", box.bottom - y0, RBA::Box.new(x0 - far, y0 - far, x1 + far, y0 + limit)],
-     ["top", top - box.top, RBA::Box.new(x0 - far, top - limit, x1 + far, top + far)]].each do |side, gap, zone|
+    [["bottom", box.bottom - y0, RBA::Box.new(everywhere.left, everywhere.bottom, everywhere.right, y0 + limit)],
+     ["top", top - box.top, RBA::Box.new(everywhere.left, top - limit, everywhere.right, everywhere.top)]].each do |side, gap, zone|
       next if gap >= limit
       next if side == "top" && name.start_with?("pSD")
       report.call("flip.keepout", region & RBA::Region.new(zone), um(gap), keep,
