@@ -503,7 +503,7 @@ pending rows.
        added.
      - The four deck faults in ``signoff/cleat.toml`` run ``make deck-fault``
        on ``cleat_inv_1``, ``cleat_buf_4`` and ``cleat_tap``. The faults check
-       took 132 s on 8 cores on 9ae90c2, and each closing note gives
+       took 111 s on 8 cores on 3691996, and each closing note gives
        ``.ci/run``'s time on all cores and on two.
    * - A5
      - ``cleat drc`` on a GDS of one cell wrote a configuration without a tap.

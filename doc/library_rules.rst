@@ -258,7 +258,7 @@ deliberate test bug.
 
    * - fault
      - planted
-     - result of the run on 9ae90c2
+     - result of the run on 3691996
    * - ``rail_width``
      - the VSS rail of ``cleat_inv_1`` 0.27 um wide
      - signoff's drc and abutment pass; ``rail.width`` 0.27
@@ -275,14 +275,16 @@ deliberate test bug.
      - signoff's drc passes and its abutment fails (the flipped row);
        ``flip.keepout`` 0.085
 
-``signoff run signoff/cleat.toml --only faults`` on 9ae90c2 caught all four
-(each command exited with 2 and printed its rule) in 132 s on 8 cores.
+``signoff run signoff/cleat.toml --only faults`` on 3691996 caught all four
+(each command exited with 2 and printed its rule) in 111 s on 8 cores. In the
+clean copies every command passed, with no finding and signoff's drc and
+abutment passed.
 
 Files that signoff must judge
 -----------------------------
 
 Design review case S1 asked that ``cleat drc`` judge the file it is given, not
-the library's own files in ``build/``. It was run on 9ae90c2 with a copy of
+the library's own files in ``build/``. It was run on 3691996 with a copy of
 ``build/lib.gds`` in which ``tests/cases/library/s1_metal1_space.py`` had drawn
 two Metal1 wires of ``cleat_fill_4`` 0.10 um apart::
 
@@ -304,11 +306,11 @@ Time
 ----
 
 ``make bench-deck`` times the deck against signoff's drc on the cells of
-``build/lib.gds``. On 9ae90c2 with 8 cores, signoff's drc took 14.1 s for the
-eight cells (1.76 s a cell). The deck took 3.82 s for the whole file (0.48 s
-a cell), a ratio of 0.27, and 3.0 to 4.1 s for a cell judged alone. Our goal
+``build/lib.gds``. On 3691996 with 8 cores, signoff's drc took 13.3 s for the
+eight cells (1.66 s a cell). The deck took 2.89 s for the whole file (0.36 s
+a cell), a ratio of 0.22, and 2.8 to 3.7 s for a cell judged alone. Our goal
 of under 0.1 of the kit's time per cell is not met. The rules themselves took
-0.02 s for the eight cells, as the deck's own log line shows, and the rest is
+0.016 s for the eight cells, as the deck's own log line shows, and the rest is
 KLayout's start, which takes 3.0 s for an empty Ruby script on this machine.
 The start is paid once per call, so a larger file brings the ratio down, but
 no larger file has been timed.

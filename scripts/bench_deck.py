@@ -39,7 +39,10 @@ def main():
     out = Path(args.out)
 
     # the kit's deck, through signoff, on the file's cells
-    folder, config, cells = decks.prepare(args.gds, template, out / "split")
+    try:
+        folder, config, cells = decks.prepare(args.gds, template, out / "split")
+    except decks.DeckError as error:
+        sys.exit(f"bench-deck: {error}")
     done, kit_wall, kit_cpu = timed(lambda: subprocess.run(
         ["signoff", "run", str(config), "--only", "drc"], capture_output=True, text=True))
     report = Path("build/signoff") / f"drc-{Path(args.gds).stem}" / "report.json"
