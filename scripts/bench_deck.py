@@ -29,6 +29,36 @@ def timed(action):
     return result, time.monotonic() - wall, children_cpu() - cpu
 
 
+def kit_drc(report):
+    """signoff's drc result from its report.json: the check's seconds, or an error."""
+    try:
+        drc = json.loads(Path(report).read_text())["checks"]["drc"]
+        seconds = float(drc["seconds"])
+        status = drc["status"]
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise ValueError(f"signoff left no drc result in {report} ({error})") from None
+    if status != "pass":
+        raise ValueError(f"signoff's drc did not pass ({status})")
+    if seconds <= 0:
+        raise ValueError(f"signoff's drc took {seconds} s")
+    return seconds
+
+
+def summary(kit_seconds, deck_seconds, alone):
+    """Lines of the per-cell table; alone maps each cell to the deck's time on it by itself."""
+    count = len(alone)
+    share = kit_seconds / count
+    lines = [f"{'cell':<16} {'deck alone s':>12} {'kit share s':>12} {'ratio':>7}"]
+    for cell, seconds in alone.items():
+        lines.append(f"{cell:<16} {seconds:>12.2f} {share:>12.2f} {seconds / share:>7.3f}")
+    whole = deck_seconds / kit_seconds
+    lines.append(f"{'whole file':<16} {deck_seconds / count:>12.2f} {share:>12.2f} {whole:>7.3f}")
+    lines.append(f"bench-deck: per cell over the whole file the deck takes {whole:.3f} of the kit's "
+                 f"time (goal under {GOAL}); a cell judged alone takes "
+                 f"{min(alone.values()) / share:.2f} to {max(alone.values()) / share:.2f}")
+    return lines
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("gds", help="e.g. build/lib.gds")
@@ -47,11 +77,9 @@ def main():
         ["signoff", "run", str(config), "--only", "drc"], capture_output=True, text=True))
     report = Path("build/signoff") / f"drc-{Path(args.gds).stem}" / "report.json"
     try:
-        drc = json.loads(report.read_text())["checks"]["drc"]
-    except (OSError, ValueError, KeyError) as error:
-        sys.exit(f"bench-deck: signoff left no drc result in {report} ({error})\n{done.stdout}")
-    if drc["status"] != "pass":
-        sys.exit(f"bench-deck: signoff's drc did not pass on {args.gds}\n{done.stdout}")
+        kit_seconds = kit_drc(report)
+    except ValueError as error:
+        sys.exit(f"bench-deck: {error}\n{done.stdout}")
 
     # our deck on the whole file, then on each cell alone
     _, deck_wall, deck_cpu = timed(lambda: decks.run("drc", args.gds, template, run_dir=out / "all"))
@@ -61,20 +89,12 @@ def main():
                                              run_dir=out / cell))
         alone[cell] = wall
 
-    count = len(cells)
-    kit_share = drc["seconds"] / count
-    print(f"bench-deck: {count} cells of {args.gds}; signoff's drc took {drc['seconds']:.1f} s "
+    print(f"bench-deck: {len(cells)} cells of {args.gds}; signoff's drc took {kit_seconds:.1f} s "
           f"({kit_wall:.1f} s wall, {kit_cpu:.1f} s CPU with its start)")
     print(f"bench-deck: decks/library.drc on the whole file took {deck_wall:.2f} s wall, "
           f"{deck_cpu:.2f} s CPU")
-    print(f"{'cell':<16} {'deck alone s':>12} {'kit share s':>12} {'ratio':>7}")
-    for cell in cells:
-        print(f"{cell:<16} {alone[cell]:>12.2f} {kit_share:>12.2f} {alone[cell] / kit_share:>7.3f}")
-    whole = deck_wall / drc["seconds"]
-    print(f"{'whole file':<16} {deck_wall / count:>12.2f} {kit_share:>12.2f} {whole:>7.3f}")
-    print(f"bench-deck: per cell over the whole file the deck takes {whole:.3f} of the kit's time "
-          f"(goal under {GOAL}); a cell judged alone takes "
-          f"{min(alone.values()) / kit_share:.2f} to {max(alone.values()) / kit_share:.2f}")
+    for line in summary(kit_seconds, deck_wall, alone):
+        print(line)
     return 0
 
 
