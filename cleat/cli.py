@@ -60,7 +60,7 @@ def main(argv=None):
     usage.add_argument("--template", default="tmpl/dense.toml", help="for the tap cell and pitch")
 
     drc = commands.add_parser("drc", help="signoff's drc and abutment on a GDS, then the library deck")
-    drc.add_argument("gds", help="the layout, one top cell per library cell")
+    drc.add_argument("gds", help="the layout; every cell with a prBoundary of its own is judged")
     drc.add_argument("--template", default="tmpl/dense.toml")
     drc.add_argument("--tap-from", default="build/gds",
                      help="folder of the library's own tap, for a file without one")
@@ -117,7 +117,7 @@ def _drc(args):
     folder, config, cells = decks.prepare(args.gds, template, args.out, args.tap_from)
     print(f"cleat drc: {len(cells)} cells of {args.gds} split into {folder}")
     print(f"cleat drc: signoff run {config} --only drc,abutment", flush=True)
-    passed = _signoff(config, f"drc-{Path(args.gds).stem}")
+    passed = _signoff(config, decks.signoff_name(args.gds))
 
     findings = decks.run("drc", args.gds, template, run_dir=folder / "deck")
     for line in decks.table(findings):

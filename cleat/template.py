@@ -91,7 +91,8 @@ def _lookup(table, key):
     return node, True
 
 
-def _convert(key, raw, kind, path):
+def convert(key, raw, kind, path):
+    """A template value checked against its kind; TemplateError when it cannot be one."""
     if kind is str:
         if not isinstance(raw, str) or not raw:
             raise TemplateError(f"{path}: {key} must be a non-empty string, got {raw!r}")
@@ -129,7 +130,7 @@ def load(path):
         raw, found = _lookup(table, key)
         if not found:
             raise TemplateError(f"{path}: missing key {key}")
-        values[key] = _convert(key, raw, kind, path)
+        values[key] = convert(key, raw, kind, path)
 
     if values["tracks.pin_first"] < 1 or values["tracks.pin_last"] >= values["tracks.count"]:
         raise TemplateError(f"{path}: pin tracks must lie between the rails")

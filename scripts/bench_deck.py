@@ -75,7 +75,7 @@ def main():
         sys.exit(f"bench-deck: {error}")
     done, kit_wall, kit_cpu = timed(lambda: subprocess.run(
         ["signoff", "run", str(config), "--only", "drc"], capture_output=True, text=True))
-    report = Path("build/signoff") / f"drc-{Path(args.gds).stem}" / "report.json"
+    report = Path("build/signoff") / decks.signoff_name(args.gds) / "report.json"
     try:
         kit_seconds = kit_drc(report)
     except ValueError as error:

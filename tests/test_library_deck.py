@@ -101,9 +101,7 @@ PATCHES = [
 def _deck_direct(gds, arguments, folder):
     """decks/library.drc run as the driver would, but with arguments of our choosing."""
     report = folder / "library.lyrdb"
-    command = ["klayout", "-b", "-r", str(decks.DECKS / "library.drc"),
-               "-rd", f"gds={gds}", "-rd", f"report={report}"] + arguments
-    done = subprocess.run(command, capture_output=True, text=True)
+    done = subprocess.run(decks.command(gds, report, arguments), capture_output=True, text=True)
     return done.returncode, report.exists(), done.stdout + done.stderr
 
 
