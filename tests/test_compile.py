@@ -170,7 +170,7 @@ def test_series_fingers_of_one_net_stay_apart(compile_case):
 
 
 def test_metal_short_refused(compile_case):
-    refused(compile_case, "metal_short.stick", "Metal1 of A", "Y")
+    refused(compile_case, "metal_short.stick", "metal1 of Y and metal1 of A meet")
 
 
 def test_poly_contact_on_diffusion_refused(compile_case):

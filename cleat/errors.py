@@ -1,0 +1,5 @@
+"""The compiler's error, shared by its parts."""
+
+
+class CompileError(Exception):
+    pass
