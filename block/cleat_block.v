@@ -2,7 +2,8 @@
 // OpenROAD flow scripts (SYNTH_NETLIST_FILES: no synthesis). Taps and fillers are the
 // flow's; each new cell adds instances here. Supplies are joined by the flow's global_connect.
 //
-//   CLK   -> clock tree of cleat_clkbuf_2, a root, two branches and four leaves -> CKO[3:0]
+//   CLK   -> clock tree of cleat_clkbuf_2, a root, two branches and four leaves -> CKO[3:0];
+//            the second branch reaches its leaves through the SET filter cleat_clkfilt_2
 //   A[i]  -> three cleat_inv_1 -> cleat_buf_4 -> four cleat_inv_1 -> Y[4i+3:4i], i = 0..3
 //   B     -> chain of four cleat_buf_4 across the block -> two cleat_inv_1 -> Z[1:0]
 //   cleat_tie -> HI[1:0], LO[1:0]
@@ -17,7 +18,7 @@ module cleat_block (CLK, A, B, CKO, Y, Z, HI, LO);
   output [1:0] HI;
   output [1:0] LO;
 
-  wire ck_root, ck_b0, ck_b1;
+  wire ck_root, ck_b0, ck_b1, ck_b1f;
   wire [3:0] a1, a2, a3, af;
   wire b1, b2, b3, b4;
 
@@ -25,10 +26,11 @@ module cleat_block (CLK, A, B, CKO, Y, Z, HI, LO);
   cleat_clkbuf_2 ck0 (.A(CLK), .X(ck_root));
   cleat_clkbuf_2 ck1_0 (.A(ck_root), .X(ck_b0));
   cleat_clkbuf_2 ck1_1 (.A(ck_root), .X(ck_b1));
+  cleat_clkfilt_2 ck1_1f (.CLK(ck_b1), .X(ck_b1f));
   cleat_clkbuf_2 ck2_0 (.A(ck_b0), .X(CKO[0]));
   cleat_clkbuf_2 ck2_1 (.A(ck_b0), .X(CKO[1]));
-  cleat_clkbuf_2 ck2_2 (.A(ck_b1), .X(CKO[2]));
-  cleat_clkbuf_2 ck2_3 (.A(ck_b1), .X(CKO[3]));
+  cleat_clkbuf_2 ck2_2 (.A(ck_b1f), .X(CKO[2]));
+  cleat_clkbuf_2 ck2_3 (.A(ck_b1f), .X(CKO[3]));
 
   // inverter chains, each ending in a drive-4 buffer with a fanout of four
   cleat_inv_1 a0_i1 (.A(A[0]), .Y(a1[0]));

@@ -49,6 +49,7 @@ class CellSpec:
     outputs: dict
     drive: int = 1
     role: str = "logic"
+    hold_ns: float = HOLD_NS
 
     @property
     def inputs(self):
@@ -136,6 +137,9 @@ def load_cells(spec_path, extracted_dir):
         drive = entry.get("drive", 1)
         if not isinstance(drive, int) or drive < 1:
             raise CharError(f"{path}: {name}: drive must be a whole number from 1")
+        hold = entry.get("hold_ns", HOLD_NS)
+        if isinstance(hold, bool) or not isinstance(hold, (int, float)) or hold < HOLD_NS:
+            raise CharError(f"{path}: {name}: hold_ns must be a number of ns from {HOLD_NS:g}")
         try:
             outputs = {pin: Function(text) for pin, text in entry.get("outputs", {}).items()}
         except FunctionError as error:
@@ -143,7 +147,7 @@ def load_cells(spec_path, extracted_dir):
         if role == "logic" and not outputs:
             raise CharError(f"{path}: {name}: a logic cell needs outputs")
         ports = subckt_ports(Path(extracted_dir) / f"{name}.spice", name)
-        cell = CellSpec(name, ports, outputs, drive, role)
+        cell = CellSpec(name, ports, outputs, drive, role, float(hold))
         for pin, function in outputs.items():
             if pin not in ports:
                 raise CharError(f"{path}: {name}: output {pin} is not a port of the netlist")
@@ -226,10 +230,10 @@ def side_load(loads):
     return loads[min(1, len(loads) - 1)]
 
 
-def edge_window(grid, slew):
+def edge_window(grid, slew, hold=HOLD_NS):
     """ns from the start of one input edge to the start of the next."""
     ramp = slew / grid.slew_share
-    return 3 * ramp + HOLD_NS
+    return 3 * ramp + hold
 
 
 def arc_deck(cell, corner, grid, pin, output, side, slew, pdk_root, netlist):
@@ -237,8 +241,8 @@ def arc_deck(cell, corner, grid, pin, output, side, slew, pdk_root, netlist):
     vdd = corner.vdd
     ramp = slew / grid.slew_share
     start = START_NS
-    fall = start + edge_window(grid, slew)
-    stop = fall + edge_window(grid, slew)
+    fall = start + edge_window(grid, slew, cell.hold_ns)
+    stop = fall + edge_window(grid, slew, cell.hold_ns)
     high = cell.outputs[output]({**side, pin: 1})
     edges = [("r", "rise", start, fall, "rise" if high else "fall"),
              ("f", "fall", fall, stop, "fall" if high else "rise")]
@@ -519,7 +523,7 @@ def collect(cells, corner, grid, runs, areas):
                     tables = {key: [] for key in collected}
                     charge = {"rise": [], "fall": []}
                     for slew_index, slew in enumerate(grid.slews):
-                        window = edge_window(grid, slew) * 1e-9
+                        window = edge_window(grid, slew, cell.hold_ns) * 1e-9
                         values = runs[(corner.name, cell.name, "arc", pin, output, number, slew_index)].values
                         row = {key: [] for key in collected}
                         row_charge = {"rise": [], "fall": []}

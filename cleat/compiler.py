@@ -314,12 +314,10 @@ class Compiler:
         return y0, y1
 
     def pad_alone(self, contact):
-        """A pad that no wire, pin, jumper or strap of its net meets."""
+        """A pad that no wire, pin or strap of its net meets. A jumper's landing adds no
+        area to it."""
         net, position, track = contact.net, contact.position, contact.track
         if any(pin.net == net and track in pin.tracks for pin in self.stick.pins):
-            return False
-        if any(jumper.net == net and jumper.track == track and position in jumper.columns
-               for jumper in self.stick.jumpers):
             return False
         for wire in self.stick.wires:
             if wire.net != net:

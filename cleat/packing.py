@@ -183,7 +183,8 @@ class Packer:
             for slot in range(first + 1, last):
                 for other in self.features[slot]:
                     if other.layer == "spacer":
-                        self.c.fail(f"{what} crosses a spacer at column {self.c.positions[slot]}")
+                        self.c.fail(f"{what} crosses a spacer at column "
+                                    f"{self.c.positions[slot]:g}")
                     space = spacing(self.d, feature, other)
                     if space is None:
                         continue
@@ -192,7 +193,7 @@ class Packer:
                     if other.net == feature.net and other.layer == feature.layer:
                         continue
                     self.c.fail(f"{what} crosses {other.layer} of {other.net or 'a spacer'} at "
-                                f"column {self.c.positions[slot]}")
+                                f"column {self.c.positions[slot]:g}")
 
     # placement
 

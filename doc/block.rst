@@ -23,6 +23,10 @@ The design
    * - ``cleat_clkbuf_2``
      - 7
      - a tree from CLK, one root, two branches and four leaves driving CKO[3:0]
+   * - ``cleat_clkfilt_2``
+     - 1
+     - between the second branch and its two leaves, so CKO[3:2] pass the SET
+       filter
    * - ``cleat_inv_1``
      - 30
      - four chains A[i] of three inverters, each ending in a fanout of four

@@ -222,8 +222,10 @@ and keeps only the pending row of ``cleat lvs``.
      - Liberty marks the filter dont_use and dont_touch, and a shipped flow
        script protects its instances before placement. The project's block
        uses that script and leaves ordinary buffers unprotected.
-     - not built yet
-     - ``cell:cleat_clkfilt_2``
+     - Not built yet. The filter is drawn and in the block, where every
+       instance is dont_touch, but its Liberty attributes and the shipped
+       script come with its glitch bench and Liberty.
+     - ``study:glitch_window``
    * - S3
      - ``pair.apart`` only spaces A's driver from B's driver. An inner node of
        the delay stage at A's level can lie 0.5 um from A's driver, so one
@@ -232,9 +234,14 @@ and keeps only the pending row of ``cleat lvs``.
      - The 2.0 um redundant spacing holds between every diffusion of the buffer
        that drives A and every diffusion of the delay stage. A fault with an
        inner node too close must fail ``pair.apart``.
-     - not built yet
-     - ``deck:pairing``, ``fault:pair_side_by_side``,
-       ``cell:cleat_clkfilt_2``
+     - The packer holds it for ``pair A B``. It walks back from B's drivers
+       through the gates of every segment it meets until it reaches A, and
+       keeps each segment it passed at least the template's spacing from each
+       segment with a contact on A (``tests/test_packing.py``: at 2.375 um a
+       stick with both ends held on pin columns compiles with exactly that
+       gap, and 5 nm more is refused). ``cleat_clkfilt_2`` has 4.34 um. The
+       deck rule is not built yet.
+     - ``deck:pairing``, ``fault:pair_side_by_side``
    * - S4
      - Taking the window as the longest swallowed pulse over both polarities
        hides the weaker one. A 490 ps high glitch can reach X while the window
@@ -347,9 +354,15 @@ calculation or found by reading.
        that changes track, so n1 can pass on track 2 (a single VSS contact
        puts the strap top at 0.58 um and the wire bottom at 0.76 um, M1.b).
        The goal stays pending until a five-site cell is drawn.
-     - None yet. The compiler refused five sites with the break, also with
-       0.105 um keep-outs, and accepted six. The unbroken route was found by
-       reading. Signoff ``goals`` once the cell exists.
+     - The language has both (``VSS:1``, and ``w=0.16`` on a wire whose
+       ``path=`` changes track). ``tests/test_packing.py::test_one_contact_rail_column``
+       puts the strap top at 0.58 um, and ``cleat_clkfilt_2`` runs X past two
+       such columns on track 2 (signoff drc and lvs on the cell). The five-site
+       ``cleat_buf_2`` (``tests/cases/buf_2_five_sites.stick``) is still
+       refused, listed as ``miss:buf_2_five_sites``: A's pad must stand 0.39 um
+       from n1's strap, so the A gate lands at 0.72 um, between the 0.48 and
+       0.96 um pin columns, and held on 0.96 um the cell needs 2.58 um of the
+       2.40. Signoff ``goals`` once a five-site cell exists.
    * - L7
      - ``cleat_inv_8`` with A's pad beside the first rail column (pin A on
        column 1, Y with ``on=2``) needs 11 sites (15.52 um², goal 14.51).
@@ -381,8 +394,13 @@ calculation or found by reading.
      - The language gains a gate length per gate, a width per segment, several
        poly contacts per net and a spacer of given width, and the packer keeps
        the redundant spacing between the diffusions of a declared ``pair``.
-     - None yet. Shown by compiling four ``.`` columns between two segments,
-       which stayed 0.21 um apart. The rest was found by reading.
+     - Fixed: ``[NET:L]``, ``w=a,b,..`` per segment, several ``poly`` lines per
+       net (each finger takes the nearest), ``~W`` and ``pair A B``.
+       ``tests/test_stick.py`` (each new statement garbled names its file and
+       line) and ``tests/test_packing.py`` (a gate 10 nm under Gat.a refused,
+       at Gat.a drawn, a 1.5 um spacer held exactly, two poly contacts of one
+       net, the pair at and 5 nm inside its spacing). ``cleat_clkfilt_2``
+       passes signoff's drc, abutment, lvs, pex, lef and original.
    * - L10
      - In the filter A runs to the delay stage and to the C-element, and B
        from one to the other, so in any order one net crosses a block. An
@@ -392,7 +410,10 @@ calculation or found by reading.
      - The filter's floorplan is sketched by hand first. If it needs a
        crossing that the one-contact rail columns of L6 do not give, the
        template moves to eight tracks and the reason goes into its history.
-     - None yet. Found by reading, with no layout drawn.
+     - The floorplan is in doc/clkfilt.rst (Floorplan). A is the one net that
+       crosses, on a Metal2 jumper over the output stage and the C-element,
+       covered by OBS in the LEF, so the template keeps seven tracks. Signoff
+       drc, abutment, lvs and lef pass on ``cleat_clkfilt_2``.
    * - L11
      - The packer compares only features of different slots, and poly bars,
        wires and pin bridges are not features. A pad on another net's contact
@@ -402,13 +423,18 @@ calculation or found by reading.
      - After drawing, the compiler merges Metal1 and GatPoly and fails when a
        piece carries two nets or a Cont lies on a gate. Bars, wires and
        bridges join the packer as features.
-     - Partly fixed: after drawing, the compiler fails when Metal1 or GatPoly
-       of two nets touch or come within M1.b or Gat.b, and when a poly contact
-       or bar lies on diffusion (``test_metal_short_refused``,
-       ``test_poly_contact_on_diffusion_refused``). Bars, wires and bridges
-       are still not packer features, so such a stick is refused rather than
-       spread out. Shown before the fix by compiling one stick per case (A to
-       Y, A to B in poly, Y to VDD, A to VDD with a Cont on a gate).
+     - Fixed. Bars, wire legs and jumpers are features of the slots at their
+       ends, anything between the ends that they would touch is refused, and a
+       pin's landing and bridge push the slots they meet to the right before
+       the placement runs again (at most once per slot). Two nets in one slot
+       are refused before drawing. After drawing, the net check joins Metal1,
+       GatPoly, Via1 and Metal2 pieces through contacts on poly and Via1 and
+       refuses a group with two nets, and checks width and space on each layer
+       with every net merged. ``tests/test_packing.py``: a wire end and a
+       pin bridge each move the strap beside them to exactly 0.18 um, a bar
+       through another gate and jumpers that overlap or land on another net
+       are refused, and ``joined_nets`` joins two nets through Via1 and Metal2
+       and through a contact on poly.
    * - L12
      - Pads are packed at 0.29 um and lengthened to 0.43 um for M1.d after
        packing, so a pad between two other nets' metal fails to compile in a
@@ -416,7 +442,9 @@ calculation or found by reading.
        with more than 1 um unused.
      - costly
      - The packer spaces a pad that carries no wire or pin at its M1.d length.
-     - None yet. Shown by compiling the C-element.
+     - Fixed: a pad that no wire, pin or strap meets (a jumper's landing adds
+       no area) is packed at 0.43 um. ``tests/test_packing.py::test_alone_pads_packed_at_their_area``
+       compiles the C-element in six sites with both pads at 0.43 um.
    * - L13
      - A pin with ``on=`` lands on a 0.21 um strap (Y of ``cleat_inv_1`` at
        x 0.855 to 1.065 um), so its landing is 0.21 x 0.29 um. The plan's pin
@@ -469,7 +497,7 @@ pending rows.
      - Our own test compares each corner's ``min_pulse_width`` high and low
        with the glitch bench. ``arcs`` no longer counts as cover for R4.
      - Not built yet. It comes with the filter's glitch bench and Liberty
-       (pending rows ``cell:cleat_clkfilt_2``, ``study:glitch_window``), with
+       (pending rows ``study:glitch_window``, ``cleat:spec:filter_window``), with
        planted Liberty files (swapped and doubled) that the test must fail.
    * - A2
      - A filter whose A or B crosses a block on a Metal2 jumper looks, to a
@@ -480,10 +508,12 @@ pending rows.
      - The pairing deck extracts through Via1 and Metal2 and fails when A does
        not reach B through a delay stage. The compiler's two-net check merges
        Via1 and Metal2 as well.
-     - Not built yet. The filter (``cell:cleat_clkfilt_2``) brings the
-       compiler's check with a jumper that shorts two nets, and the pairing
-       deck (``deck:pairing``, ``fault:filter_inputs_tied``) brings a clean
-       case that crosses on Metal2.
+     - The compiler's part is built: ``cleat/netcheck.py`` joins Via1 and
+       Metal2 (``tests/test_packing.py``: overlapping jumpers and a jumper on
+       another net's strap are refused, and ``joined_nets`` finds A and B
+       joined through two Via1 and one Metal2). ``cleat_clkfilt_2`` crosses A
+       on Metal2, which is the clean case for the pairing deck
+       (``deck:pairing``, ``fault:filter_inputs_tied``), not built yet.
    * - A3
      - At ff the low glitches were swallowed up to 500 ps and the high ones up
        to 565 ps. Taking the gray band from the polarity that needs the longer
@@ -621,11 +651,12 @@ was shown by a run or a calculation or found by reading.
        for it, so the filter's Liberty would lack it, and A1 says signoff
        does not notice.
      - wrong result
-     - None yet. ``cleat_clkfilt_2`` and its glitch bench are not built.
-       The writer gains ``min_pulse_width`` high and low per corner with them.
+     - None yet. ``cleat_clkfilt_2`` is drawn and characterised like a buffer,
+       but its glitch bench is not built. The writer gains ``min_pulse_width``
+       high and low per corner with it.
      - Not built yet. The planted Liberty files of A1 (swapped, doubled) will
-       cover it, under the pending rows ``cell:cleat_clkfilt_2`` and
-       ``study:glitch_window``.
+       cover it, under the pending rows ``study:glitch_window`` and
+       ``cleat:spec:filter_window``.
    * - C8
      - Leakage counted only the VDD source. A high input feeds the gates'
        tunnelling current, and signoff, which sums every source, found

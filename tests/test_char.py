@@ -117,6 +117,27 @@ def test_garbled_function_in_spec(tmp_path):
         char.load_cells(spec, CHAR)
 
 
+def test_hold_of_a_slow_cell(tmp_path):
+    spec = tmp_path / "cells.toml"
+    spec.write_text('[char_nand2]\noutputs = { Y = "!(A&B)" }\nhold_ns = 16\n')
+    [nand2] = char.load_cells(spec, CHAR)
+    assert nand2.hold_ns == 16.0
+    assert char.edge_window(ONE_POINT, 0.01, nand2.hold_ns) == \
+        pytest.approx(char.edge_window(ONE_POINT, 0.01) + 8.0)
+    deck, _ = char.arc_deck(nand2, char.Corner("tt", "tt", 1.2, 25), ONE_POINT, "A", "Y",
+                            {"B": 1}, 0.01, ROOT, CHAR / "char_nand2.spice")
+    stop = 2 * char.edge_window(ONE_POINT, 0.01, 16.0) + char.START_NS
+    assert f" {stop:.6g}n 0 " in deck
+
+
+@pytest.mark.parametrize("hold", ["7.99", '"16"', "true"])
+def test_hold_shorter_or_garbled(tmp_path, hold):
+    spec = tmp_path / "cells.toml"
+    spec.write_text(f'[char_nand2]\noutputs = {{ Y = "!(A&B)" }}\nhold_ns = {hold}\n')
+    with pytest.raises(CharError, match="char_nand2: hold_ns must be a number of ns from 8"):
+        char.load_cells(spec, CHAR)
+
+
 def test_missing_netlist(tmp_path):
     spec = tmp_path / "cells.toml"
     spec.write_text('[char_nor2]\noutputs = { Y = "!(A|B)" }\n')

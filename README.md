@@ -18,7 +18,8 @@ descriptions.
 
 `make views` copies the fresh LEF, netlists, Liberty and Verilog into the committed `lef/`,
 `netlists/`, `liberty/` and `verilog/`, which signoff's `rebuilt` check compares with the ones just
-built. The compiler alone is `cleat build cells --template tmpl/dense.toml -o build/lib.gds`.
+built. The compiler alone is `cleat build cells --template tmpl/dense.toml -o build/lib.gds`; doc/stick.rst
+describes the stick language, and doc/clkfilt.rst the SET filter clock buffer `cleat_clkfilt_2`.
 `cleat char` characterises the extracted cells with ngspice at the specification's three corners,
 one single-threaded run per worker on every core, and prints how many runs it made and how long
 they took. `cleat views build/liberty/cleat_dense_tt.lib` writes the Verilog models. The
@@ -60,7 +61,7 @@ cut while the pending list holds a row.
 | --- | --- |
 | `cells/` | stick diagrams, one per cell |
 | `block/` | the routed block: structural netlist, SDC, flow configuration and its Tcl hooks |
-| `cleat/` | template and rule loaders, stick parser, compiler, LEF writer, characteriser, Liberty and Verilog writers, the block's platform and usage check, the deck driver, the `cleat` command |
+| `cleat/` | template and rule loaders, stick parser, compiler (plan, packing, drawing, net check), LEF writer, characteriser, Liberty and Verilog writers, the block's platform and usage check, the deck driver, the `cleat` command |
 | `decks/` | the library deck, a KLayout Ruby DRC script that `cleat drc` runs in batch |
 | `char/` | each cell's output functions, drive and role, for the characteriser |
 | `benches/` | signoff's own benches (the clock cells' rise and fall balance) |
@@ -68,6 +69,6 @@ cut while the pending list holds a row.
 | `tmpl/` | the dense template |
 | `lef/`, `netlists/`, `liberty/`, `verilog/` | committed views, each first line naming its generator |
 | `signoff/` | signoff configuration, locked limits and the pending list |
-| `doc/` | the template's budget, the library rules, the characterisation, the routed block and the design review table |
+| `doc/` | the template's budget, the stick language, the SET filter, the library rules, the characterisation, the routed block and the design review table |
 | `tests/` | pytest cases, with their own inputs in `tests/cases/` (the deck's cases in `tests/cases/library/`) and planted faults in `tests/faults/` |
 | `scripts/` | the step timer of `make check`, `block_probe.sh`, which routes the block in a patched copy, and `bench_deck.py`, the deck's benchmark |
