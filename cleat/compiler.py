@@ -245,49 +245,90 @@ class Compiler:
 
     # the redundant pair
 
-    def pair_groups(self):
-        """Segments of the devices that drive the pair's first net, and of the delay stage
-        from it to the second net (B's driver included)."""
-        self.groups = {}
-        for pair in self.stick.pairs:
-            def driving(net):
-                return {segment for (row, column), segment in self.segment.items()
-                        if self.stick.token(row, column).kind == "contact"
-                        and self.stick.token(row, column).net == net}
+    def devices(self):
+        """Transistors as (row, gate column, gate net, left node, right node). A node is a
+        contact's net, or the diffusion between two gates, named after its segment."""
+        found = []
+        for (row, column), segment in self.segment.items():
+            token = self.stick.token(row, column)
+            if token.kind != "gate":
+                continue
+            nodes = []
+            for side in (column - 1, column + 1):
+                other = self.stick.token(row, side)
+                nodes.append(other.net if other.kind == "contact" else f"{segment}:{min(column, side)}")
+            found.append((row, column, token.net, nodes[0], nodes[1]))
+        return found
 
-            drivers = driving(pair.first)
-            if not drivers:
-                self.fail(f"pair {pair.first} {pair.second}: no diffusion drives {pair.first}",
-                          pair.line)
-            stage, seen, frontier, reached = set(), set(), [pair.second], False
-            while frontier:
-                net = frontier.pop()
-                seen.add(net)
-                segments = driving(net)
-                if not segments and net == pair.second:
-                    self.fail(f"pair {pair.first} {pair.second}: no diffusion drives {net}",
-                              pair.line)
-                stage |= segments
-                for (row, column), segment in self.segment.items():
-                    token = self.stick.token(row, column)
-                    if segment not in segments or token.kind != "gate":
-                        continue
-                    if token.net == pair.first:
+    def pull_paths(self, net, devices):
+        """Devices on a path from net to a rail through inner diffusion only."""
+        on_path = set()
+
+        def walk(node, used):
+            reached = False
+            for device in devices:
+                if device in used or node not in device[3:]:
+                    continue
+                other = device[4] if device[3] == node else device[3]
+                if other in RAILS.values():
+                    on_path.update(used | {device})
+                    reached = True
+                elif ":" in other and walk(other, used | {device}):
+                    on_path.update(used | {device})
+                    reached = True
+            return reached
+
+        walk(net, frozenset())
+        return on_path
+
+    def pair_groups(self):
+        """Diffusion of every device in the input cone of the pair's first net (its
+        drivers), and of the delay stage that leads from it to the second net."""
+        self.groups = {}
+        devices = self.devices()
+        for pair in self.stick.pairs:
+            where = f"pair {pair.first} {pair.second}"
+
+            # the first net's cone, back to the cell's inputs
+            cone, nets = set(), [pair.first]
+            seen = set(nets)
+            while nets:
+                paths = self.pull_paths(nets.pop(), devices)
+                cone |= paths
+                for device in paths:
+                    if device[2] not in seen:
+                        seen.add(device[2])
+                        nets.append(device[2])
+            if not self.pull_paths(pair.first, devices):
+                self.fail(f"{where}: no device drives {pair.first}", pair.line)
+
+            # the delay stage, back from the second net until the first
+            stage, nets, seen, reached = set(), [pair.second], {pair.second}, False
+            while nets:
+                paths = self.pull_paths(nets.pop(), devices)
+                stage |= paths
+                for device in paths:
+                    if device[2] == pair.first:
                         reached = True
-                    elif token.net not in seen and token.net not in frontier:
-                        frontier.append(token.net)
+                    elif device[2] not in seen:
+                        seen.add(device[2])
+                        nets.append(device[2])
             if not reached:
-                self.fail(f"pair {pair.first} {pair.second}: no delay stage leads from "
-                          f"{pair.first} to {pair.second}", pair.line)
-            shared = drivers & stage
-            if shared:
-                self.fail(f"pair {pair.first} {pair.second}: the driver of {pair.first} shares "
-                          f"diffusion with the delay stage ({', '.join(sorted(shared))})",
+                self.fail(f"{where}: no delay stage leads from {pair.first} to {pair.second}",
                           pair.line)
-            for segment in drivers:
-                self.groups[segment] = "driver"
-            for segment in stage:
-                self.groups[segment] = "stage"
+            if cone & stage:
+                self.fail(f"{where}: a device both drives {pair.first} and belongs to the "
+                          "delay stage", pair.line)
+
+            for group, members in (("driver", cone), ("stage", stage)):
+                for row, column, *_ in members:
+                    for place in (column - 1, column, column + 1):
+                        key = (row, place)
+                        if self.groups.get(key, group) != group:
+                            self.fail(f"{where}: the driver of {pair.first} shares diffusion "
+                                      f"with the delay stage at column {place} ({row} strip)",
+                                      pair.line)
+                        self.groups[key] = group
 
     # shapes that several parts need
 
@@ -313,12 +354,27 @@ class Compiler:
             y1 = max(y1, other_stack[-1] + d.cont + d.metal_endcap)
         return y0, y1
 
+    def pin_pad(self, pin):
+        """The poly contact that a pin is held on: the one named by on=, or else the only
+        half-step pad of its net on its tracks."""
+        own = [contact for contact in self.contacts
+               if contact.net == pin.net and contact.track in pin.tracks]
+        if pin.on is not None:
+            return next((contact for contact in own if contact.position == pin.on), None)
+        between = [contact for contact in own if not contact.position.is_integer()]
+        if len(between) > 1:
+            self.fail(f"pin {pin.net} could sit on the pads at "
+                      f"{' and '.join(f'{contact.position:g}' for contact in between)}; "
+                      "name one with on=", pin.line)
+        return between[0] if between else None
+
     def pad_alone(self, contact):
         """A pad that no wire, pin or strap of its net meets. A jumper's landing adds no
         area to it."""
         net, position, track = contact.net, contact.position, contact.track
-        if any(pin.net == net and track in pin.tracks for pin in self.stick.pins):
-            return False
+        for pin in self.stick.pins:
+            if pin.net == net and track in pin.tracks:
+                return False
         for wire in self.stick.wires:
             if wire.net != net:
                 continue
@@ -356,7 +412,10 @@ class Compiler:
         across it elsewhere."""
         d = self.d
         y = jumper.track * d.track
-        if jumper.net in self.contact_nets(column):
+        strap = column.is_integer() and jumper.net in self.contact_nets(int(column))
+        tall = any(contact.net == jumper.net and contact.tall and contact.position == column
+                   for contact in self.contacts)
+        if strap or tall:
             half_x, half_y = d.landing_short // 2, d.landing_long // 2
         else:
             half_x, half_y = d.landing_long // 2, d.landing_short // 2
@@ -379,11 +438,15 @@ class Compiler:
         for jumper in self.stick.jumpers:
             if jumper.columns[-1] > last:
                 self.fail(f"jumper {jumper.net} runs past the last column", jumper.line)
+            for column in jumper.columns:
+                if column not in self.slot:
+                    self.fail(f"jumper {jumper.net} lands at {column:g}, a half step with no poly "
+                              "contact", jumper.line)
             if not 0 < jumper.track < self.d.tracks:
                 self.fail(f"jumper {jumper.net} track {jumper.track} is outside "
                           f"1..{self.d.tracks - 1}", jumper.line)
             for column in jumper.columns:
-                if self.kinds[column] == "spacer":
+                if column.is_integer() and self.kinds[int(column)] == "spacer":
                     self.fail(f"jumper {jumper.net} lands on a spacer at column {column}",
                               jumper.line)
 

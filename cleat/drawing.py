@@ -103,11 +103,11 @@ def draw(c, layout):
     for jumper in c.stick.jumpers:
         y = jumper.track * d.track
         for column in jumper.columns:
-            x = c.x[column]
+            x = c.position_x(column)
             nets.add("metal1", jumper.net, c.jumper_landing(jumper, column, x))
             nets.add("via1", jumper.net, box(x - d.half_via, y - d.half_via, x + d.half_via,
                                              y + d.half_via))
-        x0, x1 = c.x[jumper.columns[0]], c.x[jumper.columns[-1]]
+        x0, x1 = c.position_x(jumper.columns[0]), c.position_x(jumper.columns[-1])
         metal2 = box(x0 - d.metal2_reach, y - d.metal2_half, x1 + d.metal2_reach,
                      y + d.metal2_half)
         if metal2.area() < d.metal2_area:
@@ -220,8 +220,9 @@ def draw_pin(c, pin, nets):
         c.fail(f"pin {pin.net} has no metal", pin.line)
     for track in pin.tracks:
         py = track * d.track
-        if pin.on is not None:
-            # vertical landing on the strap itself
+        pad = c.pin_pad(pin) if pin.on is not None else None
+        if pin.on is not None and not (pad is not None and not pad.tall):
+            # vertical landing on the strap or tall pad itself
             landing = db.Box(px - d.landing_short // 2, py - d.landing_long // 2,
                              px + d.landing_short // 2, py + d.landing_long // 2)
             region.insert(landing)

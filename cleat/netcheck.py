@@ -56,10 +56,29 @@ def check(c, cell):
     layers = {"Metal1": c.metal, "GatPoly": c.poly, "Metal2": c.nets.layer("metal2")}
     connectors = [("Cont", c.nets.layer("polycont"), "GatPoly", "Metal1"),
                   ("Via1", c.nets.layer("via1"), "Metal1", "Metal2")]
-    for nets in joined_nets(layers, connectors):
+    groups = joined_nets(layers, connectors)
+    for nets in groups:
         if len(nets) > 1:
             c.fail(f"Metal1, GatPoly, Via1 and Metal2 join {' and '.join(sorted(nets))} "
                    "in one piece")
+    pieces = {}
+    for nets in groups:
+        for net in nets:
+            pieces[net] = pieces.get(net, 0) + 1
+    for net, count in sorted(pieces.items()):
+        if count > 1:
+            c.fail(f"{net} is drawn in {count} pieces that nothing joins")
+
+    # pads and bars off the fingers keep Gat.d, and contacts on poly Cnt.e, from diffusion
+    activ = db.Region(cell.shapes(c.layer["Activ.drawing"]))
+    for net, pad in c.pads.items():
+        if not pad.separation_check(activ, d.poly_to_activ).is_empty():
+            c.fail(f"the poly contact or bar of {net} comes within Gat.d "
+                   f"({d.poly_to_activ / 1000} um) of diffusion")
+    for net, cut in c.nets.layer("polycont").items():
+        if not cut.separation_check(activ, d.polycont_to_activ).is_empty():
+            c.fail(f"the poly contact of {net} comes within Cnt.e "
+                   f"({d.polycont_to_activ / 1000} um) of diffusion")
 
     for layer, space in (("Metal1", d.metal_space), ("GatPoly", d.poly_space),
                          ("Metal2", d.metal2_space)):

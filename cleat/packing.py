@@ -33,7 +33,8 @@ def spacing(d, a, b):
     """Least distance between features a and b, or None where none applies."""
     pair = {a.layer, b.layer}
     if "spacer" in pair:
-        return 0
+        # a spacer holds diffusion, poly and contacts apart; metal may cross it
+        return None if pair & {"metal1", "via1", "metal2"} else 0
     if a.layer == b.layer:
         if a.layer == "cont":
             return d.cont_space
@@ -98,7 +99,7 @@ class Packer:
                 segment = c.segment[(row, column)]
                 bottom, top = c.span_at(row, column)
                 self.add(position, Feature("activ", -d.activ_half, d.activ_half, bottom, top,
-                                           segment, group=c.groups.get(segment)))
+                                           segment, group=c.groups.get((row, column))))
                 for y in c.stacks[(row, column)]:
                     self.add(position, Feature("cont", -d.half_cont, d.half_cont, y, y + d.cont,
                                                token.net))
@@ -107,6 +108,11 @@ class Packer:
                                            token.net))
             if c.kinds[column] == "gate":
                 half = c.lengths[column] // 2
+                for row in c.gate_rows(column):
+                    bottom, top = c.span_at(row, column)
+                    self.add(position, Feature("activ", -half, half, bottom, top,
+                                               c.segment[(row, column)],
+                                               group=c.groups.get((row, column))))
                 low, high = c.finger_span(column)
                 crosses = tuple(c.segment[(row, column)] for row in c.gate_rows(column))
                 self.add(position, Feature("poly", -half, half, low, high, c.gate_net(column),
@@ -150,12 +156,12 @@ class Packer:
                              y + d.metal2_half, jumper.net)
             for column in jumper.columns:
                 landing = c.jumper_landing(jumper, column, 0)
-                self.add(float(column), Feature("metal1", landing.left, landing.right,
-                                                landing.bottom, landing.top, jumper.net))
-                self.add(float(column), Feature("via1", -d.half_via, d.half_via, y - d.half_via,
-                                                y + d.half_via, jumper.net))
-                self.add(float(column), metal2)
-            self.spans.append((c.slot[float(jumper.columns[0])], c.slot[float(jumper.columns[-1])],
+                self.add(column, Feature("metal1", landing.left, landing.right,
+                                         landing.bottom, landing.top, jumper.net))
+                self.add(column, Feature("via1", -d.half_via, d.half_via, y - d.half_via,
+                                         y + d.half_via, jumper.net))
+                self.add(column, metal2)
+            self.spans.append((c.slot[jumper.columns[0]], c.slot[jumper.columns[-1]],
                                metal2, f"jumper {jumper.net}"))
 
     def check_slots(self):
@@ -163,17 +169,15 @@ class Packer:
         for slot, features in enumerate(self.features):
             for index, a in enumerate(features):
                 for b in features[index + 1:]:
-                    if a.net == b.net or "spacer" in (a.layer, b.layer):
+                    if a.net == b.net and a.layer == b.layer:
                         continue
-                    if a.layer in ("activ", "poly") or b.layer in ("activ", "poly"):
+                    space = apart(self.d, a, b)
+                    if space is None or a.x1 + space <= b.x0 or b.x1 + space <= a.x0:
                         continue
-                    space = spacing(self.d, a, b)
-                    if space is None:
-                        continue
-                    if a.y1 + space <= b.y0 or b.y1 + space <= a.y0:
-                        continue
-                    if a.x1 + space <= b.x0 or b.x1 + space <= a.x0:
-                        continue
+                    if a.group and b.group and a.group != b.group:
+                        self.c.fail(f"the driver of a pair and its delay stage share column "
+                                    f"{self.c.positions[slot]:g}, closer than the redundant "
+                                    f"spacing ({self.d.redundant / 1000} um)")
                     self.c.fail(f"{a.layer} of {a.net} and {b.layer} of {b.net} meet at column "
                                 f"{self.c.positions[slot]:g}")
 
@@ -182,9 +186,6 @@ class Packer:
         for first, last, feature, what in self.spans:
             for slot in range(first + 1, last):
                 for other in self.features[slot]:
-                    if other.layer == "spacer":
-                        self.c.fail(f"{what} crosses a spacer at column "
-                                    f"{self.c.positions[slot]:g}")
                     space = spacing(self.d, feature, other)
                     if space is None:
                         continue
@@ -236,17 +237,15 @@ class Packer:
             if pin.on is not None:
                 strap = pin.on.is_integer() and pin.on < len(c.kinds) \
                     and pin.net in c.contact_nets(int(pin.on))
-                pad = any(contact.net == pin.net and contact.tall and contact.position == pin.on
-                          for contact in c.contacts)
+                pad = c.pin_pad(pin) is not None
                 if not (strap or pad):
                     c.fail(f"pin {pin.net} on={pin.on:g} is neither a {pin.net} contact column "
-                           f"nor a tall {pin.net} pad", pin.line)
+                           f"nor a {pin.net} pad on the pin's tracks", pin.line)
                 anchor(c.slot[pin.on], x, pin.line)
             else:
-                for contact in c.contacts:
-                    if contact.net == pin.net and not contact.position.is_integer() \
-                            and contact.track in pin.tracks:
-                        anchor(c.slot[contact.position], x, pin.line)
+                pad = c.pin_pad(pin)
+                if pad is not None:
+                    anchor(c.slot[pad.position], x, pin.line)
         return anchors
 
     def place_once(self, anchors, floor):

@@ -288,10 +288,10 @@ def parse_text(text, path="<stick>"):
             options = _options(rest[1:], where, {"track", "cols"})
             if set(options) != {"track", "cols"}:
                 raise StickError(f"{where}: jumper needs track= and cols=")
-            if not re.fullmatch(r"[0-9]+(,[0-9]+)+", options["cols"]):
+            if not re.fullmatch(r"[0-9]+(\.5)?(,[0-9]+(\.5)?)+", options["cols"]):
                 raise StickError(f"{where}: jumper cols must be two columns or more joined by "
                                  f"commas, got {options['cols']!r}")
-            columns = [int(part) for part in options["cols"].split(",")]
+            columns = [float(part) for part in options["cols"].split(",")]
             if columns != sorted(set(columns)):
                 raise StickError(f"{where}: jumper cols must rise from left to right")
             stick.jumpers.append(Jumper(rest[0], _integer(options["track"], where, "track"),

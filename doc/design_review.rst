@@ -900,3 +900,128 @@ tests/test_library_deck.py or tests/test_drc_command.py.
        width.
      - ``test_columns_follow_their_pitch`` (columns every 0.24 um).
 
+
+Review of the stick compiler and the filter
+-------------------------------------------
+
+The split compiler, the new statements of the stick language and
+``cleat_clkfilt_2`` were read by one reviewer with no part in them, who
+compiled a stick for each case, ran ``cleat drc`` on the results and signoff's
+lvs on a configuration of their own. K9 and the spacer part of K8 were
+partly reasoned. F1 to F3 came from our own runs while drawing the filter.
+Every case below is in ``tests/cases/`` and every test in
+``tests/test_packing.py``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 9 28 30
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - K1
+     - A poly pad just beside diffusion without touching it compiled and
+       failed Gat.d and Cnt.e, 0.02 um off, three ways: a half-step pad on
+       track 2 over a 0.40 um N strip, a pad on its own finger there, and a
+       pad in a ``VDD:1`` column under a 0.82 um P strip. The packer saw
+       diffusion only at contact columns. Shown by runs.
+     - wrong result
+     - Diffusion under each gate is a packer feature, features of one slot
+       that come within their spacing are refused, and after drawing every pad
+       and bar off the fingers keeps Gat.d, and every contact on poly Cnt.e,
+       from diffusion.
+     - ``test_pad_near_diffusion_refused`` (the three cases).
+   * - K2
+     - The pair rule was not applied within one column: A's driver on the N
+       strip and d1 on the P strip shared column 2, 0.62 um apart, and
+       compiled. Shown by a run.
+     - wrong result
+     - A driver and a stage diffusion in one slot are refused.
+     - ``test_pair_in_one_column_refused``.
+   * - K3
+     - The walk from B took whole diffusion segments, so a C-element sharing
+       its rail column with d2 joined the stage, and the filter drawn that
+       way was refused in 21 sites. Shown by a run.
+     - costly
+     - The walk goes transistor by transistor, along the paths from a net to
+       a rail through inner diffusion only. A shared contact column belongs to
+       the group of the devices beside it.
+     - ``test_pair_beside_a_shared_rail`` (exactly 2.0 um from A's driver to
+       the shared column).
+   * - K4
+     - A pair whose B is driven from CLK was accepted, because B's segment
+       also held a device gated by A. Shown by a run.
+     - wrong result
+     - Fixed with K3: the A-gated device leads to Y, not to a rail.
+     - ``test_pair_through_a_pass_device_refused``.
+   * - K5
+     - Only the devices with a contact on A counted as A's driver, so the
+       inverter from CLK to Ab could sit 0.51 um from the stage. Shown by a
+       run.
+     - wrong result
+     - Every device in A's input cone, back to the cell's inputs, keeps the
+       spacing.
+     - ``test_pair_cone_keeps_the_spacing``.
+   * - K6
+     - Opens compiled: a pin on a strap that misses its track, two poly
+       contacts of one net with nothing between them, a jumper that lands
+       beside the straps it should join, and a VDD contact on the N strip.
+       Two of them failed signoff's lvs. Shown by runs.
+     - wrong result
+     - The net check refuses a net whose Metal1, GatPoly, Via1 and Metal2
+       pieces do not all join.
+     - ``test_open_net_refused`` (the four cases).
+   * - K7
+     - A pin beside two half-step pads of its net held both to its column,
+       and the second could not get there. Shown by a run.
+     - costly
+     - Such a pin is refused with a message that names both pads, and
+       ``on=`` may name a pad, whose landing then lies along it. Jumpers may
+       land on half-step pads.
+     - ``test_two_pads_for_one_pin_refused``, ``test_pin_named_on_a_pad``.
+   * - K8
+     - A pin on its own half-step pad on track 2 over a 0.33 um N strip was
+       refused, because the pad was packed at 0.29 um and had no room to grow
+       to M1.d. Shown by a run. Separately, every wire and jumper across a
+       spacer was refused, so a spacer could not stand between A's driver and
+       the stage.
+     - costly
+     - Metal now crosses spacers, which still hold diffusion, poly and
+       contacts apart. Packing such a pad at its M1.d length moved
+       ``cleat_buf_4`` past its eight sites, so the pad part stays open.
+     - ``test_metal_crosses_a_spacer``, ``test_poly_bar_across_a_spacer_refused``;
+       the pad is the listed miss ``miss:halfstep_pin_area``.
+   * - K9
+     - doc/clkfilt.rst still described the first sizing, against a schematic
+       already changed, and had no floorplan. Found by reading.
+     - wrong result
+     - Rewritten for the drawn sizing, with the floorplan.
+     - doc/clkfilt.rst.
+   * - F1
+     - Into 0.6 pF at ss the filter takes 4.69 ns from CLK to X rising and
+       3.68 ns falling, because the keeper, fed from X, fights the stack
+       until X has moved. ``cleat char`` first stopped on the unsettled
+       output. Shown by ``benches/clkfilt_load.sp``.
+     - costly
+     - The filter gets a 16 ns settle window in ``cleat char``. A keeper fed
+       by its own inverter needs about 1 um that the 21 sites do not have, so
+       none yet.
+     - ``benches/clkfilt_load.sp``; the glitch and balance runs on the
+       extracted cell (``study:glitch_window``,
+       ``cleat:spec:balance_clkfilt_2``) judge it.
+   * - F2
+     - At schematic level the rise and fall delays differ by 17.6% at ss,
+       against 4.5% at tt, from the same fight. Shown by
+       ``scripts/clkfilt_sizing.py``.
+     - wrong result
+     - None yet. The balance row is pending until the extracted cell is
+       measured.
+     - ``cleat:spec:balance_clkfilt_2``.
+   * - F3
+     - ``cleat_buf_2`` in five sites with a one-contact VSS column cannot hold
+       pin A on a pin column (row L6).
+     - costly
+     - None yet.
+     - ``miss:buf_2_five_sites``.

@@ -55,11 +55,12 @@ Statements
      - a Metal1 wire along a track, or one that changes track at the columns
        given; ``w=`` down to M1.a
    * - ``jumper NET track=T cols=A,B,...``
-     - a Via1 on NET's metal at each column, joined in Metal2 along the track;
-       the LEF covers it with OBS
+     - a Via1 on NET's metal at each column (a half step where a poly contact
+       sits), joined in Metal2 along the track; the LEF covers it with OBS
    * - ``pin NET track=T[..U] col=J [on=C]``
-     - a pin on pin column J; ``on=`` holds column C (a strap or a tall pad)
-       on that pin column
+     - a pin on pin column J; ``on=`` holds column C (a strap or a pad of the
+       net) on that pin column. Without it a pin is held on the one half-step
+       pad of its net on its tracks, if there is one.
    * - ``tie n|p NET [y=Y]``
      - a well or substrate tie across the cell (taps only)
    * - ``pair A B``
@@ -79,6 +80,13 @@ that hold them. A pin's landing sits on a fixed pin column, so a slot that
 meets a landing or its bridge is moved right of it and the placement runs
 again. A pad that no wire, pin or strap meets is drawn at its M1.d length, and
 the packer spaces it at that length.
+
+After drawing, the net check joins the Metal1, GatPoly, Via1 and Metal2 pieces
+through contacts on poly and Via1. A group that holds two nets is a short, and
+a net in more than one group is an open, and both are refused. So are shapes of
+two nets within their layer's spacing, a width or space under the kit's rule
+on Metal1, GatPoly or Metal2, and a pad or bar within Gat.d (its contact
+within Cnt.e) of diffusion.
 
 A stick that cannot be packed in its sites, or whose shapes would short, is an
 error that names the file, the line where it can and what failed, for example::

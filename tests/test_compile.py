@@ -174,7 +174,7 @@ def test_metal_short_refused(compile_case):
 
 
 def test_poly_contact_on_diffusion_refused(compile_case):
-    refused(compile_case, "poly_on_diffusion.stick", "poly contact or bar of A", "diffusion")
+    refused(compile_case, "poly_on_diffusion.stick", "activ of n0 and poly of A meet")
 
 
 # fillers

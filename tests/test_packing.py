@@ -217,3 +217,75 @@ def test_every_new_case_on_the_grid(compile_case):
                 if not shape.is_text():
                     for point in shape.polygon.each_point_hull():
                         assert point.x % GRID == 0 and point.y % GRID == 0, (case, shape)
+
+
+# review of the compiler (doc/design_review.rst, rows K1 to K9)
+
+@pytest.mark.parametrize("case, fragment", [
+    ("halfstep_pad_near_activ.stick", "poly contact or bar of A comes within Gat.d"),
+    ("gate_pad_near_activ.stick", "activ of n0 and poly of A meet at column 1"),
+    ("pad_beside_activ.stick", "activ of p0 and poly of A meet at column 0"),
+])
+def test_pad_near_diffusion_refused(compile_case, case, fragment):
+    refused(compile_case, case, fragment)
+
+
+@pytest.mark.parametrize("case, fragment", [
+    ("pin_island.stick", "Y is drawn in 2 pieces that nothing joins"),
+    ("two_pads_open.stick", "A is drawn in 2 pieces that nothing joins"),
+    ("jumper_open.stick", "Y is drawn in 3 pieces that nothing joins"),
+    ("rail_wrong_row.stick", "VDD is drawn in 2 pieces that nothing joins"),
+])
+def test_open_net_refused(compile_case, case, fragment):
+    refused(compile_case, case, fragment)
+
+
+def test_pair_in_one_column_refused(compile_case):
+    refused(compile_case, "pair_one_column.stick", "share column 2, closer than the redundant")
+
+
+def test_pair_through_a_pass_device_refused(compile_case):
+    refused(compile_case, "pair_pass_device.stick", "no delay stage leads from A to B")
+
+
+def test_pair_cone_keeps_the_spacing(compile_case):
+    layout, cell, _ = compile_case("pair_cone.stick")
+    upper = [box for box in boxes(layout, cell, ACTIV) if box.bottom > 1320]
+    first, stage, cone = upper
+    assert stage.left - first.right >= 2000
+    assert cone.left - stage.right >= 2000
+
+
+def test_pair_beside_a_shared_rail(compile_case):
+    layout, cell, result = compile_case("pair_shared_rail.stick")
+    driver_right = result.x[2] + 150
+    assert result.x[7] - 150 - driver_right == 2000
+
+
+def test_two_pads_for_one_pin_refused(compile_case):
+    refused(compile_case, "two_halfstep_pads_pin.stick",
+            "could sit on the pads at 0.5 and 4.5; name one with on=")
+
+
+def test_pin_named_on_a_pad(compile_case):
+    _, _, result = compile_case("two_halfstep_pads_pin_named.stick")
+    [(net, landing)] = result.landings
+    assert landing.center().x == 480 and landing.width() == 290
+    assert result.position_x(0.5) == 480
+
+
+def test_metal_crosses_a_spacer(compile_case):
+    layout, cell, _ = compile_case("spacer_crossed.stick")
+    upper = [box for box in boxes(layout, cell, ACTIV) if box.bottom > 1320]
+    assert upper[1].left - upper[0].right == 1500
+
+
+def test_poly_bar_across_a_spacer_refused(compile_case):
+    refused(compile_case, "spacer_under_bar.stick", "poly bar of A crosses spacer")
+
+
+@pytest.mark.xfail(strict=True, raises=compiler.CompileError,
+                   reason="miss:halfstep_pin_area in signoff/pending: a pin on its pad counts "
+                          "as metal that the pad carries, so the pad is packed short of M1.d")
+def test_pin_on_pad_over_narrow_strip(compile_case):
+    compile_case("halfstep_pin_area.stick")

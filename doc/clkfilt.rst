@@ -1,0 +1,728 @@
+SET filter clock buffer
+=======================
+
+``cleat_clkfilt_2`` is a clock buffer (X = CLK) that swallows short pulses on
+its input, such as a single-event transient in the clock tree. It compares the
+clock with a delayed copy of itself in a C-element, and the output only follows
+once the two agree. This is the clock hardening of The Design of a SEE Hardened
+D Flip-Flop (section 2.2), with the retentive-state inverter of section 2.3
+holding the output while the two disagree. The transients we want to filter
+are 100 to 500 ps wide (Radiation-Hardened Mux-Type Scan Cell, Full-Custom
+Design: Thesis Proposal, section 3.2).
+
+Circuit
+-------
+
+CLK is buffered into node A by two inverters of one size (inv1 and inv2). A
+delay stage of two long-channel inverters (d1 and d2) makes node B, a copy of
+A delayed by a few hundred ps. The C-element is a stack of two PMOS and a stack
+of two NMOS driving node Y, with the B devices at the rails and the A devices
+at Y, so Y is the inverse of A whenever A and B agree. While they disagree both
+stacks are off, and a weak keeper (an inverter from X back to Y) holds Y. The
+output inverter drives X at drive 2 with the output stage of
+``cleat_clkbuf_2``.
+
+As an example, take a low clock, so that A, B and X are low and Y is high. A
+400 ps high glitch on CLK lifts A at once, but B only rises about 350 ps later,
+near the end of the glitch. A and B are then both high for too short a time
+for the NMOS stack to pull Y past the output inverter's threshold against the
+keeper, and X stays low. A real clock edge gets through 745 ps late at ff
+(710 ps for a falling edge). These figures are from the Sizing section below.
+
+.. list-table:: Ports
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - port
+     - direction
+     - function
+   * - CLK
+     - input
+     - clock
+   * - X
+     - output
+     - CLK with pulses shorter than the window removed
+   * - VDD
+     - supply
+     - also the PMOS bulk
+   * - VSS
+     - supply
+     - also the NMOS bulk
+
+Every device is an ``sg13_lv_nmos`` or ``sg13_lv_pmos`` with one finger, except
+the output stage. Nets are given as drain, gate, source and bulk.
+
+.. list-table:: Devices of ``schematics/cleat_clkfilt_2.py``
+   :header-rows: 1
+   :widths: 16 10 10 10 6 48
+
+   * - name
+     - kind
+     - w (um)
+     - l (um)
+     - ng
+     - nets
+   * - nmos_inv1
+     - NMOS
+     - 0.74
+     - 0.13
+     - 1
+     - Ab CLK VSS VSS
+   * - pmos_inv1
+     - PMOS
+     - 0.33
+     - 0.13
+     - 1
+     - Ab CLK VDD VDD
+   * - nmos_inv2
+     - NMOS
+     - 0.74
+     - 0.13
+     - 1
+     - A Ab VSS VSS
+   * - pmos_inv2
+     - PMOS
+     - 0.33
+     - 0.13
+     - 1
+     - A Ab VDD VDD
+   * - nmos_d1
+     - NMOS
+     - 0.33
+     - 0.35
+     - 1
+     - d1 A VSS VSS
+   * - pmos_d1
+     - PMOS
+     - 0.33
+     - 0.35
+     - 1
+     - d1 A VDD VDD
+   * - nmos_d2
+     - NMOS
+     - 0.74
+     - 1.20
+     - 1
+     - B d1 VSS VSS
+   * - pmos_d2
+     - PMOS
+     - 1.04
+     - 1.20
+     - 1
+     - B d1 VDD VDD
+   * - nmos_b
+     - NMOS
+     - 0.33
+     - 0.13
+     - 1
+     - nstack B VSS VSS
+   * - nmos_a
+     - NMOS
+     - 0.33
+     - 0.13
+     - 1
+     - Y A nstack VSS
+   * - pmos_b
+     - PMOS
+     - 1.04
+     - 0.13
+     - 1
+     - pstack B VDD VDD
+   * - pmos_a
+     - PMOS
+     - 1.04
+     - 0.13
+     - 1
+     - Y A pstack VDD
+   * - nmos_keep
+     - NMOS
+     - 0.33
+     - 0.56
+     - 1
+     - Y X VSS VSS
+   * - pmos_keep
+     - PMOS
+     - 1.04
+     - 0.56
+     - 1
+     - Y X VDD VDD
+   * - nmos_out
+     - NMOS
+     - 1.20 (2 x 0.60)
+     - 0.13
+     - 2
+     - X Y VSS VSS
+   * - pmos_out
+     - PMOS
+     - 2.08 (2 x 1.04)
+     - 0.13
+     - 2
+     - X Y VDD VDD
+
+The layout allows each device a w from 0.33 um up to 0.74 um (NMOS) or 1.04 um
+(PMOS), and the NMOS and PMOS of an inverter share one poly finger and so one
+l. In the drawn floorplan (21 sites, 10.08 um wide) devices that share a
+diffusion segment also share its width, and this is the limit that binds the
+sizing. The rules are:
+
+* inv1 and inv2 share one segment, so both inverters have the same NMOS w and
+  the same PMOS w.
+* The keeper and both C-element stacks share one segment, so the keeper NMOS
+  has the w of the NMOS stack and the keeper PMOS that of the PMOS stack.
+* d1 and d2 have a segment each, so their w and l are free.
+* The output stage is that of ``cleat_clkbuf_2``.
+
+The floorplan has room for about 2.3 um of keeper, d1 and d2 length together,
+and s2 uses 2.11 um of it (0.56 + 0.35 + 1.20 um). The compiled cell ends its
+last diffusion 0.16 um short of the right keep-out, and the packer lays the
+gates out in a row, so that much more length would still fit. The first sizing round
+worked to a budget of 1.35 um for these three lengths. That budget came from a
+floorplan estimate that counted each contact-to-gate step twice, and the drawn
+floorplan gave room for more length, at the price of the shared widths.
+
+Sizing
+------
+
+All figures in this section come from ``scripts/clkfilt_sizing.py`` on the
+schematic netlist, with CLK driven by an ideal source with 30 ps edges and X
+loaded by 4 fF (about four clock-buffer inputs). They are schematic-level
+figures. The extracted cell is simulated in a later step. The corners are those
+of the Characterisation document (section "Corners and netlist"). Each ngspice
+run has one thread and its own folder under ``build/clkfilt_sizing/``, and at
+most six run at a time::
+
+   scripts/clkfilt_sizing.py s1 s2 s3 s4      # second round at ff, tt and ss
+   scripts/clkfilt_sizing.py --shared-grid    # second-round grid, ff only
+   scripts/clkfilt_sizing.py s2 --netlist netlists/cleat_clkfilt_2.spice
+   scripts/clkfilt_sizing.py --devices        # per-um figures for s2's lengths
+   scripts/clkfilt_sizing.py                  # first round, c1 to c7
+   scripts/clkfilt_sizing.py --grid           # first-round grid, ff only
+   scripts/clkfilt_sizing.py x1 x2 x3         # first round past its budget
+
+Before any run the script checks each candidate against the layout. Every w
+must lie in the range above on the 5 nm grid. A second-round candidate must
+have one w per shared segment, and a first-round one must keep to the 1.35 um
+budget.
+
+The window is searched with a high pulse on a low clock and a low pulse on a
+high clock, each pulse's width taken on CLK at half VDD. A pulse is swallowed
+when X stays within 10% of its rail, and passes when X gets within 10% of the
+other rail. Each polarity's longest swallowed and shortest passing width are
+found by bisection between 40 and 2088 ps in 10 steps (2 ps), the four
+searches of a corner sharing each run. The window is the smaller of the two
+longest swallowed widths. The gray share of a polarity is (shortest passing −
+longest swallowed) / longest swallowed. Clock delays are CLK to X at half VDD
+for an ordinary edge. Where X does not rest at its rail before the pulse, or
+the 40 and 2088 ps pulses do not bracket a search, the script drops that
+search and notes why.
+
+The keeper is checked at an operating point with A, B and X held by sources,
+so the keeper stays fully on against a stack that is trying to flip Y. This is
+how every flip starts, and it is pessimistic, since X begins to move as soon as
+Y nears the output inverter's threshold. Y must get past that threshold, which
+we take from a self-biased copy of the output inverter. With A and B apart, Y
+must stay at its rail. The keeper margin of a flip is the distance of Y past
+the trip point, as a share of VDD, and it is negative when the keeper wins.
+
+Where the delay comes from
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+When A falls, d1's PMOS (0.33 um wide, 0.35 um long) charges the gate of d2
+(23.6 fF, ``--devices``), and d2 is drawn at full width and 1.20 um long to
+make that gate large. That edge is slow. When A rises, d1's NMOS discharges
+the same node, and it hardly slows down with length. At ff its current per um
+drops only from 663 to 496 uA between l = 0.13 and 0.35 um, against 368 to
+129 uA for the PMOS (``--devices``). The A-to-B delay at ff is therefore
+347 ps for a rising A and 481 ps for a falling one (``s2``).
+
+The two polarities' windows still come out within 4 ps of each other, because
+the high pulse has a second hurdle. For it to pass, two 0.33 um NMOS in series
+must pull Y down against the keeper PMOS, which shares the PMOS stack's
+segment and so is 1.04 um wide. A low pulse only needs the PMOS stack to beat
+a 0.33 um keeper NMOS. Length is the only handle left on the keeper PMOS. Its
+current per um at ff is 368 uA at 0.13 um and 84 uA at 0.56 um
+(``--devices``), and the longer the keeper, the shorter the overlap of A and B
+that flips Y.
+
+The input inverters help less than in the first round. With one size for both,
+A's rising edge passes through inv1's NMOS and inv2's PMOS and its falling edge
+through the other two, so a narrow PMOS slows both edges. It costs more on
+A's rising edge, where inv2's PMOS drives the larger node. At ff A rises 55 ps
+and falls 49 ps after CLK (``s2``), and a high pulse reaches A only 6 ps
+narrower than it left CLK.
+
+Second round
+~~~~~~~~~~~~
+
+We want a window of 560 ps at schematic level, which leaves 60 ps above the
+specification's 500 ps for extraction and mismatch. The second round kept d1
+at 0.33/0.33 um and 0.35 um, d2 at 0.74/1.04 um, and the stacks and keeper at
+0.33/1.04 um, and varied the input inverters, d2's l and the keeper's l.
+Windows are the longest swallowed pulse of each polarity. Keeper margins are
+the worst over ff, tt and ss.
+
+.. list-table:: Second round (``scripts/clkfilt_sizing.py s1 s2 s3 s4``)
+   :header-rows: 1
+   :widths: 7 29 12 12 12 14 14
+
+   * - name
+     - sizes, against s1 for the others
+     - ff high / low (ps)
+     - tt high / low (ps)
+     - ss high / low (ps)
+     - tt delay rise / fall (ps)
+     - keeper margin fall / rise
+   * - s1
+     - inv1 and inv2 0.74/0.33, d2 l 1.10, keeper l 0.40
+     - 768 / 600
+     - 1348 / 922
+     - X does not rise
+     - 1571 / 1067
+     - −0.15 / 0.12
+   * - **s2**
+     - **d2 l 1.20, keeper l 0.56**
+     - **610 / 614**
+     - **924 / 930**
+     - **1638 / 1440**
+     - **1116 / 1067**
+     - **0.12 / 0.22**
+   * - s3
+     - inv1 and inv2 0.33/1.04
+     - 744 / 600
+     - 1308 / 920
+     - X does not rise
+     - 1520 / 1068
+     - −0.15 / 0.12
+   * - s4
+     - inv1 and inv2 0.50/0.60
+     - 750 / 596
+     - 1320 / 916
+     - X does not rise
+     - 1529 / 1057
+     - −0.15 / 0.12
+
+With a keeper of 0.40 um (s1, s3 and s4) the keeper wins the falling flip at
+ff, tt and ss, by 0.05 VDD at ff and 0.15 VDD at ss. At ff and tt high pulses
+still pass, because the check is pessimistic, but at ss neither a 2088 ps high
+pulse nor an ordinary rising edge brings X up. Those three fail at ss. The low-pulse figures of s1 and s4 at ss (1400 and 1388 ps) start from
+an operating point with X high, which no rising clock edge can reach, and s3
+starts with X low.
+
+The twelve points of the grid take the same d1, d2 width, stacks and keeper
+widths as s1, and each keeper length has the keeper margins of s1 (0.40 um) or
+s2 (0.56 um).
+
+.. list-table:: Second-round grid at ff, high / low swallowed in ps (``--shared-grid``)
+   :header-rows: 1
+   :widths: 25 15 30 30
+
+   * - inv1 and inv2 (um)
+     - d2 l (um)
+     - keeper l 0.40
+     - keeper l 0.56
+   * - 0.33/1.04
+     - 1.00
+     - 688 / 558
+     - 504 / 530
+   * - 0.33/1.04
+     - 1.20
+     - 802 / 642
+     - 592 / 614
+   * - 0.74/0.33
+     - 1.00
+     - 712 / 558
+     - 524 / 530
+   * - 0.74/0.33
+     - 1.20
+     - 828 / 642
+     - 610 / 614
+   * - 0.50/0.60
+     - 1.00
+     - 694 / 554
+     - 508 / 528
+   * - 0.50/0.60
+     - 1.20
+     - 810 / 640
+     - 596 / 612
+
+The inverters at 0.74/0.33 give the longest high window by 14 to 26 ps and
+move the low one by at most 4 ps. Going from 0.40 to 0.56 um of keeper costs
+184 to 218 ps of the high window and 26 to 28 ps of the low one, which is the
+price of a keeper that loses. The window grows by about 43 ps for every 0.1 um
+added to d2's l (524 / 530 ps at 1.00 um against 610 / 614 ps at 1.20 um,
+with inverters at 0.74/0.33 and the keeper at 0.56 um).
+
+We chose s2. It is the only one of the four that works at ss, it swallows
+610 ps at ff with the two polarities within 4 ps of each other, and its tt
+delays differ by 4.5% of their mean. The netlist written from the schematic
+(``s2 --netlist``) gives exactly the same figures as the script's own copy at
+all three corners.
+
+.. list-table:: s2 at the three corners (``scripts/clkfilt_sizing.py s2``)
+   :header-rows: 1
+   :widths: 10 18 18 18 18 18
+
+   * - corner
+     - high pulse swallowed / passes (ps)
+     - low pulse swallowed / passes (ps)
+     - gray high / low (%)
+     - window (ps)
+     - delay rise / fall (ps)
+   * - ff
+     - 610 / 676
+     - 614 / 654
+     - 10.8 / 6.5
+     - 610
+     - 745 / 710
+   * - tt
+     - 924 / 1014
+     - 930 / 984
+     - 9.7 / 5.8
+     - 924
+     - 1116 / 1067
+   * - ss
+     - 1638 / 1800
+     - 1440 / 1510
+     - 9.9 / 4.9
+     - 1440
+     - 1957 / 1641
+
+.. list-table:: s2 keeper check, Y and the trip point as shares of VDD (``scripts/clkfilt_sizing.py s2``)
+   :header-rows: 1
+   :widths: 12 22 22 22 22
+
+   * - corner
+     - Y, NMOS stack against keeper
+     - Y, PMOS stack against keeper
+     - trip point
+     - Y with A and B apart
+   * - ff
+     - 0.33
+     - 0.73
+     - 0.51
+     - within 1e-6 of its rail
+   * - tt
+     - 0.32
+     - 0.73
+     - 0.51
+     - within 1e-6 of its rail
+   * - ss
+     - 0.39
+     - 0.79
+     - 0.51
+     - within 1e-5 of its rail
+   * - sf
+     - 0.49
+     - 0.84
+     - 0.55
+     - within 1e-4 of its rail
+   * - fs
+     - 0.26
+     - 0.74
+     - 0.48
+     - within 1e-4 of its rail
+
+The sf corner (slow NMOS, fast PMOS, 1.08 V and 125 C) is not one of the
+specification's corners, but it is where the NMOS stack is weakest against the
+keeper PMOS, and s2 keeps 0.05 VDD of margin there.
+
+The rise and fall delays of s2 differ by 4.9% of their mean at ff and 4.5% at
+tt, but by 17.6% at ss, over the 10% that the specification allows this cell
+(c6 had 16.9% at ss). The difference lies after the delay stage. From B to X
+a rising clock takes 1035 ps at ss and a falling one 429 ps, since Y's fall is
+the flip where two 0.33 um NMOS in series fight the 1.04 um keeper PMOS.
+
+First round
+~~~~~~~~~~~
+
+The first round kept the keeper's l plus d1's and d2's to the 1.35 um budget,
+with every width free. Its candidates stay in the script so that the table can
+be made again. Windows and gray shares are at ff, delays at tt, and the keeper
+margin is the worst over ff, tt and ss and over both flips.
+
+.. list-table:: First round (``scripts/clkfilt_sizing.py``, ``--grid`` and ``x1 x2 x3``)
+   :header-rows: 1
+   :widths: 8 40 12 12 14 14
+
+   * - name
+     - sizes, against the one before
+     - window high / low (ps)
+     - gray high / low (%)
+     - delay rise / fall (ps)
+     - keeper margin
+   * - c1
+     - inv1 0.33/0.55, inv2 0.74/1.04, d1 0.33/1.04 l 0.45, d2 0.74/1.04 l 0.65, stacks 0.74 and 1.04, keeper 0.33/0.33 l 0.25
+     - 296 / 372
+     - 4 / 13
+     - 542 / 827
+     - −0.06
+   * - c2
+     - d1 0.33/0.33 and d2 0.74/0.33, both l 0.50, keeper l 0.35
+     - 276 / 322
+     - 4 / 14
+     - 521 / 660
+     - 0.07
+   * - c3
+     - NMOS stack 0.33, keeper PMOS 0.74
+     - 386 / 316
+     - 13 / 14
+     - 765 / 654
+     - 0.01
+   * - c4
+     - inv1 0.33/1.04, inv2 0.74/0.33
+     - 440 / 294
+     - 12 / 14
+     - 831 / 629
+     - 0.01
+   * - grid
+     - c4 with keeper PMOS 0.66, d1 l 0.35 to 0.65 and PMOS 0.33 or 0.45, d2 l = 1.0 − d1's, NMOS 0.5 or 0.74, PMOS 0.74 or 1.04 (32 points), best 386 / 396 at c5's stage
+     - 304 to 424
+     - 9 to 13
+     - (ff only)
+     - 0.07
+   * - c5
+     - c4 with d1 l 0.35, d2 0.74/1.04 l 0.65, keeper PMOS 0.66
+     - 386 / 396
+     - 12 / 11
+     - 725 / 778
+     - 0.07
+   * - c6
+     - c5 with d2 l 0.60, keeper 0.33/0.74 l 0.40
+     - 372 / 364
+     - 13 / 10
+     - 709 / 715
+     - 0.12
+   * - c7
+     - c6 with d1 l 0.30, d2 l 0.67, keeper PMOS 0.70 l 0.38
+     - 382 / 364
+     - 13 / 11
+     - 720 / 722
+     - 0.10
+   * - x1 to x3
+     - c6 with d2 l 1.00, 1.10 and 1.20 (1.75 to 1.95 um in all, past the budget)
+     - 524 / 524 to 610 / 610
+     - 10 / 8 to 9 / 7
+     - 936 / 959 to 1066 / 1090
+     - 0.12
+
+The round settled on c6, whose window of 364 ps at ff fell short of the
+specification. Its high window owed much to c4's inverters, a narrow NMOS in
+inv1 and a narrow PMOS in inv2, which in c6 made a high pulse reach A 37 ps
+narrower than it left CLK (A rose 66 ps and fell 30 ps after CLK at ff). The shared inverter segment no longer allows that.
+Its keeper NMOS needed 0.40 um to lose to the PMOS stack with 0.12 VDD to
+spare, since an NMOS barely weakens with length, and at 0.25 um it won at tt
+(c1). x1 to x3 showed that reaching 560 ps needed about 1.85 um of keeper and
+delay-stage length, 0.5 um more than the budget.
+
+Delay stage by hand
+-------------------
+
+We derived the device figures ourselves, rather than reading the PSP cards, from
+one run at ff (``scripts/clkfilt_sizing.py --devices``). A DC operating point
+gives the drain current per um of width at \|Vgs\| = VDD, for \|Vds\| = VDD and
+VDD/2. A transient ramps the input of an inverter with 1 um NMOS and 1 um PMOS
+over the full swing with its output free, and the charge drawn, divided by VDD
+and by 2, is the gate capacitance per um of one device, Miller charge
+included. The same run ramps the drain of an off device for its drain
+capacitance per um.
+
+.. list-table:: Per-um figures at ff (1.32 V, −40 C, ``--devices``)
+   :header-rows: 1
+   :widths: 10 18 18 18 18 18
+
+   * - l (um)
+     - NMOS current at VDD / VDD/2 (uA)
+     - PMOS current at VDD / VDD/2 (uA)
+     - gate (fF)
+     - NMOS drain (fF)
+     - PMOS drain (fF)
+   * - 0.13
+     - 663 / 570
+     - 368 / 299
+     - 2.17
+     - 0.88
+     - 0.72
+   * - 0.35
+     - 496 / 436
+     - 129 / 114
+     - 4.40
+     - 0.88
+     - 0.72
+   * - 0.56
+     - 374 / 332
+     - 84 / 76
+     - 6.53
+     - 0.88
+     - 0.72
+   * - 1.20
+     - 208 / 186
+     - 41 / 37
+     - 12.95
+     - 0.88
+     - 0.72
+
+Node d1 carries the gate of d2 and the drains of d1:
+12.95 × (0.74 + 1.04) + 0.88 × 0.33 + 0.72 × 0.33 = 23.6 fF. Node B carries
+the B gates of the C-element and the drains of d2:
+2.17 × (0.33 + 1.04) + 0.88 × 0.74 + 0.72 × 1.04 = 4.4 fF. Each edge then
+takes t = C × (VDD/2) / I, with I the mean of the two currents times the
+device's width. For d1 falling, for example, I = 0.33 × (496 + 436) / 2 =
+154 uA, and t = 23.6 fF × 0.66 V / 154 uA = 101 ps.
+
+The transient figures come from ``benches/clkfilt_stage.sp``, which drives A
+with a 30 ps edge into d1 and d2 loaded by the C-element's B gates. d2's own
+rows are the bench's A-to-B delay less its A-to-d1 delay.
+
+.. list-table:: Delay stage at ff, hand estimate against ``benches/clkfilt_stage.sp``
+   :header-rows: 1
+   :widths: 28 24 16 16 16
+
+   * - edge
+     - pulled by
+     - hand (ps)
+     - bench (ps)
+     - hand / bench
+   * - A rises, d1 falls
+     - d1 NMOS, 154 uA
+     - 101
+     - 91
+     - 1.12
+   * - A falls, d1 rises
+     - d1 PMOS, 40 uA
+     - 389
+     - 349
+     - 1.12
+   * - d1 falls, B rises
+     - d2 PMOS, 41 uA
+     - 71
+     - 242
+     - 0.29
+   * - d1 rises, B falls
+     - d2 NMOS, 146 uA
+     - 20
+     - 133
+     - 0.15
+   * - A rises, B rises
+     - both
+     - 172
+     - 333
+     - 0.52
+   * - A falls, B falls
+     - both
+     - 409
+     - 482
+     - 0.85
+
+d1 alone agrees within 12% on both edges, because its input is a sharp edge.
+The hand figure for d2 is far too short. It assumes that d2's gate steps to
+the rail, but d2 is driven by the slow ramp on d1, so for most of B's edge it
+has only part of its gate drive while its other device still conducts. The
+bench shows how late B switches. Its self-biased copy of d2 puts the threshold
+at 0.52 V (0.39 VDD), low because d2's NMOS is 3.6 times stronger than its
+PMOS (146 against 41 uA above). Yet B crosses half VDD only once d1 has
+fallen to 0.05 V on the rising edge, and once d1 has risen to 0.82 V on the
+falling edge.
+
+Over the whole stage the hand estimate is 0.52 of the bench for a rising A and
+0.85 for a falling A. Both are within the factor of two that we ask of such a
+check, the rising edge only just (0.52 against a floor of 0.50). The cell
+itself gives 347 and 481 ps (``s2`` at ff), slightly more than the bench on
+the rising edge because its own A rises more slowly than the bench's 30 ps
+edge.
+
+Heavy loads
+-----------
+
+The keeper takes its input from X, so it keeps fighting the stack that flips Y
+until X itself has moved. Into a small load that costs little, but into the
+last load of the drive-2 Liberty tables it is slow. ``benches/clkfilt_load.sp``
+on the extracted cell at ss (0.6 pF on X, run from the project's root after
+``make extracted``) gives 4.69 ns from CLK rising to X rising and 3.68 ns for
+the falling edge. Y is still at 0.28 V 3 ns after the rising edge, and X is
+within 2% of VDD only 8 ns after it. ``cleat char`` therefore gives this cell a
+16 ns settle window (``hold_ns`` in ``char/cells.toml``) where every other cell
+has 8 ns.
+
+A keeper fed by an inverter of its own from Y would not wait for X, but it
+needs two more devices, about 1 um in a new segment, and the cell has only
+0.16 um left in its 21 sites. The same fight makes the stage's two edges uneven at ss
+(Sizing, Second round). Both belong to the filter's balance and glitch
+characterisation, which has not been run on the extracted cell yet.
+
+Floorplan
+---------
+
+The cell is 21 sites wide (10.08 by 2.94 um, 29.64 um²), against the 30 um²
+goal of the specification. Its devices sit in five diffusion segments, left to
+right: the input buffer, the output stage, the keeper with the C-element, d2,
+and d1. Devices that share a segment share its width, which is why inv1 and
+inv2 have one size and the keeper is as wide as the stacks. A's driver (the
+input buffer) and the delay stage are at the two ends, 4.34 um apart in
+diffusion, where ``pair A B`` in the stick asks the packer for at least the
+template's 2.0 um.
+
+The template has seven Metal1 tracks at 0.42 um, and only track 3 passes
+between a full-width N strip and a full-width P strip. Every column that joins
+an N and a P contact of one net (an output) blocks all tracks there, so a net
+that must get past another block's output needs another layer. The sketch
+gives each stick column with its x (um), the N and P tokens, and what runs on
+tracks 2, 3 and 4 across it. ``M2`` is the Metal2 jumper, ``pad`` a poly
+contact, ``|`` a net's vertical strap.
+
+.. code-block:: text
+
+   col  x     N     P     track 4        track 3          track 2
+   ---  ----  ----  ----  -------------  ---------------  -------------------
+    0   0.49  Ab    Ab    |Ab            |Ab  Ab ->       |Ab
+    1   0.92  [CLK] [CLK] CLK pad, pin     Ab ->
+    2   1.18  VSS   VDD                    Ab ->
+    3   1.43  [Ab]  [Ab]                   Ab pad
+    4   1.86  A     A     |A             |A               |A  Via1, M2 A ->
+    6   2.37  VSS   VDD                                    M2 A ->
+    7   2.63  [Y]   [Y]                    Y bar ->         M2 A ->
+    8   2.88  X     X     |X  pin X      |X  pin X         |X  X ->, M2 A ->
+    9   3.14  [Y]   [Y]                    Y bar ->         X ->, M2 A ->
+   10   3.39  VSS:1 VDD                    Y pad, Y ->      X ->, M2 A ->
+   12   3.90  VSS:1 VDD                    Y ->             X ->, M2 A ->
+   13   4.37  [X]   [X]                    Y ->             X pad, M2 A ->
+   14   4.84  Y     Y     |Y             |Y               |Y  M2 A ->
+   15   5.34  [A]   [A]                                    A pad, Via1, M2 A ->
+   16   5.74  [B]   [B]                    <- B bar         M2 A ->
+   17   5.99  VSS   VDD                    B pad, B ->      M2 A ->
+   19   6.50  B     B     |B             |B               |B  M2 A ->
+   20   7.29  [d1]  [d1]                   d1 pad, <- d1    M2 A ->
+   21   8.08  VSS   VDD                    <- d1            M2 A ->
+   23   8.59  VSS   VDD                    <- d1            M2 A ->
+   24   9.09  [A]   [A]                    <- d1            A pad, Via1
+   25   9.59  d1    d1    |d1            |d1              |d1
+
+Columns 5, 11, 18 and 22 are the breaks between segments and take no room of
+their own. The crossings are these:
+
+* CLK enters on its own poly contact on track 4 at column 1, where the input
+  buffer's P strip is only 0.33 um wide, and its pin sits there at the 0.96 um
+  pin column. Ab runs beside it on track 3 to inv2's gate.
+* A is the one net that must cross blocks, because it feeds the C-element in
+  the middle and d1 at the far end. It leaves A's strap at column 4 on a Via1
+  and runs in Metal2 on track 2 over the output stage, the keeper and d2, with
+  a Via1 down onto the C-element's A pad (column 15) and d1's A pad (column
+  24). Both pads sit on track 2, where the keeper's segment and d1's segment
+  are narrow enough (N 0.33 um) for a poly contact. The LEF covers the
+  jumper's Metal2 and Via1 with OBS.
+* B meets nothing, because d2's output at column 19 faces the C-element's B
+  gate across one VDD and VSS column, where B's pad sits on track 3.
+* Y passes under X's strap as the poly bar that joins the output stage's two
+  fingers, and reaches the keeper's output on track 3.
+* X runs on track 2 from its strap to the keeper's gate, 0.16 um wide. It
+  passes the two VSS columns at 10 and 12, which hold one contact each, so
+  their straps end at 0.58 um and leave 0.18 um to the wire (M1.b). This is
+  the one-contact rail column and the narrow wire of design review row L6.
+* d1 runs on track 3 from its strap at the right end back to d2's long gate,
+  over d1's own A gate, whose pad is on track 2.
+
+Metal1 alone would need a second free track through the output stage or an
+output column with its N and P contacts in different columns, and neither
+fits in 21 sites, so the filter uses the jumper. The compiler's net check
+joins Via1 and Metal2 to Metal1 and GatPoly, so a jumper that lands on another
+net's metal or overlaps another jumper is refused
+(``tests/test_packing.py``).
