@@ -45,8 +45,9 @@ The design
      - every free site
 
 The block has no register, because the library has no flip-flop yet. The SDC
-(``block/cleat_block.sdc``) therefore gives a virtual clock of 2 ns and times
-every path from port to port, the path through the clock tree included. A clock
+(``block/cleat_block.sdc``) therefore gives a virtual clock of 3 ns and times
+every path from port to port, the path through the clock tree and the SET
+filter included. A clock
 on the CLK port would make CTS treat the inputs of the tree's buffers as sinks
 and try to rebuild the tree, which stops the flow, because those buffers are
 dont_touch.
@@ -150,22 +151,20 @@ violation.
 The run
 -------
 
-The figures here are from ``.ci/run`` on a clean clone of commit cdf9db4. On 8
-cores ``make block`` printed ``cleat block: 298 instances, flow 49 s on 8
-cores``, and under ``taskset -c 0,1`` it printed the same count with ``flow 47 s
-on 2 cores``. The flow's time hardly depends on the cores for a block this
-small. Signoff's routed check passed in both runs: every row cell used as now
-drawn, LVS with 124 devices matched and the kit's DRC with no violation. The
-flow's timing report gives a worst slack of 1.21 ns against the 2 ns virtual
-clock, and the placement is 27% of the core.
+The figures here are from ``make block`` on commit 16560b2, on 8 cores, which
+printed ``cleat block: 288 instances, flow 101 s on 8 cores`` while other
+simulations shared the machine. Signoff's routed check passed on that block:
+every row cell used as now drawn, LVS matched and the kit's DRC found no
+violation. The flow's timing report gives a worst slack of 1.21 ns against the
+3 ns virtual clock.
 
-The instance count can be worked by hand. The netlist has 47 instances and the
+The instance count can be worked by hand. The netlist has 48 instances and the
 flow adds 36 taps (above). The core has 8 × 126 = 1008 sites, of which the
-logic takes 204 (30 × 3, 8 × 8, 7 × 6 and 2 × 4 sites) and the taps 72, which
-leaves 732 for fill. The run placed 164 ``cleat_fill_4``, 25 ``cleat_fill_2`` and
-26 ``cleat_fill_1``, which is 656 + 50 + 26 = 732 sites in 215 instances. So
-47 + 36 + 215 = 298, which is the count that ``make block`` and signoff's
-``routed_instances`` report.
+logic takes 225 (30 × 3, 8 × 8, 7 × 6, 21 and 2 × 4 sites) and the taps 72,
+which leaves 711 for fill. The run placed 161 ``cleat_fill_4``, 24
+``cleat_fill_2`` and 19 ``cleat_fill_1``, which is 644 + 48 + 19 = 711 sites in
+204 instances. So 48 + 36 + 204 = 288, which is the count that ``make block``
+and signoff's ``routed_instances`` report.
 
 Probes of the design review's faults
 ------------------------------------
