@@ -26,8 +26,7 @@ class cleat_clkfilt_2:
     nstack = h.Signal()
     pstack = h.Signal()
 
-    # The two inverters into A share one size. Their narrow PMOS slows A's rising edge, so a
-    # high pulse reaches A narrower than it left CLK.
+    # The two inverters into A share one size, because the layout gives them one diffusion.
 
     # clock into A
     nmos_inv1 = LV_NMOS(IhpMosParams(w=0.74 * µ, l=L))(d=Ab, g=CLK, s=VSS, b=VSS)
