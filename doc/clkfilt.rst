@@ -508,7 +508,8 @@ margin is the worst over ff, tt and ss and over both flips.
 The round settled on c6, whose window of 364 ps at ff fell short of the
 specification. Its high window owed much to c4's inverters, a narrow NMOS in
 inv1 and a narrow PMOS in inv2, which in c6 made a high pulse reach A 37 ps
-narrower than it left CLK (A rose 66 ps and fell 30 ps after CLK at ff). The shared inverter segment no longer allows that.
+narrower than it left CLK (A rose 66 ps and fell 30 ps after CLK at ff). The
+shared inverter segment no longer allows that.
 Its keeper NMOS needed 0.40 um to lose to the PMOS stack with 0.12 VDD to
 spare, since an NMOS barely weakens with length, and at 0.25 um it won at tt
 (c1). x1 to x3 showed that reaching 560 ps needed about 1.85 um of keeper and
