@@ -88,7 +88,9 @@ per load, and each instance has its own VDD source and input source, so their
 currents can be integrated apart. A cell's other outputs carry the second point
 of the load axis. The input rises at 0.1 ns and falls one
 window later, and the run ends a window after that. A window is three ramps
-plus 8 ns. The output must be within 1% of VDD of its rail 10 ps before its
+plus 8 ns, or plus the cell's ``hold_ns`` in ``char/cells.toml`` where a slow
+cell needs longer (16 ns for ``cleat_clkfilt_2``, see doc/clkfilt.rst, Heavy
+loads). The output must be within 1% of VDD of its rail 10 ps before its
 window closes, or ``cleat char`` stops with the cell, arc, slew and load that
 did not settle.
 
