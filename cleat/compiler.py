@@ -256,7 +256,8 @@ class Compiler:
             nodes = []
             for side in (column - 1, column + 1):
                 other = self.stick.token(row, side)
-                nodes.append(other.net if other.kind == "contact" else f"{segment}:{min(column, side)}")
+                inner = f"{segment}:{min(column, side)}"
+                nodes.append(other.net if other.kind == "contact" else inner)
             found.append((row, column, token.net, nodes[0], nodes[1]))
         return found
 
@@ -281,6 +282,21 @@ class Compiler:
         walk(net, frozenset())
         return on_path
 
+    def fan_in(self, net, devices, stop=None):
+        """Devices that drive net, then those that drive their gates, and so on back to the
+        cell's inputs or to the net stop; and whether stop was met."""
+        found, nets, seen, reached = set(), [net], {net}, False
+        while nets:
+            paths = self.pull_paths(nets.pop(), devices)
+            found |= paths
+            for device in paths:
+                if device[2] == stop:
+                    reached = True
+                elif device[2] not in seen:
+                    seen.add(device[2])
+                    nets.append(device[2])
+        return found, reached
+
     def pair_groups(self):
         """Diffusion of every device in the input cone of the pair's first net (its
         drivers), and of the delay stage that leads from it to the second net."""
@@ -288,31 +304,10 @@ class Compiler:
         devices = self.devices()
         for pair in self.stick.pairs:
             where = f"pair {pair.first} {pair.second}"
-
-            # the first net's cone, back to the cell's inputs
-            cone, nets = set(), [pair.first]
-            seen = set(nets)
-            while nets:
-                paths = self.pull_paths(nets.pop(), devices)
-                cone |= paths
-                for device in paths:
-                    if device[2] not in seen:
-                        seen.add(device[2])
-                        nets.append(device[2])
             if not self.pull_paths(pair.first, devices):
                 self.fail(f"{where}: no device drives {pair.first}", pair.line)
-
-            # the delay stage, back from the second net until the first
-            stage, nets, seen, reached = set(), [pair.second], {pair.second}, False
-            while nets:
-                paths = self.pull_paths(nets.pop(), devices)
-                stage |= paths
-                for device in paths:
-                    if device[2] == pair.first:
-                        reached = True
-                    elif device[2] not in seen:
-                        seen.add(device[2])
-                        nets.append(device[2])
+            cone, _ = self.fan_in(pair.first, devices)
+            stage, reached = self.fan_in(pair.second, devices, stop=pair.first)
             if not reached:
                 self.fail(f"{where}: no delay stage leads from {pair.first} to {pair.second}",
                           pair.line)
@@ -321,7 +316,7 @@ class Compiler:
                           "delay stage", pair.line)
 
             for group, members in (("driver", cone), ("stage", stage)):
-                for row, column, *_ in members:
+                for row, column, *_ in sorted(members):
                     for place in (column - 1, column, column + 1):
                         key = (row, place)
                         if self.groups.get(key, group) != group:
@@ -438,14 +433,13 @@ class Compiler:
         for jumper in self.stick.jumpers:
             if jumper.columns[-1] > last:
                 self.fail(f"jumper {jumper.net} runs past the last column", jumper.line)
-            for column in jumper.columns:
-                if column not in self.slot:
-                    self.fail(f"jumper {jumper.net} lands at {column:g}, a half step with no poly "
-                              "contact", jumper.line)
             if not 0 < jumper.track < self.d.tracks:
                 self.fail(f"jumper {jumper.net} track {jumper.track} is outside "
                           f"1..{self.d.tracks - 1}", jumper.line)
             for column in jumper.columns:
+                if column not in self.slot:
+                    self.fail(f"jumper {jumper.net} lands at {column:g}, a half step with no "
+                              "poly contact", jumper.line)
                 if column.is_integer() and self.kinds[int(column)] == "spacer":
                     self.fail(f"jumper {jumper.net} lands on a spacer at column {column}",
                               jumper.line)

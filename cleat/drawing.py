@@ -125,8 +125,9 @@ def draw(c, layout):
 
     # pins
     c.landings = []
+    bridges = iter(c.bridges)
     for pin in c.stick.pins:
-        draw_pin(c, pin, nets)
+        draw_pin(c, pin, nets, bridges)
 
     # rails
     half_rail = d.rail // 2
@@ -211,34 +212,27 @@ def draw_tie(c, tie, shapes, nets):
     c.tie_boxes[tie.row] = (x0, y0, x1, y1)
 
 
-def draw_pin(c, pin, nets):
+def draw_pin(c, pin, nets, bridges):
+    """Landings held on a strap or pad lie along it; the others take the packer's bridges,
+    in the same order, one per track."""
     d = c.d
     px = d.column_offset + pin.column * d.column
-    metal = nets.layer("metal1")
-    region = metal.get(pin.net)
+    region = nets.layer("metal1").get(pin.net)
     if region is None:
         c.fail(f"pin {pin.net} has no metal", pin.line)
+    pad = c.pin_pad(pin) if pin.on is not None else None
+    along = pin.on is not None and (pad is None or pad.tall)
     for track in pin.tracks:
         py = track * d.track
-        pad = c.pin_pad(pin) if pin.on is not None else None
-        if pin.on is not None and not (pad is not None and not pad.tall):
-            # vertical landing on the strap or tall pad itself
+        if along:
             landing = db.Box(px - d.landing_short // 2, py - d.landing_long // 2,
                              px + d.landing_short // 2, py + d.landing_long // 2)
-            region.insert(landing)
         else:
             landing = db.Box(px - d.landing_long // 2, py - d.landing_short // 2,
                              px + d.landing_long // 2, py + d.landing_short // 2)
-            band = db.Region(db.Box(0, py - d.landing_short // 2, c.width,
-                                    py + d.landing_short // 2))
-            reach = [polygon.bbox() for polygon in (region.merged() & band).each()]
-            if not reach:
-                c.fail(f"pin {pin.net} finds no {pin.net} metal on track {track}", pin.line)
-            nearest = min(reach, key=lambda b: max(b.left - landing.right,
-                                                   landing.left - b.right, 0))
-            left = min(landing.left, nearest.right)
-            right = max(landing.right, nearest.left)
-            region.insert(landing)
+        region.insert(landing)
+        if pin.on is None:
+            net, left, right, _ = next(bridges)
             region.insert(db.Box(left, landing.bottom, right, landing.top))
         c.landings.append((pin.net, landing))
 

@@ -10,10 +10,6 @@ its bridge is moved right of it and the placement runs again, a bounded number o
 
 from dataclasses import dataclass
 
-import klayout.db as db
-
-from .errors import CompileError
-
 
 @dataclass
 class Feature:
@@ -186,12 +182,9 @@ class Packer:
         for first, last, feature, what in self.spans:
             for slot in range(first + 1, last):
                 for other in self.features[slot]:
-                    space = spacing(self.d, feature, other)
-                    if space is None:
-                        continue
-                    if feature.y1 + space <= other.y0 or other.y1 + space <= feature.y0:
-                        continue
                     if other.net == feature.net and other.layer == feature.layer:
+                        continue
+                    if apart(self.d, feature, other) is None:
                         continue
                     self.c.fail(f"{what} crosses {other.layer} of {other.net or 'a spacer'} at "
                                 f"column {self.c.positions[slot]:g}")
@@ -273,7 +266,8 @@ class Packer:
         return x
 
     def bridges(self, x):
-        """Each pin landing that is not on a strap, with its bridge to its net's metal."""
+        """(net, left, right, band) of each pin landing that is not held on a strap or pad,
+        widened into a bridge to the nearest metal of its net on that track."""
         c, d = self.c, self.d
         found = []
         for pin in c.stick.pins:
@@ -324,6 +318,7 @@ class Packer:
                 break
         else:
             c.fail("pin landings still meet other nets' metal after every slot was moved")
+        self.landed = self.bridges(x)
 
         for slot in range(count):
             for feature in self.features[slot]:
@@ -339,6 +334,7 @@ def place(compiler):
     packer.check_slots()
     packer.check_spans()
     x = packer.place()
+    compiler.bridges = packer.landed
     compiler.features = packer.features
     compiler.slot_x = x
     compiler.x = [x[compiler.column_slot(column)] for column in range(len(compiler.kinds))]
