@@ -349,6 +349,10 @@ class Compiler:
             y1 = max(y1, other_stack[-1] + d.cont + d.metal_endcap)
         return y0, y1
 
+    def pin_x(self, pin):
+        """The pin column a pin's landings are centred on."""
+        return self.d.column_offset + pin.column * self.d.column
+
     def pin_pad(self, pin):
         """The poly contact that a pin is held on: the one named by on=, or else the only
         half-step pad of its net on its tracks."""

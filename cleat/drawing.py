@@ -216,7 +216,7 @@ def draw_pin(c, pin, nets, bridges):
     """Landings held on a strap or pad lie along it; the others take the packer's bridges,
     in the same order, one per track."""
     d = c.d
-    px = d.column_offset + pin.column * d.column
+    px = c.pin_x(pin)
     region = nets.layer("metal1").get(pin.net)
     if region is None:
         c.fail(f"pin {pin.net} has no metal", pin.line)

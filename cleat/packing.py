@@ -226,7 +226,7 @@ class Packer:
                 if not d.pin_tracks[0] <= track <= d.pin_tracks[1]:
                     c.fail(f"pin {pin.net} track {track} is outside the pin tracks "
                            f"{d.pin_tracks[0]}..{d.pin_tracks[1]}", pin.line)
-            x = d.column_offset + pin.column * d.column
+            x = c.pin_x(pin)
             if pin.on is not None:
                 strap = pin.on.is_integer() and pin.on < len(c.kinds) \
                     and pin.net in c.contact_nets(int(pin.on))
@@ -273,7 +273,7 @@ class Packer:
         for pin in c.stick.pins:
             if pin.on is not None:
                 continue
-            px = d.column_offset + pin.column * d.column
+            px = c.pin_x(pin)
             for track in pin.tracks:
                 py = track * d.track
                 band = (py - d.landing_short // 2, py + d.landing_short // 2)
