@@ -15,7 +15,7 @@ BLOCK_REPORTS := $(BLOCK_WORK)/reports/ihp-sg13g2/cleat_block/base
 DECK_FAULT := build/deck-fault
 
 .PHONY: all cells netlists extracted liberty verilog views venvs block test signoff check clean \
-	drc-one-cell deck-fault-gds deck-fault bench-deck
+	drc-one-cell deck-fault-gds deck-fault bench-deck pulse-check
 
 # each view is made from the one before it, in the order that `all` lists
 .NOTPARALLEL:
@@ -107,6 +107,10 @@ test: $(VENV)/.installed
 signoff:
 	signoff run signoff/cleat.toml
 
+# the filter's min_pulse_width in Liberty against what signoff's glitch bench printed
+pulse-check: $(VENV)/.installed
+	$(CLEAT) pulse-check build/signoff/cleat
+
 check:
 	$(TIMED) venvs $(MAKE) --no-print-directory venvs
 	$(TIMED) netlists $(MAKE) --no-print-directory netlists
@@ -118,6 +122,7 @@ check:
 	$(TIMED) pytest $(MAKE) --no-print-directory test
 	$(TIMED) drc-one-cell $(MAKE) --no-print-directory drc-one-cell
 	$(TIMED) signoff $(MAKE) --no-print-directory signoff
+	$(TIMED) pulse-check $(MAKE) --no-print-directory pulse-check
 	@echo "signoff/pending:"
 	@cat signoff/pending
 

@@ -1,11 +1,14 @@
 """cleat char: ngspice characterisation of the extracted cells at the specification's corners."""
 
+import contextlib
+import heapq
 import itertools
 import math
 import os
 import re
 import shutil
 import subprocess
+import threading
 import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -50,6 +53,10 @@ class CellSpec:
     drive: int = 1
     role: str = "logic"
     hold_ns: float = HOLD_NS
+    dont_use: bool = False
+    dont_touch: bool = False
+    # the input whose min_pulse_width the glitch search gives (a SET filter's clock), or None
+    pulse_pin: str = None
 
     @property
     def inputs(self):
@@ -146,8 +153,19 @@ def load_cells(spec_path, extracted_dir):
             raise CharError(f"{path}: {name}: {error}") from None
         if role == "logic" and not outputs:
             raise CharError(f"{path}: {name}: a logic cell needs outputs")
+        flags = {}
+        for key in ("dont_use", "dont_touch"):
+            flags[key] = entry.get(key, False)
+            if not isinstance(flags[key], bool):
+                raise CharError(f"{path}: {name}: {key} must be true or false")
+        pulse_pin = entry.get("pulse_pin")
+        if pulse_pin is not None and not isinstance(pulse_pin, str):
+            raise CharError(f"{path}: {name}: pulse_pin must name an input")
         ports = subckt_ports(Path(extracted_dir) / f"{name}.spice", name)
-        cell = CellSpec(name, ports, outputs, drive, role, float(hold))
+        cell = CellSpec(name, ports, outputs, drive, role, float(hold), flags["dont_use"], flags["dont_touch"],
+                        pulse_pin)
+        if pulse_pin is not None and pulse_pin not in cell.inputs:
+            raise CharError(f"{path}: {name}: pulse_pin {pulse_pin} is not an input port")
         for pin, function in outputs.items():
             if pin not in ports:
                 raise CharError(f"{path}: {name}: output {pin} is not a port of the netlist")
@@ -389,10 +407,51 @@ def simulate(run, init_text, ngspice="ngspice", pdk_root=None):
     return run
 
 
-def run_all(runs, init_text, workers, pdk_root=None, ngspice="ngspice"):
-    """Every run on a pool of workers; any failed run fails the lot."""
+class Gate:
+    """At most `slots` ngspice runs at once. Waiters go in order of priority (lower first), then
+    of arrival, so a chain of runs that waits on each result is not starved by a queue of
+    independent runs."""
+
+    def __init__(self, slots):
+        if slots < 1:
+            raise CharError(f"{slots} slots: at least one is needed")
+        self.slots = slots
+        self._condition = threading.Condition()
+        self._waiting = []
+        self._tickets = itertools.count()
+
+    @contextlib.contextmanager
+    def hold(self, priority=1):
+        with self._condition:
+            ticket = (priority, next(self._tickets))
+            heapq.heappush(self._waiting, ticket)
+            while self._waiting[0] != ticket or self.slots == 0:
+                self._condition.wait()
+            heapq.heappop(self._waiting)
+            self.slots -= 1
+            self._condition.notify_all()
+        try:
+            yield
+        finally:
+            with self._condition:
+                self.slots += 1
+                self._condition.notify_all()
+
+
+def gated(init_text, gate, pdk_root=None, ngspice="ngspice", priority=1):
+    """simulate() that holds a slot of `gate` while ngspice runs."""
+    def run_one(run):
+        with gate.hold(priority):
+            return simulate(run, init_text, ngspice=ngspice, pdk_root=pdk_root)
+    return run_one
+
+
+def run_all(runs, init_text, workers, pdk_root=None, ngspice="ngspice", gate=None):
+    """Every run on a pool of workers; any failed run fails the lot. With a gate shared by other
+    work, no more ngspice runs than the gate allows go at once."""
+    run_one = gated(init_text, gate or Gate(workers), pdk_root, ngspice)
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(simulate, run, init_text, ngspice=ngspice, pdk_root=pdk_root) for run in runs]
+        futures = [pool.submit(run_one, run) for run in runs]
         errors = []
         for future in futures:
             try:
@@ -430,6 +489,7 @@ class CellResult:
     leakage: list = field(default_factory=list)       # (when, pW)
     arcs: list = field(default_factory=list)
     capacitance: dict = field(default_factory=dict)   # pin -> {rise, fall, low, high}
+    min_pulse_width: dict = field(default_factory=dict)   # "high", "low" -> ns, on cell.pulse_pin
 
     @property
     def worst_leakage(self):
@@ -577,15 +637,38 @@ def collect(cells, corner, grid, runs, areas):
     return results
 
 
-def characterise(cells, corners, grid, pdk_root, extracted_dir, lef_dir, run_dir, workers):
-    """Run everything; returns ({corner: [CellResult]}, runs made, seconds)."""
+def characterise(cells, corners, grid, pdk_root, extracted_dir, lef_dir, run_dir, workers, searches=None):
+    """Run everything; returns ({corner: [CellResult]}, {key: search result}, runs made, seconds).
+
+    searches maps a key to a function of a simulator (the glitch search of a filter at a corner,
+    given its own folder under run_dir). They run beside the tables and share the workers: no more
+    than `workers` ngspice runs go at once, whichever asked for them.
+    """
     areas = {cell.name: lef_area(Path(lef_dir) / f"{cell.name}.lef", cell.name) for cell in cells}
     run_dir = Path(run_dir)
     if run_dir.exists():
         shutil.rmtree(run_dir)
     runs = plan(cells, corners, grid, pdk_root, extracted_dir, run_dir)
+    searches = searches or {}
+    init = spiceinit(pdk_root)
+    gate = Gate(workers)
     started = time.monotonic()
-    run_all(list(runs.values()), spiceinit(pdk_root), workers, pdk_root=pdk_root)
+    found, errors = {}, []
+    with ThreadPoolExecutor(max_workers=max(1, len(searches))) as side:
+        # each search waits on one run before it starts the next, so its runs go first
+        pending = {key: side.submit(function, gated(init, gate, pdk_root, priority=0))
+                   for key, function in searches.items()}
+        try:
+            run_all(list(runs.values()), init, workers, pdk_root=pdk_root, gate=gate)
+        except CharError as error:
+            errors.append(str(error))
+        for key, future in pending.items():
+            try:
+                found[key] = future.result()
+            except CharError as error:
+                errors.append(str(error))
+    if errors:
+        raise CharError(errors[0] + (f" (and {len(errors) - 1} more)" if len(errors) > 1 else ""))
     elapsed = time.monotonic() - started
     results = {corner.name: collect(cells, corner, grid, runs, areas) for corner in corners}
-    return results, len(runs), elapsed
+    return results, found, len(runs), elapsed

@@ -7,7 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import block as blocks, build as builder, char, decks, liberty, platform, verilog
+from . import block as blocks, build as builder, char, decks, glitch, liberty, platform, pulse_check, verilog
 from .template import load as load_template
 from .compiler import CompileError
 from .rules import KitError
@@ -66,8 +66,32 @@ def main(argv=None):
                      help="folder of the library's own tap, for a file without one")
     drc.add_argument("--out", default="build/drc", help="folder for the split files")
 
+    pulses = commands.add_parser("glitch", help="the SET filter's window at one corner, by bisection")
+    pulses.add_argument("netlist", help="the filter's extracted netlist, e.g. build/extracted/cleat_clkfilt_2.spice")
+    pulses.add_argument("--corner", required=True, help="a corner of the limits file")
+    pulses.add_argument("--limits", default="signoff/cleat.limits.toml", help="the corners")
+    pulses.add_argument("--buffer", default="build/extracted/cleat_clkbuf_2.spice",
+                        help="the clock buffer that drives and loads the filter, unless the netlist holds it")
+    pulses.add_argument("--header", help="model and temperature lines of the corner (signoff's $SIGNOFF_HEADER);"
+                        " default: the kit's MOS models")
+    pulses.add_argument("--runs", help="one folder a run (default: build/glitch/CORNER)")
+    pulses.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)),
+                        help="ngspice runs at once (default: the cores this process may use)")
+
+    widths = commands.add_parser("pulse-check", help="Liberty's min_pulse_width against signoff's glitch bench")
+    widths.add_argument("report", help="signoff's report folder, e.g. build/signoff/cleat")
+    widths.add_argument("--liberty", default="build/liberty", help="folder of PREFIX_CORNER.lib")
+    widths.add_argument("--prefix", default="cleat_dense")
+    widths.add_argument("--limits", default="signoff/cleat.limits.toml", help="the corners")
+    widths.add_argument("--cell", default="cleat_clkfilt_2")
+    widths.add_argument("--pin", default="CLK")
+
     args = parser.parse_args(argv)
     try:
+        if args.command == "pulse-check":
+            return _pulse_check(args)
+        if args.command == "glitch":
+            return _glitch(args)
         if args.command == "drc":
             return _drc(args)
         if args.command == "platform":
@@ -85,7 +109,7 @@ def main(argv=None):
             return 0
         names = builder.build(args.cells, args.template, args.output, kit=args.kit, only=args.only)
     except (CompileError, KitError, StickError, TemplateError, char.CharError,
-            platform.PlatformError, blocks.BlockError, decks.DeckError) as error:
+            platform.PlatformError, blocks.BlockError, decks.DeckError, glitch.GlitchError) as error:
         print(f"cleat: {error}", file=sys.stderr)
         return 1
     print(f"cleat: built {len(names)} cells into {args.output}")
@@ -101,15 +125,49 @@ def _char(args):
     grid = liberty.kit_grid(pdk_root)
     corners = char.load_corners(args.limits)
     cells = char.load_cells(args.cells, args.extracted)
-    results, runs, seconds = char.characterise(cells, corners, grid, pdk_root, args.extracted,
-                                               args.lef, args.runs, args.jobs)
+    searches = glitch.char_searches(cells, corners, pdk_root, args.extracted, args.runs)
+    results, found, runs, seconds = char.characterise(cells, corners, grid, pdk_root, args.extracted,
+                                                      args.lef, args.runs, args.jobs, searches)
+    for line in glitch.attach(results, found, args.runs):
+        print(f"cleat char: {line}")
     written = liberty.write_corners(results, corners, grid, args.output, args.prefix,
                                     f"{Path(args.cells).as_posix()} and {Path(args.extracted).as_posix()}")
     for path in written:
         print(f"cleat: wrote {path}")
-    print(f"cleat char: {runs} ngspice runs, {len(cells)} cells, {len(corners)} corners,"
-          f" {seconds:.1f} s on {args.jobs} workers")
+    print(f"cleat char: {runs} ngspice runs and {len(searches)} glitch searches, {len(cells)} cells,"
+          f" {len(corners)} corners, {seconds:.1f} s on {args.jobs} workers")
     return 0
+
+
+def _glitch(args):
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise glitch.GlitchError("PDK_ROOT must name the folder that holds ihp-sg13g2")
+    corners = {corner.name: corner for corner in char.load_corners(args.limits)}
+    if args.corner not in corners:
+        raise glitch.GlitchError(f"{args.limits}: no corner {args.corner} (there are {', '.join(corners)})")
+    corner = corners[args.corner]
+    header = glitch.read_header(args.header, corner) if args.header else glitch.model_header(corner, pdk_root)
+    setup = glitch.bench(corner, header, args.netlist, args.buffer)
+    runs = Path(args.runs or f"build/glitch/{corner.name}")
+    if args.jobs < 1:
+        raise glitch.GlitchError(f"--jobs {args.jobs}: at least one worker is needed")
+    figures = glitch.search(setup, runs, glitch.simulator(pdk_root, char.Gate(args.jobs)))
+    for line in glitch.printed(figures):
+        print(line)
+    return 0
+
+
+def _pulse_check(args):
+    corners = char.load_corners(args.limits)
+    libraries = {corner.name: Path(args.liberty) / f"{args.prefix}_{corner.name}.lib" for corner in corners}
+    comparisons = pulse_check.compare(args.report, libraries, args.cell, args.pin)
+    for line in pulse_check.table(comparisons):
+        print(line)
+    failed = [item for item in comparisons if not item.passed]
+    print(f"cleat pulse-check: {len(comparisons) - len(failed)} of {len(comparisons)} min_pulse_width figures"
+          f" of {args.cell} pin {args.pin} within {comparisons[0].limit_ps:g} ps of the glitch bench")
+    return 1 if failed else 0
 
 
 def _drc(args):

@@ -143,6 +143,12 @@ def _cell(result, grid):
     if not result.leakage:
         raise CharError(f"{cell.name}: no leakage")
 
+    # a cell that timing tools must neither insert nor remove (the SET filter)
+    if cell.dont_touch:
+        lines.append("    dont_touch : true;")
+    if cell.dont_use:
+        lines.append("    dont_use : true;")
+
     # the worst input state stands for the cell
     lines.append(f"    cell_leakage_power : {_number(result.worst_leakage)};")
     for condition, value in result.leakage:
@@ -165,8 +171,15 @@ def _cell(result, grid):
                   f"      rise_capacitance_range ({_number(summary['rise_low'])}, {_number(summary['rise_high'])});",
                   f"      fall_capacitance : {_number(summary['fall'])};",
                   f"      fall_capacitance_range ({_number(summary['fall_low'])}, {_number(summary['fall_high'])});",
-                  f"      max_transition : {_number(max(slews))};",
-                  "    }"]
+                  f"      max_transition : {_number(max(slews))};"]
+        if pin == cell.pulse_pin:
+            widths = result.min_pulse_width
+            missing = [polarity for polarity in ("high", "low") if polarity not in widths]
+            if missing:
+                raise CharError(f"{cell.name}: no min_pulse_width {' or '.join(missing)} on {pin}")
+            lines += [f"      min_pulse_width_high : {_number(widths['high'])};",
+                      f"      min_pulse_width_low : {_number(widths['low'])};"]
+        lines.append("    }")
     for output, function in cell.outputs.items():
         lines += [f"    pin ({output}) {{", "      direction : output;",
                   f"      function : \"{function.text}\";"]

@@ -37,7 +37,7 @@ class cleat_clkfilt_2:
     # delay stage, a weak d1 into the large gate of d2
     nmos_d1 = LV_NMOS(IhpMosParams(w=0.33 * µ, l=L_D1))(d=d1, g=A, s=VSS, b=VSS)
     pmos_d1 = LV_PMOS(IhpMosParams(w=0.33 * µ, l=L_D1))(d=d1, g=A, s=VDD, b=VDD)
-    nmos_d2 = LV_NMOS(IhpMosParams(w=0.74 * µ, l=L_D2))(d=B, g=d1, s=VSS, b=VSS)
+    nmos_d2 = LV_NMOS(IhpMosParams(w=0.40 * µ, l=L_D2))(d=B, g=d1, s=VSS, b=VSS)
     pmos_d2 = LV_PMOS(IhpMosParams(w=1.04 * µ, l=L_D2))(d=B, g=d1, s=VDD, b=VDD)
 
     # C-element, B devices at the rails

@@ -17,7 +17,8 @@ PDK_ROOT = Path(os.environ["PDK_ROOT"])
 KIT = PDK_ROOT / "ihp-sg13g2"
 MODELS = KIT / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
 # run folders, below the folder the script is started from; --work moves them
-WORK = Path("build/clkfilt_sizing")
+DEFAULT_WORK = Path("build/clkfilt_sizing")
+WORK = DEFAULT_WORK
 
 # corner: model section, VDD, temperature; sf and fs are used for the keeper check only
 CORNERS = {
@@ -112,9 +113,20 @@ SHARED = {
     "s4": shared((0.50, 0.60), (0.33, 0.33, 0.35), (0.74, 1.04, 1.10), (0.33, 1.04), 0.40),
 }
 
+# third round: s2's rise and fall delays differ by 17.6% at ss, so the falling clock's path
+# through the stage (d1's PMOS, then d2's NMOS) is slowed, or the rising one's (d1's NMOS) sped up
+BALANCE = {
+    "b1": shared((0.74, 0.33), (0.33, 0.33, 0.35), (0.50, 1.04, 1.20), (0.33, 1.04), 0.56),
+    "b2": shared((0.74, 0.33), (0.33, 0.33, 0.35), (0.40, 1.04, 1.20), (0.33, 1.04), 0.56),
+    "b3": shared((0.74, 0.33), (0.33, 0.33, 0.35), (0.33, 1.04, 1.20), (0.33, 1.04), 0.56),
+    "b4": shared((0.74, 0.33), (0.60, 0.33, 0.35), (0.74, 1.04, 1.20), (0.33, 1.04), 0.56),
+    "b5": shared((0.74, 0.33), (0.33, 0.33, 0.45), (0.74, 1.04, 1.20), (0.33, 1.04), 0.56),
+    "b6": shared((0.74, 0.33), (0.50, 0.33, 0.35), (0.40, 1.04, 1.20), (0.33, 1.04), 0.56),
+}
+
 RULES = {**dict.fromkeys(CANDIDATES, "budget"), **dict.fromkeys(OVER_BUDGET, None),
-         **dict.fromkeys(SHARED, "shared")}
-EVERY = {**CANDIDATES, **OVER_BUDGET, **SHARED}
+         **dict.fromkeys(SHARED, "shared"), **dict.fromkeys(BALANCE, "shared")}
+EVERY = {**CANDIDATES, **OVER_BUDGET, **SHARED, **BALANCE}
 
 CHOSEN = "s2"
 
@@ -531,7 +543,7 @@ def main():
     parser.add_argument("--netlist", help="simulate this netlist of the cell for the one candidate named")
     parser.add_argument("--devices", action="store_true",
                         help="per-um currents and charges at ff for the chosen lengths")
-    parser.add_argument("--work", type=Path, default=WORK, help="folder for the run folders")
+    parser.add_argument("--work", type=Path, default=DEFAULT_WORK, help="folder for the run folders")
     parser.add_argument("--jobs", type=int, default=MOST_RUNS, choices=range(1, MOST_RUNS + 1),
                         metavar=f"1..{MOST_RUNS}", help="ngspice runs at once, one thread each")
     arguments = parser.parse_args()

@@ -1,4 +1,4 @@
-# benches/balance.sp at tt on the extracted cleat_clkbuf_2, against the tt Liberty
+# benches/balance.sp at tt on the extracted clock cells, against the tt Liberty
 
 import os
 
@@ -11,16 +11,17 @@ from cleat.char import Corner, Run
 from conftest import ROOT
 
 BENCH = ROOT / "benches" / "balance.sp"
-NETLIST = ROOT / "build" / "extracted" / "cleat_clkbuf_2.spice"
+EXTRACTED = ROOT / "build" / "extracted"
 LIBERTY = ROOT / "build" / "liberty" / "cleat_dense_tt.lib"
-CELL = "cleat_clkbuf_2"
 LOADS = 4
+# cell, its input pin, and the suffix of its nets in the bench
+CELLS = [("cleat_clkbuf_2", "A", "clkbuf_2"), ("cleat_clkfilt_2", "CLK", "clkfilt_2")]
 
-# the driver's output edge, so the Liberty can be read at the slew the cell under test sees
-EDGE_MEASURES = """
-.meas tran slew_rise trig v(a_clkbuf_2) val={0.2*vdd} rise=2 targ v(a_clkbuf_2) val={0.8*vdd} rise=2
-.meas tran slew_fall trig v(a_clkbuf_2) val={0.8*vdd} fall=2 targ v(a_clkbuf_2) val={0.2*vdd} fall=2
-"""
+
+def edge_measures(suffix):
+    """The driver's output edge, so the Liberty can be read at the slew the cell under test sees."""
+    return (f"\n.meas tran slew_rise trig v(a_{suffix}) val={{0.2*vdd}} rise=2 targ v(a_{suffix}) val={{0.8*vdd}} rise=2"
+            f"\n.meas tran slew_fall trig v(a_{suffix}) val={{0.8*vdd}} fall=2 targ v(a_{suffix}) val={{0.2*vdd}} fall=2\n")
 
 
 def require(path, target):
@@ -28,15 +29,18 @@ def require(path, target):
         pytest.fail(f"{path} is missing, run {target}")
 
 
-def run_bench(folder):
-    """The bench as signoff runs it: models, temperature, vdd and the cell put in around it."""
-    require(NETLIST, "make extracted")
+def run_bench(folder, suffix):
+    """The bench as signoff runs it: models, temperature, vdd and the cells put in around it."""
+    netlists = [EXTRACTED / f"{cell}.spice" for cell, _, _ in CELLS]
+    for netlist in netlists:
+        require(netlist, "make extracted")
     pdk_root = os.environ["PDK_ROOT"]
     title, body = BENCH.read_text().split("\n", 1)
-    body = body.replace("\n.end", EDGE_MEASURES + ".end")
+    body = body.replace("\n.end", edge_measures(suffix) + ".end")
     tt = Corner("tt", "tt", 1.2, 25.0)
-    deck = "\n".join([title, *char.header(tt, pdk_root, NETLIST), ".param vdd=1.2", body])
-    names = ["rise_clkbuf_2", "fall_clkbuf_2", "cleat_clkbuf_2_pct", "slew_rise", "slew_fall"]
+    header = char.header(tt, pdk_root, netlists[0]) + [f".include {path}" for path in netlists[1:]]
+    deck = "\n".join([title, *header, ".param vdd=1.2", body])
+    names = [f"rise_{suffix}", f"fall_{suffix}", f"cleat_{suffix}_pct", "slew_rise", "slew_fall"]
     run = char.simulate(Run(folder, deck, names), char.spiceinit(pdk_root), pdk_root=pdk_root)
     return run.values
 
@@ -60,20 +64,23 @@ def interpolate(table, slew, load):
     return float(low * (1 - across) + high * across)
 
 
-def liberty_delays(slew_rise, slew_fall):
+def liberty_delays(name, pin, slew_rise, slew_fall):
     require(LIBERTY, "make liberty")
-    cell = parse_liberty(LIBERTY.read_text()).get_group("cell", CELL)
-    capacitance = float(cell.get_group("pin", "A")["capacitance"])
+    cell = parse_liberty(LIBERTY.read_text()).get_group("cell", name)
+    capacitance = float(cell.get_group("pin", pin)["capacitance"])
     timing = cell.get_group("pin", "X").get_groups("timing")[0]
     load = LOADS * capacitance
     return (interpolate(timing.get_group("cell_rise"), slew_rise, load),
             interpolate(timing.get_group("cell_fall"), slew_fall, load))
 
 
-def test_balance_bench_against_liberty(tmp_path):
-    measured = run_bench(tmp_path)
-    rise, fall = measured["rise_clkbuf_2"] * 1e9, measured["fall_clkbuf_2"] * 1e9
-    table_rise, table_fall = liberty_delays(measured["slew_rise"] * 1e9, measured["slew_fall"] * 1e9)
+# each cell loads its own kind four times, and each output edge is paired with the input edge
+# that causes it, so a pairing one period off or of the wrong sense would miss the table by far
+@pytest.mark.parametrize("name, pin, suffix", CELLS)
+def test_balance_bench_against_liberty(tmp_path, name, pin, suffix):
+    measured = run_bench(tmp_path, suffix)
+    rise, fall = measured[f"rise_{suffix}"] * 1e9, measured[f"fall_{suffix}"] * 1e9
+    table_rise, table_fall = liberty_delays(name, pin, measured["slew_rise"] * 1e9, measured["slew_fall"] * 1e9)
     print(f"bench rise {rise * 1000:.1f} ps, fall {fall * 1000:.1f} ps;"
           f" Liberty rise {table_rise * 1000:.1f} ps, fall {table_fall * 1000:.1f} ps")
 
@@ -82,4 +89,4 @@ def test_balance_bench_against_liberty(tmp_path):
     assert fall == pytest.approx(table_fall, rel=0.05)
 
     # the figure is the difference over the mean, in percent, and blind to a swap of rise and fall
-    assert measured["cleat_clkbuf_2_pct"] == pytest.approx(abs(rise - fall) / ((rise + fall) / 2) * 100, rel=1e-4)
+    assert measured[f"cleat_{suffix}_pct"] == pytest.approx(abs(rise - fall) / ((rise + fall) / 2) * 100, rel=1e-4)

@@ -138,6 +138,33 @@ def test_hold_shorter_or_garbled(tmp_path, hold):
         char.load_cells(spec, CHAR)
 
 
+def test_filter_keys(tmp_path):
+    spec = tmp_path / "cells.toml"
+    spec.write_text('[char_nand2]\noutputs = { Y = "!(A&B)" }\ndont_use = true\ndont_touch = true\n'
+                    'pulse_pin = "B"\n')
+    [nand2] = char.load_cells(spec, CHAR)
+    assert (nand2.dont_use, nand2.dont_touch, nand2.pulse_pin) == (True, True, "B")
+
+
+def test_filter_keys_default_off():
+    nand2, _ = char.load_cells(CHAR / "cells.toml", CHAR)
+    assert (nand2.dont_use, nand2.dont_touch, nand2.pulse_pin) == (False, False, None)
+
+
+@pytest.mark.parametrize("line, words", [
+    ('dont_use = "yes"', "dont_use must be true or false"),
+    ("dont_touch = 1", "dont_touch must be true or false"),
+    ("pulse_pin = 1", "pulse_pin must name an input"),
+    ('pulse_pin = "Y"', "pulse_pin Y is not an input port"),
+    ('pulse_pin = "C"', "pulse_pin C is not an input port"),
+])
+def test_filter_keys_garbled(tmp_path, line, words):
+    spec = tmp_path / "cells.toml"
+    spec.write_text(f'[char_nand2]\noutputs = {{ Y = "!(A&B)" }}\n{line}\n')
+    with pytest.raises(CharError, match=f"char_nand2: {words}"):
+        char.load_cells(spec, CHAR)
+
+
 def test_missing_netlist(tmp_path):
     spec = tmp_path / "cells.toml"
     spec.write_text('[char_nor2]\noutputs = { Y = "!(A|B)" }\n')
@@ -414,3 +441,63 @@ def test_no_runs_for_cells_without_transistors(tmp_path):
     corner = char.Corner("tt", "tt", 1.2, 25.0)
     grid = char.Grid((0.1,), (0.01,), THRESHOLDS)
     assert char.plan(cells, [corner], grid, "/pdk", tmp_path, tmp_path / "runs") == {}
+
+
+# the gate that bounds the ngspice runs going at once
+
+def test_gate_holds_no_more_than_its_slots():
+    import threading
+    import time
+
+    gate = char.Gate(2)
+    lock = threading.Lock()
+    state = {"now": 0, "most": 0}
+
+    def work():
+        with gate.hold():
+            with lock:
+                state["now"] += 1
+                state["most"] = max(state["most"], state["now"])
+            time.sleep(0.01)
+            with lock:
+                state["now"] -= 1
+
+    threads = [threading.Thread(target=work) for _ in range(8)]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    assert state["most"] == 2
+
+
+@pytest.mark.parametrize("first, second", [(1, 0), (0, 1)])
+def test_gate_serves_the_lower_priority_number_first(first, second):
+    import threading
+    import time
+
+    gate = char.Gate(1)
+    order = []
+    started = []
+
+    def waiter(name, priority):
+        started.append(name)
+        with gate.hold(priority):
+            order.append(name)
+
+    with gate.hold():
+        threads = []
+        for name, priority in (("early", first), ("late", second)):
+            thread = threading.Thread(target=waiter, args=(name, priority))
+            thread.start()
+            threads.append(thread)
+            while name not in started:
+                time.sleep(0.001)
+            time.sleep(0.02)
+    for thread in threads:
+        thread.join()
+    assert order == (["late", "early"] if second < first else ["early", "late"])
+
+
+def test_gate_without_slots_is_refused():
+    with pytest.raises(CharError):
+        char.Gate(0)

@@ -175,3 +175,35 @@ def test_physical_cell_has_area_only(role):
     assert group["dont_use"] and group["dont_touch"]
     assert group["cell_leakage_power"] == 0
     assert group.get_groups("pin") == [] and group.get_groups("leakage_power") == []
+
+
+# the SET filter: dont_use, dont_touch and min_pulse_width on its input
+
+def pulse_filter(widths):
+    cell = CellSpec("lib_filter", ["CLK", "X", "VDD", "VSS"], {"X": Function("CLK")}, 2,
+                    dont_use=True, dont_touch=True, pulse_pin="CLK")
+    tables = {key: table(SMALL_GRID, number) for number, key in enumerate(writer.TABLES + writer.ENERGIES, 1)}
+    arc = ArcResult("CLK", "X", "positive_unate", tables, {})
+    return CellResult(cell, 29.6, [("!CLK", 30.0), ("CLK", 70.0)], [arc], {"CLK": dict(CAPACITANCE)},
+                      widths)
+
+
+def test_filter_attributes():
+    text = writer.library("lib_tt", TT, SMALL_GRID, [pulse_filter({"high": 0.95427, "low": 1.03592})], "test")
+    cell = read_cell(text, "lib_filter")
+    assert cell["dont_use"] == "true" and cell["dont_touch"] == "true"
+    pin = cell.get_group("pin", "CLK")
+    assert float(pin["min_pulse_width_high"]) == 0.95427
+    assert float(pin["min_pulse_width_low"]) == 1.03592
+    assert cell.get_group("pin", "X")["min_pulse_width_high"] is None
+
+
+def test_plain_cell_has_no_filter_attributes():
+    text = writer.library("lib_tt", TT, SMALL_GRID, [inverter(SMALL_GRID)], "test")
+    assert "dont_use" not in text and "dont_touch" not in text and "min_pulse_width" not in text
+
+
+@pytest.mark.parametrize("widths, words", [({}, "high or low"), ({"high": 0.9}, "low"), ({"low": 0.9}, "high")])
+def test_filter_without_its_widths_is_refused(widths, words):
+    with pytest.raises(CharError, match=f"lib_filter: no min_pulse_width {words} on CLK"):
+        writer.library("lib_tt", TT, SMALL_GRID, [pulse_filter(widths)], "test")

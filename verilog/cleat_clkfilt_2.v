@@ -8,7 +8,7 @@ module cleat_clkfilt_2 (CLK, X);
   assign X = CLK;
 
   specify
-    (CLK => X) = (1.302, 1.240);
+    (CLK => X) = (1.231, 1.275);
   endspecify
 endmodule
 `endcelldefine

@@ -1,0 +1,52 @@
+* clkfilt_pulse: trapezoid pulses straight on CLK of the extracted cleat_clkfilt_2
+* Each pulse is {w_...} wide at half VDD with 30 ps edges, and X drives four cleat_clkbuf_2 inputs
+* as in the glitch search. tests/test_glitch_second.py puts in the models, the cells, vdd and
+* the four widths: 0.9 times each polarity's longest swallowed pulse (hs, ls) and 1.1 times each
+* polarity's min_pulse_width (hp, lp).
+
+.param edge=30p start=500p stop=6n
+
+vdd VDD 0 {vdd}
+
+* high pulses on a low clock
+vhs clk_hs 0 pwl(0 0 {start-edge/2} 0 {start+edge/2} {vdd} {start+w_hs-edge/2} {vdd} {start+w_hs+edge/2} 0)
+xdut_hs clk_hs x_hs VDD 0 cleat_clkfilt_2
+xload1_hs x_hs o1_hs VDD 0 cleat_clkbuf_2
+xload2_hs x_hs o2_hs VDD 0 cleat_clkbuf_2
+xload3_hs x_hs o3_hs VDD 0 cleat_clkbuf_2
+xload4_hs x_hs o4_hs VDD 0 cleat_clkbuf_2
+
+vhp clk_hp 0 pwl(0 0 {start-edge/2} 0 {start+edge/2} {vdd} {start+w_hp-edge/2} {vdd} {start+w_hp+edge/2} 0)
+xdut_hp clk_hp x_hp VDD 0 cleat_clkfilt_2
+xload1_hp x_hp o1_hp VDD 0 cleat_clkbuf_2
+xload2_hp x_hp o2_hp VDD 0 cleat_clkbuf_2
+xload3_hp x_hp o3_hp VDD 0 cleat_clkbuf_2
+xload4_hp x_hp o4_hp VDD 0 cleat_clkbuf_2
+
+* low pulses on a high clock
+vls clk_ls 0 pwl(0 {vdd} {start-edge/2} {vdd} {start+edge/2} 0 {start+w_ls-edge/2} 0 {start+w_ls+edge/2} {vdd})
+xdut_ls clk_ls x_ls VDD 0 cleat_clkfilt_2
+xload1_ls x_ls o1_ls VDD 0 cleat_clkbuf_2
+xload2_ls x_ls o2_ls VDD 0 cleat_clkbuf_2
+xload3_ls x_ls o3_ls VDD 0 cleat_clkbuf_2
+xload4_ls x_ls o4_ls VDD 0 cleat_clkbuf_2
+
+vlp clk_lp 0 pwl(0 {vdd} {start-edge/2} {vdd} {start+edge/2} 0 {start+w_lp-edge/2} 0 {start+w_lp+edge/2} {vdd})
+xdut_lp clk_lp x_lp VDD 0 cleat_clkfilt_2
+xload1_lp x_lp o1_lp VDD 0 cleat_clkbuf_2
+xload2_lp x_lp o2_lp VDD 0 cleat_clkbuf_2
+xload3_lp x_lp o3_lp VDD 0 cleat_clkbuf_2
+xload4_lp x_lp o4_lp VDD 0 cleat_clkbuf_2
+
+.tran 1p {stop} 0 5p
+.meas tran width_hs trig v(clk_hs) val={vdd/2} rise=1 targ v(clk_hs) val={vdd/2} fall=1
+.meas tran width_hp trig v(clk_hp) val={vdd/2} rise=1 targ v(clk_hp) val={vdd/2} fall=1
+.meas tran width_ls trig v(clk_ls) val={vdd/2} fall=1 targ v(clk_ls) val={vdd/2} rise=1
+.meas tran width_lp trig v(clk_lp) val={vdd/2} fall=1 targ v(clk_lp) val={vdd/2} rise=1
+.meas tran peak_hs max v(x_hs) from={start} to={stop}
+.meas tran peak_hp max v(x_hp) from={start} to={stop}
+.meas tran peak_ls min v(x_ls) from={start} to={stop}
+.meas tran peak_lp min v(x_lp) from={start} to={stop}
+.meas tran end_hp find v(x_hp) at={stop-1p}
+.meas tran end_lp find v(x_lp) at={stop-1p}
+.end

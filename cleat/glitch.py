@@ -1,0 +1,466 @@
+"""cleat glitch: the SET filter's window, by bisection over double-exponential pulses on its input.
+
+A source drives the filter's input through a clock buffer (the pulse reaches the filter with a
+real gate's edges), and the filter's output drives four clock-buffer inputs. For each polarity,
+a high pulse on a low clock and a low pulse on a high clock, two searches run side by side:
+
+* swallowed: the longest pulse after which the output stays within 10% of its rail;
+* full: the shortest pulse that gives a full-swing pulse on the output (within 10% of the other
+  rail), after which the output comes back to its rail.
+
+Each search bisects the source's duration between FLOOR and FLOOR + SPAN in a fixed number of
+steps, down to SPAN / 2**STEPS. The figure reported is the pulse width measured on the filter's
+input at half VDD in the run at the bound found. The window is the smaller of the two polarities'
+longest swallowed widths, and gray is the larger of the two polarities' (full - swallowed) /
+swallowed, in percent (doc/glitch.rst).
+"""
+
+import functools
+import math
+import re
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import char
+from .char import CharError, Corner, Run
+
+POLARITIES = ("high", "low")
+SEARCHES = ("swallowed", "full")
+# share of VDD within which the output counts as at a rail
+RAIL_SHARE = 0.1
+
+
+class GlitchError(CharError):
+    pass
+
+
+@dataclass(frozen=True)
+class Settings:
+    """Pulse shape and search span, in ps; every run steps at most max_step_ps."""
+    floor_ps: float = 100.0
+    span_ps: float = 4096.0
+    steps: int = 12
+    rise_tau_ps: float = 20.0
+    fall_tau_ps: float = 60.0
+    start_ps: float = 500.0
+    settle_ps: float = 5000.0
+    max_step_ps: float = 5.0
+    loads: int = 4
+
+    @property
+    def resolution_ps(self):
+        """One bisection step at the end of a search."""
+        return self.span_ps / 2 ** self.steps
+
+    @property
+    def ceiling_ps(self):
+        return self.floor_ps + self.span_ps
+
+
+SETTINGS = Settings()
+
+
+@dataclass(frozen=True)
+class Bench:
+    """What a run is made of: the filter, the clock buffer that drives and loads it, and the corner."""
+    corner: Corner
+    header: tuple            # model, temperature and option lines
+    includes: tuple          # netlist files, each included once
+    cell: str
+    cell_ports: tuple        # the filter's .subckt port order
+    pin: str                 # filter input
+    output: str              # filter output
+    buffer: str
+    buffer_ports: tuple
+    buffer_pin: str
+    buffer_output: str
+
+
+@dataclass
+class Bisection:
+    """One bisection: a polarity and what it looks for, its bracket and the widths seen at each end."""
+    polarity: str
+    kind: str
+    low: float
+    high: float
+    width_low: float = None
+    width_high: float = None
+    runs: list = field(default_factory=list)
+
+    @property
+    def label(self):
+        return f"{self.polarity}_{self.kind}"
+
+
+# inputs
+
+def _subckts(path):
+    path = Path(path)
+    if not path.is_file():
+        raise GlitchError(f"{path}: no netlist")
+    names = set()
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt":
+            names.add(words[1])
+    return names
+
+
+def _ports(path, cell, wanted):
+    try:
+        ports = char.subckt_ports(path, cell)
+    except CharError as error:
+        raise GlitchError(str(error)) from None
+    missing = [port for port in (*wanted, *char.SUPPLIES) if port not in ports]
+    if missing:
+        raise GlitchError(f"{path}: {cell} has no port {', '.join(missing)}")
+    return tuple(ports)
+
+
+def model_header(corner, pdk_root):
+    """The kit's MOS models at the corner, and its temperature."""
+    models = Path(pdk_root) / char.KIT / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
+    if not models.is_file():
+        raise GlitchError(f"{models}: the kit's models are missing")
+    return (f".lib {models} mos_{corner.process}", f".temp {corner.temp:g}")
+
+
+_LIB = re.compile(r"^\s*\.lib\s+\S*cornerMOSlv\.lib\s+mos_(\w+)\s*$", re.IGNORECASE)
+_TEMP = re.compile(r"^\s*\.temp\s+(\S+)\s*$", re.IGNORECASE)
+_VDD = re.compile(r"^\s*\.param\s+vdd\s*=\s*(\S+)\s*$", re.IGNORECASE)
+
+
+def read_header(path, corner):
+    """A header that another tool wrote (signoff's $SIGNOFF_HEADER); it must be of this corner."""
+    path = Path(path)
+    if not path.is_file():
+        raise GlitchError(f"{path}: no header")
+    lines = path.read_text().splitlines()
+    process = temps = vdds = None
+    for line in lines:
+        for pattern, found in ((_LIB, "process"), (_TEMP, "temp"), (_VDD, "vdd")):
+            match = pattern.match(line)
+            if not match:
+                continue
+            if found == "process":
+                process = match.group(1).lower()
+            else:
+                try:
+                    value = float(match.group(1))
+                except ValueError:
+                    raise GlitchError(f"{path}: {line.strip()!r} is garbled") from None
+                if found == "temp":
+                    temps = value
+                else:
+                    vdds = value
+    if process is None:
+        raise GlitchError(f"{path}: no .lib of cornerMOSlv.lib")
+    if temps is None:
+        raise GlitchError(f"{path}: no .temp")
+    if process != corner.process:
+        raise GlitchError(f"{path}: models mos_{process}, but corner {corner.name} is {corner.process}")
+    if not math.isclose(temps, corner.temp, abs_tol=1e-9):
+        raise GlitchError(f"{path}: .temp {temps:g}, but corner {corner.name} is at {corner.temp:g}")
+    if vdds is not None and not math.isclose(vdds, corner.vdd, abs_tol=1e-9):
+        raise GlitchError(f"{path}: vdd {vdds:g}, but corner {corner.name} is at {corner.vdd:g} V")
+    return tuple(lines)
+
+
+def bench(corner, header, netlist, buffer_netlist, cell="cleat_clkfilt_2", pin="CLK", output="X",
+          buffer="cleat_clkbuf_2", buffer_pin="A", buffer_output="X"):
+    """Check both netlists and put a Bench together; the buffer's file is left out when the
+    filter's file already defines the buffer."""
+    cell_ports = _ports(netlist, cell, (pin, output))
+    includes = [Path(netlist).resolve()]
+    if buffer in _subckts(netlist):
+        buffer_ports = _ports(netlist, buffer, (buffer_pin, buffer_output))
+    else:
+        buffer_ports = _ports(buffer_netlist, buffer, (buffer_pin, buffer_output))
+        includes.append(Path(buffer_netlist).resolve())
+    return Bench(corner, tuple(header), tuple(includes), cell, cell_ports, pin, output,
+                 buffer, buffer_ports, buffer_pin, buffer_output)
+
+
+# decks
+
+def _instance(name, cell, ports, nodes):
+    return f"{name} " + " ".join(nodes.get(port, "0" if port == "VSS" else f"{name}_{port.lower()}")
+                                 for port in ports) + f" {cell}"
+
+
+def rest_level(polarity, vdd):
+    """The filter's input and output level before and after a pulse of this polarity."""
+    return 0.0 if polarity == "high" else vdd
+
+
+def deck(setup, settings, labels):
+    """One run: a driver, the filter and its loads for each (label, polarity, duration_ps)."""
+    for label, polarity, duration in labels:
+        if not re.fullmatch(r"[a-z][a-z0-9_]*", label) or polarity not in POLARITIES or duration <= 0:
+            raise GlitchError(f"run {label!r}: a label of letters, digits and _, a polarity and a duration")
+    corner = setup.corner
+    vdd = corner.vdd
+    start = settings.start_ps
+    stop = start + max(duration for _, _, duration in labels) + settings.settle_ps
+    lines = [f"* {setup.cell} glitch search at {corner.name}"]
+    lines += list(setup.header)
+    lines += [f".include {path}" for path in setup.includes]
+    lines.append(".option reltol=1e-4")
+    lines.append(f"vdd VDD 0 {vdd:g}")
+    expected = []
+    for label, polarity, duration in labels:
+        rest = rest_level(polarity, vdd)
+        peak = vdd - rest
+        source, clk, out = f"in_{label}", f"clk_{label}", f"x_{label}"
+        lines.append(f"vsrc_{label} {source} 0 exp({rest:g} {peak:g} {start:g}p {settings.rise_tau_ps:g}p"
+                     f" {start + duration:.6g}p {settings.fall_tau_ps:g}p)")
+        lines.append(_instance(f"xdrive_{label}", setup.buffer, setup.buffer_ports,
+                               {setup.buffer_pin: source, setup.buffer_output: clk, "VDD": "VDD"}))
+        lines.append(_instance(f"xdut_{label}", setup.cell, setup.cell_ports,
+                               {setup.pin: clk, setup.output: out, "VDD": "VDD"}))
+        for load in range(settings.loads):
+            lines.append(_instance(f"xload{load}_{label}", setup.buffer, setup.buffer_ports,
+                                   {setup.buffer_pin: out, "VDD": "VDD"}))
+        first, second = ("rise", "fall") if polarity == "high" else ("fall", "rise")
+        extreme = "max" if polarity == "high" else "min"
+        lines += [
+            f".meas tran width_{label} trig v({clk}) val={vdd / 2:.6g} {first}=1"
+            f" targ v({clk}) val={vdd / 2:.6g} {second}=1",
+            f".meas tran peak_{label} {extreme} v({out}) from={start:g}p to={stop:.6g}p",
+            f".meas tran rest_{label} find v({out}) at={start:g}p",
+            f".meas tran end_{label} find v({out}) at={stop - 1:.6g}p",
+        ]
+        expected += [f"width_{label}", f"peak_{label}", f"rest_{label}", f"end_{label}"]
+    lines.append(f".tran 1p {stop:.6g}p 0 {settings.max_step_ps:g}p")
+    lines.append(".end")
+    return "\n".join(lines) + "\n", expected
+
+
+def delay_deck(setup, settings):
+    """An ordinary clock edge each way: a long high pulse on a low clock and a long low pulse on
+    a high one, each timed from the filter's input to its output at half VDD."""
+    labels = [("delay_high", "high", settings.ceiling_ps), ("delay_low", "low", settings.ceiling_ps)]
+    text, _ = deck(setup, settings, labels)
+    half = setup.corner.vdd / 2
+    measures = [
+        f".meas tran delay_rise trig v(clk_delay_high) val={half:.6g} rise=1"
+        f" targ v(x_delay_high) val={half:.6g} rise=1",
+        f".meas tran delay_fall trig v(clk_delay_low) val={half:.6g} fall=1"
+        f" targ v(x_delay_low) val={half:.6g} fall=1",
+    ]
+    text = text.replace("\n.end\n", "\n" + "\n".join(measures) + "\n.end\n")
+    return text, ["delay_rise", "delay_fall"]
+
+
+# judging a run
+
+def near(level, target, vdd):
+    return abs(level - target) <= RAIL_SHARE * vdd
+
+
+def judge(polarity, values, label, vdd, where):
+    """'swallowed', 'full' or 'partial' for one instance of a run; an output that does not rest
+    at its rail before the pulse or does not come back after it is an error."""
+    rest = rest_level(polarity, vdd)
+    other = vdd - rest
+    if not near(values[f"rest_{label}"], rest, vdd):
+        raise GlitchError(f"{where}: {label}: the output rests at {values[f'rest_{label}']:.3g} V before"
+                          f" the pulse, not within {RAIL_SHARE:.0%} of {rest:g} V")
+    if not near(values[f"end_{label}"], rest, vdd):
+        raise GlitchError(f"{where}: {label}: the output ends at {values[f'end_{label}']:.3g} V, not back"
+                          f" within {RAIL_SHARE:.0%} of {rest:g} V: the filter holds the pulse")
+    peak = values[f"peak_{label}"]
+    if near(peak, rest, vdd):
+        return "swallowed"
+    if near(peak, other, vdd):
+        return "full"
+    return "partial"
+
+
+def _step(bisection, duration, found, width):
+    """Move one end of the bracket to duration, by what the run at duration found."""
+    hit = found == "swallowed" if bisection.kind == "swallowed" else found == "full"
+    # swallowed: the low end is swallowed; full: the high end is full
+    if (bisection.kind == "swallowed") == hit:
+        bisection.low, bisection.width_low = duration, width
+    else:
+        bisection.high, bisection.width_high = duration, width
+
+
+def result_of(bisection):
+    """The width that a finished search reports, in ps."""
+    return bisection.width_low if bisection.kind == "swallowed" else bisection.width_high
+
+
+def summary(figures):
+    """window_ps and gray_pct from each polarity's {swallowed, full} widths in ps."""
+    lines = {}
+    grays = {}
+    for polarity in POLARITIES:
+        try:
+            swallowed = figures[polarity]["swallowed"]
+            full = figures[polarity]["full"]
+        except (KeyError, TypeError):
+            raise GlitchError(f"no {polarity} pulse figures") from None
+        for name, value in (("swallowed", swallowed), ("full", full)):
+            if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value) \
+                    or value <= 0:
+                raise GlitchError(f"{polarity} {name} width {value!r} is not a width")
+        if full < swallowed:
+            raise GlitchError(f"{polarity}: the shortest full-swing pulse ({full:g} ps) is shorter than the"
+                              f" longest swallowed one ({swallowed:g} ps)")
+        grays[polarity] = (full - swallowed) / swallowed * 100
+        lines[f"{polarity}_swallowed_ps"] = swallowed
+        lines[f"{polarity}_full_ps"] = full
+        lines[f"{polarity}_gray_pct"] = grays[polarity]
+    lines["window_ps"] = min(figures[polarity]["swallowed"] for polarity in POLARITIES)
+    lines["gray_pct"] = max(grays.values())
+    return lines
+
+
+# the search
+
+def _run(simulate, folder, text, expected):
+    try:
+        return simulate(Run(Path(folder), text, expected)).values
+    except CharError as error:
+        raise GlitchError(str(error)) from None
+
+
+def run_search(bisection, setup, settings, folder, simulate):
+    """Bisect from a checked bracket; returns the width found in ps."""
+    vdd = setup.corner.vdd
+    for step in range(settings.steps):
+        duration = (bisection.low + bisection.high) / 2
+        text, expected = deck(setup, settings, [(bisection.label, bisection.polarity, duration)])
+        where = Path(folder) / f"{bisection.label}_step{step:02d}"
+        values = _run(simulate, where, text, expected)
+        found = judge(bisection.polarity, values, bisection.label, vdd, where)
+        _step(bisection, duration, found, values[f"width_{bisection.label}"] * 1e12)
+        bisection.runs.append((duration, found))
+    return result_of(bisection)
+
+
+def bracket(setup, settings, folder, simulate):
+    """The runs at both ends of the span; returns the four searches, or fails when an end does
+    not bracket what its search looks for."""
+    vdd = setup.corner.vdd
+    labels = []
+    for polarity in POLARITIES:
+        labels += [(f"{polarity}_floor", polarity, settings.floor_ps),
+                   (f"{polarity}_ceiling", polarity, settings.ceiling_ps)]
+    text, expected = deck(setup, settings, labels)
+    where = Path(folder) / "ends"
+    values = _run(simulate, where, text, expected)
+    searches = []
+    for polarity in POLARITIES:
+        floor = judge(polarity, values, f"{polarity}_floor", vdd, where)
+        ceiling = judge(polarity, values, f"{polarity}_ceiling", vdd, where)
+        floor_width = values[f"width_{polarity}_floor"] * 1e12
+        ceiling_width = values[f"width_{polarity}_ceiling"] * 1e12
+        pulse = f"{polarity} pulse at {setup.corner.name}"
+        if floor != "swallowed":
+            raise GlitchError(f"{where}: every {pulse} passes: the shortest ({floor_width:.0f} ps on"
+                              f" {setup.pin}) is not swallowed ({floor})")
+        if ceiling != "full":
+            raise GlitchError(f"{where}: no {pulse} passes: the longest ({ceiling_width:.0f} ps on"
+                              f" {setup.pin}) gives no full swing ({ceiling})")
+        for kind in SEARCHES:
+            searches.append(Bisection(polarity, kind, settings.floor_ps, settings.ceiling_ps,
+                                   floor_width, ceiling_width))
+    return searches
+
+
+def delays(setup, settings, folder, simulate):
+    text, expected = delay_deck(setup, settings)
+    values = _run(simulate, Path(folder) / "delay", text, expected)
+    return {"delay_rise_ps": values["delay_rise"] * 1e12, "delay_fall_ps": values["delay_fall"] * 1e12}
+
+
+def search(setup, folder, simulate, settings=SETTINGS):
+    """Every figure of one corner, as name -> value in ps or percent.
+
+    The ends run comes first; then the four bisections and the delay run go on side by side,
+    each in its own thread. How many ngspice runs go at once is the simulator's business
+    (simulator(), with a gate that the caller may share with other work).
+    """
+    searches = bracket(setup, settings, folder, simulate)
+    with ThreadPoolExecutor(max_workers=len(searches) + 1) as pool:
+        futures = {bisection.label: pool.submit(run_search, bisection, setup, settings, folder, simulate)
+                   for bisection in searches}
+        timed = pool.submit(delays, setup, settings, folder, simulate)
+        figures = {polarity: {} for polarity in POLARITIES}
+        errors = []
+        for bisection in searches:
+            try:
+                figures[bisection.polarity][bisection.kind] = futures[bisection.label].result()
+            except GlitchError as error:
+                errors.append(str(error))
+        try:
+            edge_delays = timed.result()
+        except GlitchError as error:
+            errors.append(str(error))
+    if errors:
+        raise GlitchError(errors[0] + (f" (and {len(errors) - 1} more)" if len(errors) > 1 else ""))
+    lines = summary(figures)
+    lines.update(edge_delays)
+    return lines
+
+
+def simulator(pdk_root, gate, ngspice="ngspice"):
+    """char.simulate with the kit's .spiceinit (one thread a run), holding a slot of `gate`
+    (a char.Gate shared by every run of the pool) while ngspice runs."""
+    return char.gated(char.spiceinit(pdk_root), gate, pdk_root, ngspice)
+
+
+ORDER = ("window_ps", "gray_pct",
+         "high_swallowed_ps", "high_full_ps", "high_gray_pct",
+         "low_swallowed_ps", "low_full_ps", "low_gray_pct",
+         "delay_rise_ps", "delay_fall_ps")
+
+
+def printed(figures):
+    """The lines that signoff reads, name = number, in a fixed order."""
+    return [f"{name} = {figures[name]:.6g}" for name in ORDER]
+
+
+# cleat char: min_pulse_width from the search on the extracted cell
+
+BUFFER = "cleat_clkbuf_2"
+
+
+def char_searches(cells, corners, pdk_root, extracted_dir, run_dir):
+    """A search for each cell with a pulse_pin at each corner, keyed (corner, cell), each in
+    RUN_DIR/CORNER/CELL/glitch, for char.characterise to run beside the tables."""
+    extracted_dir = Path(extracted_dir)
+    found = {}
+    for corner in corners:
+        for cell in cells:
+            if cell.pulse_pin is None:
+                continue
+            if len(cell.outputs) != 1:
+                raise GlitchError(f"{cell.name}: a pulse filter needs one output, not {len(cell.outputs)}")
+            setup = bench(corner, model_header(corner, pdk_root), extracted_dir / f"{cell.name}.spice",
+                          extracted_dir / f"{BUFFER}.spice", cell=cell.name, pin=cell.pulse_pin,
+                          output=next(iter(cell.outputs)), buffer=BUFFER)
+            folder = Path(run_dir) / corner.name / cell.name / "glitch"
+            found[(corner.name, cell.name)] = functools.partial(search, setup, folder)
+    return found
+
+
+def attach(results, found, run_dir):
+    """Put each search's shortest full-swing widths on its cell's result as min_pulse_width (ns),
+    write its figures beside its runs, and return a line for each."""
+    lines = []
+    for (corner, name), figures in sorted(found.items()):
+        matches = [result for result in results.get(corner, []) if result.cell.name == name]
+        if len(matches) != 1:
+            raise GlitchError(f"{name} at {corner}: no characterised cell for the glitch figures")
+        matches[0].min_pulse_width = {polarity: figures[f"{polarity}_full_ps"] / 1000 for polarity in POLARITIES}
+        folder = Path(run_dir) / corner / name / "glitch"
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "figures.txt").write_text("\n".join(printed(figures)) + "\n")
+        lines.append(f"{name} at {corner}: window {figures['window_ps']:.1f} ps, min_pulse_width high"
+                     f" {figures['high_full_ps'] / 1000:.4f} ns, low {figures['low_full_ps'] / 1000:.4f} ns")
+    return lines
