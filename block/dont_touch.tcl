@@ -5,6 +5,11 @@
 add_global_connection -net {VDD} -pin_pattern {^VDD$} -power
 add_global_connection -net {VSS} -pin_pattern {^VSS$} -ground
 global_connect
+
+# the SET filter through the library's own script, as any user's flow would
+source [file join [file dirname [file normalize [info script]]] protect_filter.tcl]
+
+# then the rest of the block
 set count 0
 foreach inst [[ord::get_db_block] getInsts] {
   $inst setDoNotTouch 1

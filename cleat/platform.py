@@ -159,10 +159,16 @@ def config(out, template, kit_dir, lef_path, liberty, gds, fills, dont_use):
     return "\n".join(lines) + "\n"
 
 
+# cells whose function copies their input but which no tool may insert (doc/block.rst)
+FILTERS = ("cleat_clkfilt_2",)
+
+
 def write(out, template, flow_home, lef_dir, liberty, gds, fills, repository=REPOSITORY):
     """Write the platform into `out`, which must lie outside the repository.
 
     The tap and the fillers are the flow's to place, so synthesis and repair never use them.
+    Repair would take the SET filter for a buffer, so it is kept out too, beside its Liberty's
+    dont_use.
     """
     if not outside(out, repository):
         raise PlatformError(f"{out}: the platform belongs outside the repository {repository}")
@@ -174,7 +180,7 @@ def write(out, template, flow_home, lef_dir, liberty, gds, fills, repository=REP
         if not Path(path).is_file():
             raise PlatformError(f"{path}: missing; build the library first")
     text, names = merged_lef(lef_dir, template)
-    dont_use = [template["tap.cell"]] + list(fills)
+    dont_use = [template["tap.cell"]] + list(fills) + list(FILTERS)
     for cell in dont_use:
         if cell not in names:
             raise PlatformError(f"{cell}: no such cell in {lef_dir}")

@@ -201,3 +201,49 @@ below are from runs on commit 1d18cdb.
        the neighbouring rows' taps every device stays within the 20 um of LU.a
        and LU.b. So the kit's rules allow this block, and only our own tap
        pitch refuses it.
+
+Protecting the filter
+---------------------
+
+OpenROAD takes ``cleat_clkfilt_2`` for a plain buffer (X = CLK). The Liberty
+marks it ``dont_use``, which keeps repair from inserting it, our platform lists
+it in ``DONT_USE_CELLS`` as well, and the shipped
+``block/protect_filter.tcl`` sets dont_touch on the instances a design already
+has. In ORFS it can be the design's ``PRE_FLOORPLAN_TCL``. In any other flow
+it is sourced after ``link_design`` and before the first buffer removal, and
+the flag then stays in the database. It prints how many instances it
+protected, or that it found none. Other masters can be named in
+``::cleat_filter_masters`` before sourcing. Because ``global_connect`` skips
+dont_touch instances, the script joins the filter's supply pins first, through
+the flow's global connections when it has any and to ``VDD`` and ``VSS``
+otherwise (``::cleat_filter_power``, ``::cleat_filter_ground``). Our block's
+``dont_touch.tcl`` sources it after joining the supplies.
+
+``scripts/protect_filter_probe.sh`` links ``scripts/protect_filter_probe.v``
+(the filter between clock buffers, and a data path with a fanout of sixteen)
+and runs ``remove_buffers``, global placement, ``repair_design`` and
+``repair_timing -setup`` and ``-hold`` against a 1 ns virtual clock, with the
+script and without it. It fails when, with the script, a filter is lost or a
+new one appears. We ran ``scripts/protect_filter_probe.sh --work
+build/protect_probe/run-final`` on commit 97271c2, before the script and the
+probe were committed, on a Liberty that marks the filter ``dont_touch`` and
+``dont_use``. It passed, and both runs took about a second.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 45 35
+
+   * - case
+     - the netlist's filter
+     - buffers that repair inserted
+   * - with the script
+     - kept, and ``remove_buffers`` took only the two data buffers
+     - four ``cleat_buf_4``, five ``cleat_clkbuf_2``
+   * - without it
+     - removed by ``remove_buffers`` with the other nine buffers, so the
+       Liberty's ``dont_touch`` alone does not keep it
+     - two ``cleat_buf_4``, ten ``cleat_clkbuf_2``
+
+Given a copy of the Liberty from before ``dont_use`` was written
+(``--liberty``), the probe failed, because ``repair_design`` inserted four
+``cleat_clkfilt_2`` as fanout and slew buffers.

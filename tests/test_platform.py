@@ -135,6 +135,17 @@ def test_fill_not_in_lef(tmp_path, views, template):
     refused(tmp_path, views, template, "cleat_fill_3: no such cell", fills=["cleat_fill_3"])
 
 
+def test_tap_fill_and_filter_are_dont_use(tmp_path, views, template):
+    out = make(tmp_path, views, template, fills=["cleat_fill_2", "cleat_fill_1"])
+    assert "export DONT_USE_CELLS = cleat_tap cleat_fill_2 cleat_fill_1 cleat_clkfilt_2" in \
+        (out / "config.mk").read_text().splitlines()
+
+
+def test_filter_not_in_lef(tmp_path, views, template):
+    (views["lef_dir"] / "cleat_clkfilt_2.lef").unlink()
+    refused(tmp_path, views, template, "cleat_clkfilt_2: no such cell")
+
+
 def test_tap_not_in_lef(tmp_path, views, template):
     (views["lef_dir"] / "cleat_tap.lef").unlink()
     refused(tmp_path, views, template, "cleat_tap: no such cell")
