@@ -109,7 +109,8 @@ but still exits 0. ``cleat char`` therefore fails a run on an error line in the
 log or a missing measurement as well as on a non-zero exit, and writes no
 Liberty when any run failed. The folder is emptied at the start of each
 ``cleat char``, so it holds the last set of runs only. After ``make liberty``
-it holds 75 runs for the five present cells, 25 per corner.
+it holds 99 table and leakage runs for the nine cells, 33 per corner, and the
+SET filter's 50 glitch runs per corner (below).
 
 What is measured
 ----------------
@@ -173,6 +174,26 @@ input, so a high input's gate current is included. Each state gets a
 state. In the tt Liberty made by ``make liberty``, cleat_inv_1 leaks 75.36 pW
 with A high and 36.04 pW with A low, so its ``cell_leakage_power`` is
 75.36 pW.
+
+Pulse width of the SET filter
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``cleat_clkfilt_2`` copies CLK to X, so a timing tool sees a buffer. Three
+keys in ``char/cells.toml`` say otherwise: ``dont_use`` and ``dont_touch``
+write those attributes into the cell's Liberty, and ``pulse_pin = "CLK"``
+makes ``cleat char`` run the glitch search (doc/glitch.rst) on the extracted
+cell at each corner. Each polarity's shortest full-swing pulse becomes that
+corner's ``min_pulse_width_high`` or ``min_pulse_width_low`` on CLK, in ns. The
+Liberty writer stops when a cell with a ``pulse_pin`` has no such figures, so
+they are never typed in or left out.
+
+The searches run beside the table runs and share their workers. Every run
+takes a slot of one gate, and the gate serves the search's runs first,
+because each of its runs waits on the one before while the table runs are
+independent and can fill the cores in any order. Each search leaves its runs
+and its printed figures (``figures.txt``) in
+``build/char/CORNER/cleat_clkfilt_2/glitch/``, and ``cleat char`` prints the
+window and both widths of each corner.
 
 Verilog models
 --------------

@@ -23,11 +23,12 @@ output inverter drives X at drive 2 with the output stage of
 ``cleat_clkbuf_2``.
 
 As an example, take a low clock, so that A, B and X are low and Y is high. A
-400 ps high glitch on CLK lifts A at once, but B only rises about 350 ps later,
-near the end of the glitch. A and B are then both high for too short a time
-for the NMOS stack to pull Y past the output inverter's threshold against the
-keeper, and X stays low. A real clock edge gets through 745 ps late at ff
-(710 ps for a falling edge). These figures are from the Sizing section below.
+400 ps high glitch on CLK lifts A at once, but B only rises about 300 ps later.
+A and B are then both high for too short a time for the NMOS stack to pull Y
+past the output inverter's threshold against the keeper, and X stays low. A
+real clock edge gets through 693 ps late at ff (738 ps for a falling edge).
+These are schematic figures of the drawn sizing (b2, see Sizing below). The
+extracted cell takes 703 and 752 ps in the glitch search's setting.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -100,7 +101,7 @@ the output stage. Nets are given as drain, gate, source and bulk.
      - d1 A VDD VDD
    * - nmos_d2
      - NMOS
-     - 0.74
+     - 0.40
      - 1.20
      - 1
      - B d1 VSS VSS
@@ -173,9 +174,10 @@ sizing. The rules are:
 * The output stage is that of ``cleat_clkbuf_2``.
 
 The floorplan has room for about 2.3 um of keeper, d1 and d2 length together,
-and s2 uses 2.11 um of it (0.56 + 0.35 + 1.20 um). The compiled cell ends its
-last diffusion 0.16 um short of the right keep-out, and the packer lays the
-gates out in a row, so that much more length would still fit. The first sizing round
+and the drawn sizing uses 2.11 um of it (0.56 + 0.35 + 1.20 um). The compiled
+cell ends its last diffusion 0.16 um short of the right keep-out, and the
+packer lays the gates out in a row, so that much more length would still fit.
+The first sizing round
 worked to a budget of 1.35 um for these three lengths. That budget came from a
 floorplan estimate that counted each contact-to-gate step twice, and the drawn
 floorplan gave room for more length, at the price of the shared widths.
@@ -183,26 +185,27 @@ floorplan gave room for more length, at the price of the shared widths.
 Sizing
 ------
 
-All figures in this section come from ``scripts/clkfilt_sizing.py`` on the
+The figures in this section come from ``scripts/clkfilt_sizing.py`` on the
 schematic netlist, with CLK driven by an ideal source with 30 ps edges and X
 loaded by 4 fF (about four clock-buffer inputs). They are schematic-level
-figures. The extracted cell is simulated in a later step. The corners are those
-of the Characterisation document (section "Corners and netlist"). Each ngspice
-run has one thread and its own folder under ``build/clkfilt_sizing/``, and at
-most six run at a time::
+figures, except for those of the extracted cell at the end of the Third round.
+The corners are those of the Characterisation document (section "Corners and
+netlist"). Each ngspice run has one thread and its own folder under
+``build/clkfilt_sizing/``, and at most six run at a time::
 
+   scripts/clkfilt_sizing.py s2 b1 b2 b3 b4 b5 b6 --jobs 6   # third round
    scripts/clkfilt_sizing.py s1 s2 s3 s4      # second round at ff, tt and ss
    scripts/clkfilt_sizing.py --shared-grid    # second-round grid, ff only
    scripts/clkfilt_sizing.py s2 --netlist netlists/cleat_clkfilt_2.spice
-   scripts/clkfilt_sizing.py --devices        # per-um figures for s2's lengths
+   scripts/clkfilt_sizing.py --devices        # per-um figures for CHOSEN
    scripts/clkfilt_sizing.py                  # first round, c1 to c7
    scripts/clkfilt_sizing.py --grid           # first-round grid, ff only
    scripts/clkfilt_sizing.py x1 x2 x3         # first round past its budget
 
 Before any run the script checks each candidate against the layout. Every w
-must lie in the range above on the 5 nm grid. A second-round candidate must
-have one w per shared segment, and a first-round one must keep to the 1.35 um
-budget.
+must lie in the range above on the 5 nm grid. A second- or third-round
+candidate must have one w per shared segment, and a first-round one must keep
+to the 1.35 um budget.
 
 The window is searched with a high pulse on a low clock and a low pulse on a
 high clock, each pulse's width taken on CLK at half VDD. A pulse is swallowed
@@ -228,28 +231,162 @@ Where the delay comes from
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 When A falls, d1's PMOS (0.33 um wide, 0.35 um long) charges the gate of d2
-(23.6 fF, ``--devices``), and d2 is drawn at full width and 1.20 um long to
-make that gate large. That edge is slow. When A rises, d1's NMOS discharges
-the same node, and it hardly slows down with length. At ff its current per um
-drops only from 663 to 496 uA between l = 0.13 and 0.35 um, against 368 to
-129 uA for the PMOS (``--devices``). The A-to-B delay at ff is therefore
-347 ps for a rising A and 481 ps for a falling one (``s2``).
+(19.2 fF, ``--devices``), and d2 is drawn 1.20 um long to make that gate large.
+That edge is slow. When A rises, d1's NMOS discharges the same node, and it
+hardly slows down with length. At ff its current per um drops only from 663 to
+496 uA between l = 0.13 and 0.35 um, against 368 to 129 uA for the PMOS
+(``--devices``). The A-to-B delay at ff is therefore 300 ps for a rising A and
+505 ps for a falling one (``b2``).
 
-The two polarities' windows still come out within 4 ps of each other, because
-the high pulse has a second hurdle. For it to pass, two 0.33 um NMOS in series
-must pull Y down against the keeper PMOS, which shares the PMOS stack's
-segment and so is 1.04 um wide. A low pulse only needs the PMOS stack to beat
-a 0.33 um keeper NMOS. Length is the only handle left on the keeper PMOS. Its
-current per um at ff is 368 uA at 0.13 um and 84 uA at 0.56 um
-(``--devices``), and the longer the keeper, the shorter the overlap of A and B
-that flips Y.
+The two polarities' windows differ by much less than that, 560 ps for a high
+pulse against 642 ps for a low one at ff, because the high pulse has a second
+hurdle. For it to pass, two 0.33 um NMOS in series must pull Y down against the
+keeper PMOS, which shares the PMOS stack's segment and so is 1.04 um wide. A
+low pulse only needs the PMOS stack to beat a 0.33 um keeper NMOS. Length is
+the only handle left on the keeper PMOS. Its current per um at ff is 368 uA at
+0.13 um and 84 uA at 0.56 um (``--devices``), and the longer the keeper, the
+shorter the overlap of A and B that flips Y. In s2, whose d2 NMOS was 0.74 um,
+the stage took 347 and 481 ps and the two windows came within 4 ps of each
+other.
 
 The input inverters help less than in the first round. With one size for both,
 A's rising edge passes through inv1's NMOS and inv2's PMOS and its falling edge
 through the other two, so a narrow PMOS slows both edges. It costs more on
 A's rising edge, where inv2's PMOS drives the larger node. At ff A rises 55 ps
-and falls 49 ps after CLK (``s2``), and a high pulse reaches A only 6 ps
-narrower than it left CLK.
+and falls 49 ps after CLK (``b2``, as in s2), and a high pulse reaches A only
+6 ps narrower than it left CLK.
+
+Third round
+~~~~~~~~~~~
+
+s2's rising clock is 17.6% slower than its falling one at ss (Second round
+below), and the extracted s2 had 16.4% in the balance bench
+(``benches/balance.sp``, the filter driven by a filter and loaded by four
+filter inputs), over the 10% limit. The third round leaves the stacks and the
+keeper alone and works on the delay stage. It slows the falling clock's path
+through the stage (d1's PMOS, then d2's NMOS) or speeds up the rising one's
+(d1's NMOS). Every candidate is s2 with the change given, so the keeper
+margins are those of s2. The difference is that of the rise and fall delays
+as a share of their mean, positive where the rising edge is the slower one.
+
+.. list-table:: Third round (``scripts/clkfilt_sizing.py s2 b1 b2 b3 b4 b5 b6 --jobs 6``), swallowed high / low and delay rise / fall in ps
+   :header-rows: 1
+   :widths: 6 16 11 11 11 15 15 15
+
+   * - name
+     - against s2
+     - ff swallowed
+     - tt swallowed
+     - ss swallowed
+     - ff delay (difference)
+     - tt delay (difference)
+     - ss delay (difference)
+   * - s2
+     - none (d2 NMOS 0.74)
+     - 610 / 614
+     - 924 / 930
+     - 1638 / 1440
+     - 745 / 710 (+4.9%)
+     - 1116 / 1067 (+4.5%)
+     - 1957 / 1641 (+17.6%)
+   * - b1
+     - d2 NMOS 0.50
+     - 574 / 630
+     - 872 / 944
+     - 1548 / 1458
+     - 708 / 725 (−2.3%)
+     - 1063 / 1081 (−1.7%)
+     - 1866 / 1659 (+11.8%)
+   * - **b2**
+     - **d2 NMOS 0.40**
+     - **560 / 642**
+     - **850 / 958**
+     - **1510 / 1480**
+     - **693 / 738 (−6.2%)**
+     - **1041 / 1095 (−5.0%)**
+     - **1829 / 1682 (+8.4%)**
+   * - b3
+     - d2 NMOS 0.33
+     - 550 / 656
+     - 834 / 974
+     - 1484 / 1510
+     - 683 / 752 (−9.5%)
+     - 1026 / 1111 (−8.0%)
+     - 1802 / 1711 (+5.2%)
+   * - b4
+     - d1 NMOS 0.60
+     - 552 / 630
+     - 838 / 952
+     - 1484 / 1476
+     - 685 / 725 (−5.7%)
+     - 1029 / 1091 (−5.8%)
+     - 1802 / 1679 (+7.0%)
+   * - b5
+     - d1 l 0.45
+     - 644 / 708
+     - 976 / 1068
+     - 1734 / 1662
+     - 779 / 805 (−3.3%)
+     - 1168 / 1206 (−3.2%)
+     - 2053 / 1865 (+9.6%)
+   * - b6
+     - d1 NMOS 0.50, d2 NMOS 0.40
+     - 526 / 652
+     - 800 / 972
+     - 1420 / 1506
+     - 660 / 748 (−12.6%)
+     - 991 / 1111 (−11.4%)
+     - 1737 / 1707 (+1.7%)
+
+A narrower d2 NMOS works on both paths. It weakens B's fall, and it takes gate
+area off node d1, so d1 falls sooner and the rising clock gets through faster.
+Going from 0.74 um to 0.50, 0.40 and 0.33 um moves the difference towards the
+falling edge at every corner, and at ss it drops from 17.6% through 11.8% and
+8.4% to 5.2%. The high window follows the rising stage down (610 to 550 ps at
+ff) and the low window follows the falling stage up (614 to 656 ps).
+
+b1 is still over the limit at ss. b3 brings ss down to 5.2% but leaves the
+falling edge 9.5% slower at ff, near the limit the other way, with nothing left
+for extraction. b4 balances about as well as b2, but d1's N strip cannot widen
+under the A poly pad on track 2 at column 24 (Floorplan). b5 stays at 9.6% at
+ss. b6 overshoots, with the falling edge 12.6% slower at ff and 11.4% at tt. We
+chose b2, which keeps every corner within 8.4% and still swallows 560 ps at ff,
+the schematic target of the second round. The schematic and the layout were
+both changed to it.
+
+On the extracted cell the balance bench gives the figures below (``signoff run
+signoff/cleat.toml``, row ``cleat:spec:balance_clkfilt_2``), against 3.4%,
+16.4% and 3.5% for the extracted s2 at tt, ss and ff.
+
+.. list-table:: b2 extracted in the balance bench
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - corner
+     - rise (ps)
+     - fall (ps)
+     - difference
+   * - ff
+     - 709
+     - 764
+     - −7.5%
+   * - tt
+     - 1082
+     - 1150
+     - −6.1%
+   * - ss
+     - 1919
+     - 1788
+     - +7.1%
+
+The glitch search on the extracted cell at ff (``cleat glitch
+build/extracted/cleat_clkfilt_2.spice --corner ff``) drives CLK through a
+``cleat_clkbuf_2`` with double-exponential pulses and loads X with four
+``cleat_clkbuf_2`` inputs, and takes each width on CLK at half VDD. It
+swallows high pulses up to 566.7 ps and low pulses up to 653.1 ps, and passes
+them at full swing from 626.7 and 691.0 ps. An ordinary edge takes 703 ps
+from CLK to X rising and 752 ps falling. The window of 566.7 ps clears the
+specification's 500 ps.
 
 Second round
 ~~~~~~~~~~~~
@@ -518,14 +655,16 @@ delay-stage length, 0.5 um more than the budget.
 Delay stage by hand
 -------------------
 
-We derived the device figures ourselves, rather than reading the PSP cards, from
-one run at ff (``scripts/clkfilt_sizing.py --devices``). A DC operating point
-gives the drain current per um of width at \|Vgs\| = VDD, for \|Vds\| = VDD and
-VDD/2. A transient ramps the input of an inverter with 1 um NMOS and 1 um PMOS
-over the full swing with its output free, and the charge drawn, divided by VDD
-and by 2, is the gate capacitance per um of one device, Miller charge
-included. The same run ramps the drain of an off device for its drain
-capacitance per um.
+We derived the device figures ourselves, rather than reading the PSP cards,
+from one run at ff (``scripts/clkfilt_sizing.py --devices``). A DC operating
+point gives the drain current per um of width at \|Vgs\| = VDD, for
+\|Vds\| = VDD and VDD/2. A transient ramps the input of an inverter with
+1 um NMOS and 1 um PMOS over the full swing with its output free, and the
+charge drawn, divided by VDD and by 2, is the gate capacitance per um of one
+device, Miller charge included. The same run ramps the drain of an off device
+for its drain capacitance per um. b2 has the lengths of s2, and the table came
+out the same as it did for s2 (``--devices --work build/clkfilt_hand`` with
+``CHOSEN`` set to b2).
 
 .. list-table:: Per-um figures at ff (1.32 V, −40 C, ``--devices``)
    :header-rows: 1
@@ -563,16 +702,18 @@ capacitance per um.
      - 0.72
 
 Node d1 carries the gate of d2 and the drains of d1:
-12.95 × (0.74 + 1.04) + 0.88 × 0.33 + 0.72 × 0.33 = 23.6 fF. Node B carries
-the B gates of the C-element and the drains of d2:
-2.17 × (0.33 + 1.04) + 0.88 × 0.74 + 0.72 × 1.04 = 4.4 fF. Each edge then
-takes t = C × (VDD/2) / I, with I the mean of the two currents times the
-device's width. For d1 falling, for example, I = 0.33 × (496 + 436) / 2 =
-154 uA, and t = 23.6 fF × 0.66 V / 154 uA = 101 ps.
+12.95 × (0.40 + 1.04) + 0.88 × 0.33 + 0.72 × 0.33 = 19.2 fF, where s2's wider
+d2 NMOS made it 23.6 fF. Node B carries the B gates of the C-element and the
+drains of d2: 2.17 × (0.33 + 1.04) + 0.88 × 0.40 + 0.72 × 1.04 = 4.1 fF. Each
+edge then takes t = C × (VDD/2) / I, with I the mean of the two currents times
+the device's width. For d1 falling, for example, I = 0.33 × (496 + 436) / 2 =
+154 uA, and t = 19.2 fF × 0.66 V / 154 uA = 82 ps. The script prints these
+sums as well, and those of the window below (at A).
 
-The transient figures come from ``benches/clkfilt_stage.sp``, which drives A
-with a 30 ps edge into d1 and d2 loaded by the C-element's B gates. d2's own
-rows are the bench's A-to-B delay less its A-to-d1 delay.
+The transient figures come from ``benches/clkfilt_stage.sp`` (``ngspice -b
+clkfilt_stage.sp`` in a folder of its own), which drives A with a 30 ps edge
+into d1 and d2 loaded by the C-element's B gates. d2's own rows are the
+bench's A-to-B delay less its A-to-d1 delay.
 
 .. list-table:: Delay stage at ff, hand estimate against ``benches/clkfilt_stage.sp``
    :header-rows: 1
@@ -585,51 +726,169 @@ rows are the bench's A-to-B delay less its A-to-d1 delay.
      - hand / bench
    * - A rises, d1 falls
      - d1 NMOS, 154 uA
-     - 101
-     - 91
-     - 1.12
+     - 82
+     - 69
+     - 1.20
    * - A falls, d1 rises
      - d1 PMOS, 40 uA
-     - 389
-     - 349
-     - 1.12
+     - 316
+     - 285
+     - 1.11
    * - d1 falls, B rises
      - d2 PMOS, 41 uA
-     - 71
-     - 242
-     - 0.29
+     - 66
+     - 218
+     - 0.30
    * - d1 rises, B falls
-     - d2 NMOS, 146 uA
-     - 20
-     - 133
+     - d2 NMOS, 79 uA
+     - 34
+     - 221
      - 0.15
    * - A rises, B rises
      - both
-     - 172
-     - 333
+     - 148
+     - 286
      - 0.52
    * - A falls, B falls
      - both
-     - 409
-     - 482
-     - 0.85
+     - 350
+     - 506
+     - 0.69
 
-d1 alone agrees within 12% on both edges, because its input is a sharp edge.
+d1 alone agrees within 20% on both edges, because its input is a sharp edge.
 The hand figure for d2 is far too short. It assumes that d2's gate steps to
 the rail, but d2 is driven by the slow ramp on d1, so for most of B's edge it
 has only part of its gate drive while its other device still conducts. The
 bench shows how late B switches. Its self-biased copy of d2 puts the threshold
-at 0.52 V (0.39 VDD), low because d2's NMOS is 3.6 times stronger than its
-PMOS (146 against 41 uA above). Yet B crosses half VDD only once d1 has
-fallen to 0.05 V on the rising edge, and once d1 has risen to 0.82 V on the
-falling edge.
+at 0.57 V (0.43 VDD), below half VDD because d2's NMOS is still 1.9 times as
+strong as its PMOS (79 against 41 uA above). Yet B crosses half VDD only once
+d1 has fallen to 0.04 V on the rising edge, and once d1 has risen to 0.97 V on
+the falling edge. With s2's NMOS the threshold was 0.52 V and the second point
+0.82 V, so the narrower NMOS makes B wait for more of d1's slow rise, and that
+is where the falling clock's extra delay comes from.
 
 Over the whole stage the hand estimate is 0.52 of the bench for a rising A and
-0.85 for a falling A. Both are within the factor of two that we ask of such a
-check, the rising edge only just (0.52 against a floor of 0.50). The cell
-itself gives 347 and 481 ps (``s2`` at ff), slightly more than the bench on
-the rising edge because its own A rises more slowly than the bench's 30 ps
-edge.
+0.69 for a falling A. Both are within the factor of two that we ask of such a
+check, the rising edge only just. The cell itself gives 300 and 505 ps (``b2``
+at ff), 14 ps more than the bench on the rising edge because its own A rises
+more slowly than the bench's 30 ps edge.
+
+Window by hand
+~~~~~~~~~~~~~~
+
+The window is longer than the stage's delay. Take a high pulse on a low clock.
+The NMOS stack only starts to pull Y down once B has risen, and A must then
+stay high long enough for the stack to bring Y past the output inverter's
+threshold against the keeper PMOS. The window is therefore about the A-to-B
+delay of that edge plus the time the stack needs to flip Y, corrected for the
+change of the pulse's width between CLK and A. A low pulse is the same with
+the PMOS stack against the keeper NMOS.
+
+Node Y carries the output stage's gates, the drains of the two A devices and of
+the keeper, and 1.25 fF of wiring (net y's capacitors in
+``build/extracted/cleat_clkfilt_2.spice``, summed):
+
+   2.17 × (1.20 + 2.08) + 0.88 × 0.33 + 0.72 × 1.04 + 0.88 × 0.33 +
+   0.72 × 1.04 + 1.25 = 10.4 fF
+
+We take the threshold as VDD/2, so Y moves by 0.66 V either way. Two equal
+devices in series count as one of half the width, with the mean of the two
+currents as before. The keeper carries nothing while Y sits at its rail and
+reaches its VDD/2 figure as Y gets to the threshold, so we count half of that
+figure. Taking the currents to one decimal, for a high pulse the NMOS stack
+gives 0.165 × (663.5 + 569.6) / 2 = 101.7 uA against 1.04 × 75.5 / 2 =
+39.3 uA from the keeper PMOS. That leaves 62.4 uA, and Y takes
+10.4 fF × 0.66 V / 62.4 uA = 110 ps. For a low pulse the PMOS stack gives
+0.52 × (367.8 + 298.8) / 2 = 173.3 uA against 0.33 × 332.2 / 2 = 54.8 uA from
+the keeper NMOS. That leaves 118.5 uA, and Y takes 58 ps. A high pulse reaches
+A 5.8 ps narrower than it left CLK and a low pulse 5.8 ps wider (A rises
+54.5 ps and falls 48.7 ps after CLK in ``b2`` at ff). That one part is
+simulated.
+
+With the stage's hand delays the high window comes to 148 + 110 + 6 = 264 ps
+and the low one to 350 + 58 − 6 = 402 ps, which is 0.47 and 0.62 of what the
+glitch search found. The high pulse falls outside the factor of two. The
+model misses the same thing twice. d2 and the C-element are each driven by a
+slow ramp, and each must overcome a device of about the strength of its own
+pull (d2's other device, or the keeper), so little happens at their output
+until the ramp on their input is nearly over. We therefore let d2 act only at
+the end of d1's swing and the stack only at the end of B's swing, each swing
+taking twice its hand half-swing time. The high window becomes
+2 × (82 + 66) + 110 + 6 = 412 ps and the low one 2 × (316 + 34) + 58 − 6 =
+752 ps.
+
+To see how close each part is, we timed the extracted cell's inner nodes at ff
+in the glitch search's own setting. The deck is the search's delay deck with
+two more filters, fed with the source settings of the longest swallowed pulse
+of each polarity (``ngspice -b deck.sp`` in ``build/clkfilt_hand/ext_ff``).
+The overlap is the time from B crossing half VDD to A crossing it back in
+those two pulses.
+
+.. list-table:: Window at ff, hand (step edges and ramps) against the extracted cell, in ps
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - part
+     - high, step
+     - high, ramps
+     - high, extracted
+     - low, step
+     - low, ramps
+     - low, extracted
+   * - A to B
+     - 148
+     - 230
+     - 305.5
+     - 350
+     - 666
+     - 517.3
+   * - overlap that flips Y
+     - 110
+     - 176
+     - 255.7
+     - 58
+     - 92
+     - 142.4
+   * - width lost from CLK to A
+     - 6
+     - 6
+     - 5.7
+     - −6
+     - −6
+     - −5.6
+   * - window on CLK
+     - 264
+     - 412
+     - 566.7
+     - 402
+     - 752
+     - 653.1
+   * - hand / extracted
+     - 0.47
+     - 0.73
+     -
+     - 0.62
+     - 1.15
+     -
+
+The extracted windows are those of ``cleat glitch``. The parts come from our
+own run, where the two pulses measure 566.9 and 654.1 ps on CLK. Its finer time
+step lets X reach 0.134 V on the high pulse, just past the 0.132 V line, so
+that pulse sits on the limit to within the search's last step. With step edges
+both parts are short on both polarities, the stage at 0.48 and 0.68 of the
+extracted cell and the overlap at 0.43 and 0.41. With ramps the stage comes to
+0.75 and 1.29 and the overlap to 0.69 and 0.65. The low window's 1.15 is two
+errors that partly cancel. The falling stage is over-counted, because d2's NMOS
+is still the stronger device and B falls with d1 at 0.74 VDD rather than at the
+rail, while the overlap is short. Half VDD is a fair threshold. At the swallow
+limit Y reached 0.50 VDD on the high pulse and 0.54 VDD on the low one before
+the keeper brought it back. The bench's stage delays (286 and 506 ps) with the
+hand overlap of step edges give 402 and 558 ps, or 0.71 and 0.85.
+
+Both hand models put the high window below the low one, as the search does. A
+swap of the two polarities would show in that order but not in the factor of
+two alone, since the two measured windows are only 15% apart, and the ramp
+model makes the gap wider than it is (412 against 752 ps).
 
 Heavy loads
 -----------
@@ -638,17 +897,19 @@ The keeper takes its input from X, so it keeps fighting the stack that flips Y
 until X itself has moved. Into a small load that costs little, but into the
 last load of the drive-2 Liberty tables it is slow. ``benches/clkfilt_load.sp``
 on the extracted cell at ss (0.6 pF on X, run from the project's root after
-``make extracted``) gives 4.69 ns from CLK rising to X rising and 3.68 ns for
-the falling edge. Y is still at 0.28 V 3 ns after the rising edge, and X is
-within 2% of VDD only 8 ns after it. ``cleat char`` therefore gives this cell a
-16 ns settle window (``hold_ns`` in ``char/cells.toml``) where every other cell
-has 8 ns.
+``make extracted``) gives 4.57 ns from CLK rising to X rising and 3.73 ns for
+the falling edge (s2 took 4.69 and 3.68 ns). Y is still at 0.25 V 3 ns after
+the rising edge, and X gets within 2% of VDD only 7.8 ns after it. ``cleat
+char`` therefore gives this cell a 16 ns settle window (``hold_ns`` in
+``char/cells.toml``) where every other cell has 8 ns.
 
 A keeper fed by an inverter of its own from Y would not wait for X, but it
 needs two more devices, about 1 um in a new segment, and the cell has only
-0.16 um left in its 21 sites. The same fight makes the stage's two edges uneven at ss
-(Sizing, Second round). Both belong to the filter's balance and glitch
-characterisation, which has not been run on the extracted cell yet.
+0.16 um left in its 21 sites. The same fight made s2's rising clock 17.6%
+slower than its falling one at ss (Sizing, Second round), which the third
+round offsets in the delay stage. The balance and glitch characterisation now
+run on the extracted cell. The balance figures are in the Third round, and
+doc/glitch.rst holds the window study.
 
 Floorplan
 ---------

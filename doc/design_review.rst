@@ -219,13 +219,21 @@ and keeps only the pending row of ``cleat lvs``.
        as a plain buffer, since only our own block sets dont_touch, and repair
        can insert it as a buffer on a data net.
      - wrong result
-     - Liberty marks the filter dont_use and dont_touch, and a shipped flow
-       script protects its instances before placement. The project's block
-       uses that script and leaves ordinary buffers unprotected.
-     - Not built yet. The filter is drawn and in the block, where every
-       instance is dont_touch, but its Liberty attributes and the shipped
-       script come with its glitch bench and Liberty.
-     - ``study:glitch_window``
+     - Liberty marks the filter dont_use and dont_touch, the block's platform
+       lists it in ``DONT_USE_CELLS``, and the shipped
+       ``block/protect_filter.tcl`` sets dont_touch on its instances before
+       placement, with their supplies joined first. The block sources that
+       script and then protects its other instances too, because it must keep
+       every row cell.
+     - Built. ``scripts/protect_filter_probe.sh`` (doc/block.rst, Protecting
+       the filter) runs ``remove_buffers``, ``repair_design`` and
+       ``repair_timing`` with and without the script on 97271c2. With it the
+       filter stays and none is inserted. Without it ``remove_buffers``
+       deletes the filter, so Liberty's ``dont_touch`` alone does not keep it.
+       With a Liberty that lacked ``dont_use``, repair inserted four filters
+       as buffers. ``tests/test_protect_filter.py``,
+       ``tests/test_platform.py::test_tap_fill_and_filter_are_dont_use``.
+     - none
    * - S3
      - ``pair.apart`` only spaces A's driver from B's driver. An inner node of
        the delay stage at A's level can lie 0.5 um from A's driver, so one
@@ -249,11 +257,15 @@ and keeps only the pending row of ``cleat lvs``.
        can come out negative.
      - wrong result
      - The window is the smaller of the two polarities' longest swallowed
-       pulses at each corner. The gray figure comes from the polarity that
-       needs the longer pulse for a full swing.
-     - not built yet
-     - ``cleat:spec:filter_window``, ``cleat:spec:filter_gray``,
-       ``study:glitch_window``
+       pulses at each corner. The gray figure is each polarity's band as a
+       share of its own window, and the larger is reported (A3).
+     - Built in ``cleat/glitch.py``.
+       ``tests/test_glitch.py::test_window_is_the_smaller_polarity`` and
+       ``test_gray_is_the_larger_share`` take unequal values in both orders,
+       and ``test_search_window_from_the_low_polarity`` runs the whole search
+       on a stand-in. At ss the extracted cell's low pulse is the weaker one
+       (1533.7 against 1567.3 ps), at tt and ff the high one (doc/glitch.rst).
+     - none
 
 Review of the first layouts
 ---------------------------
@@ -496,9 +508,13 @@ pending rows.
      - wrong result
      - Our own test compares each corner's ``min_pulse_width`` high and low
        with the glitch bench. ``arcs`` no longer counts as cover for R4.
-     - Not built yet. It comes with the filter's glitch bench and Liberty
-       (pending rows ``study:glitch_window``, ``cleat:spec:filter_window``), with
-       planted Liberty files (swapped and doubled) that the test must fail.
+     - ``cleat pulse-check`` in ``make check`` after ``signoff run``
+       compares each corner's ``min_pulse_width_high`` and ``_low`` with the
+       glitch bench's log in signoff's report folder, within 1 ps.
+       ``tests/test_pulse_check.py`` fails swapped and doubled copies of the
+       built Liberty and of a case Liberty, a width 1.01 ps off, and every
+       missing or garbled input. ``tests/test_glitch_second.py`` checks the
+       widths with a second simulation at tt (doc/glitch.rst).
    * - A2
      - A filter whose A or B crosses a block on a Metal2 jumper looks, to a
        pairing deck that stops at Metal1, like an undriven delay stage with no
@@ -521,8 +537,11 @@ pending rows.
      - wrong result
      - Each polarity's gray band is taken as a share of that polarity's own
        window, and the larger share is reported.
-     - Not built yet. The glitch bench (``cleat:spec:filter_gray``) brings
-       bench tests with unequal bands in both orders.
+     - ``tests/test_glitch.py::test_gray_is_the_larger_share`` in both
+       orders, and ``test_gray_of_each_polarity_is_its_own_share``, where the
+       polarity with the wider band in ps has the smaller share. On the
+       extracted cell the high polarity's share is the larger at every corner
+       (10.6% at ff against 5.8%).
    * - A4
      - Every fault command runs twice, and ``cleat drc`` over the whole library
        runs the kit's deck twice (drc and abutment). Seven such faults cost
@@ -629,14 +648,20 @@ was shown by a run or a calculation or found by reading.
        slower would void the run at ss. Its measures pair a rising input with
        a rising output, which does not serve ``cleat_clkinv_2``.
      - blocks
-     - The run now lasts three periods (18 ns). ``cleat_clkinv_2`` is not
-       drawn yet. Its section must pair each input edge with the output edge
-       it causes. The case of a cell 30% slower is not written.
+     - The run now lasts three periods (18 ns). The filter's section pairs
+       each input edge with the output edge of the same sense that it causes,
+       by count, since the filter swallows none of the bench's 3 ns pulses.
+       ``cleat_clkinv_2`` is not drawn yet, and its section must pair a rising
+       input with a falling output. The case of a cell 30% slower is not
+       written.
      - ``tests/test_balance_bench.py`` runs the bench on the extracted
        ``cleat_clkbuf_2`` at tt and compares its rise and fall delays with
        the tt Liberty within 5% (61.0 and 63.7 ps against 60.6 and 63.4 ps in
-       ``pytest -s tests/test_balance_bench.py``).
-       Shown before the fix by a run of the bench on the filter stand-in at ss.
+       ``pytest -s tests/test_balance_bench.py``). The same test on the
+       extracted filter gave 1081.6 and 1149.3 ps against 1093.0 and 1151.2 ps
+       in its Liberty, so a measure one period off or of the wrong sense would
+       show. Shown before the fix by a run of the bench on the filter stand-in
+       at ss.
    * - C6
      - ``liberty`` and ``verilog`` in the Makefile did not depend on the views
        before them, so ``make -j views`` could characterise a stale extraction
@@ -651,12 +676,13 @@ was shown by a run or a calculation or found by reading.
        for it, so the filter's Liberty would lack it, and A1 says signoff
        does not notice.
      - wrong result
-     - None yet. ``cleat_clkfilt_2`` is drawn and characterised like a buffer,
-       but its glitch bench is not built. The writer gains ``min_pulse_width``
-       high and low per corner with it.
-     - Not built yet. The planted Liberty files of A1 (swapped, doubled) will
-       cover it, under the pending rows ``study:glitch_window`` and
-       ``cleat:spec:filter_window``.
+     - Fixed. ``pulse_pin`` in ``char/cells.toml`` makes ``cleat char`` run
+       the glitch search on the extracted cell, and the writer puts each
+       polarity's shortest full-swing width on that pin, or stops when they
+       are missing.
+     - ``tests/test_liberty.py::test_filter_without_its_widths_is_refused``
+       and ``test_filter_attributes``, ``tests/test_glitch.py::test_attach_gives_each_polarity_its_own_width``,
+       and A1's pulse check in ``make check``.
    * - C8
      - Leakage counted only the VDD source. A high input feeds the gates'
        tunnelling current, and signoff, which sums every source, found
@@ -1001,27 +1027,83 @@ Every case below is in ``tests/cases/`` and every test in
      - doc/clkfilt.rst.
    * - F1
      - Into 0.6 pF at ss the filter takes 4.69 ns from CLK to X rising and
-       3.68 ns falling, because the keeper, fed from X, fights the stack
-       until X has moved. ``cleat char`` first stopped on the unsettled
-       output. Shown by ``benches/clkfilt_load.sp``.
+       3.68 ns falling (4.57 and 3.73 ns with d2's NMOS at 0.40 um), because
+       the keeper, fed from X, fights the stack until X has moved.
+       ``cleat char`` first stopped on the unsettled output. Shown by
+       ``benches/clkfilt_load.sp``.
      - costly
      - The filter gets a 16 ns settle window in ``cleat char``. A keeper fed
        by its own inverter needs about 1 um that the 21 sites do not have, so
-       none yet.
-     - ``benches/clkfilt_load.sp``; the glitch and balance runs on the
-       extracted cell (``study:glitch_window``,
-       ``cleat:spec:balance_clkfilt_2``) judge it.
+       none yet. It makes the filter the costliest cell to characterise
+       (doc/glitch.rst, Cost in CI).
+     - ``benches/clkfilt_load.sp`` (doc/clkfilt.rst, Heavy loads). The glitch
+       search and the balance bench now run on the extracted cell, and both
+       rows pass (F2, doc/glitch.rst).
    * - F2
      - At schematic level the rise and fall delays differ by 17.6% at ss,
        against 4.5% at tt, from the same fight. Shown by
-       ``scripts/clkfilt_sizing.py``.
+       ``scripts/clkfilt_sizing.py``. The extracted cell in
+       ``benches/balance.sp`` gave 16.4% at ss.
      - wrong result
-     - None yet. The balance row is pending until the extracted cell is
-       measured.
-     - ``cleat:spec:balance_clkfilt_2``.
+     - Fixed by slowing the falling clock's path: d2's NMOS went from 0.74 to
+       0.40 um in the stick and the schematic (doc/clkfilt.rst, Third round).
+     - Signoff's ``balance_clkfilt_2`` on the extracted cell: 6.1% at tt,
+       7.1% at ss and 7.5% at ff (``signoff run signoff/cleat.toml --only
+       spec`` on the sources of 97271c2).
    * - F3
      - ``cleat_buf_2`` in five sites with a one-contact VSS column cannot hold
        pin A on a pin column (row L6).
      - costly
      - None yet.
      - ``miss:buf_2_five_sites``.
+
+Review of the glitch bench plan
+-------------------------------
+
+The third revision of the plan made the glitch search a function of
+``cleat`` and a signoff bench. Its reviewer showed G1, G2 and G5 by ngspice
+runs on a stand-in filter and G3 and G4 by tracing the build and a user's run
+(Design review of the architecture, Review of the revision for the glitch
+bench, the pairing deck and the comparison). G3 and G5 belong to the glitch
+bench and are below. G1, G2 and G4 belong to the pairing deck and will be
+added with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 9 28 30
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - G3
+     - Liberty is written early in ``make check`` and ``signoff run`` empties
+       its report folder first, so a ``min_pulse_width`` taken from the
+       signoff bench's runs would be missing on a clean clone, or stale.
+     - blocks
+     - The search is one function. ``cleat char`` calls it on
+       ``build/extracted/cleat_clkfilt_2.spice`` during the build and writes
+       the widths, signoff's ``glitch`` bench calls it on signoff's own
+       extraction, and ``cleat pulse-check`` after ``signoff run`` compares
+       the two within one bisection step.
+     - ``make check`` runs ``cleat pulse-check build/signoff/cleat``. At
+       97271c2 the Liberty's six widths and the bench's agreed within
+       0.01 ps. ``tests/test_pulse_check.py`` fails swapped and doubled copies
+       of the built Liberty.
+   * - G5
+     - The two polarities' windows can differ widely (about 860 against
+       1040 ps at tt in the stand-in), so one ±10% check around one window
+       gives a verdict that depends on the polarity, and a bench that swaps
+       high and low keeps the window and the Liberty in agreement.
+     - wrong result
+     - The second simulation is made per polarity: 0.9 times that polarity's
+       longest swallowed width must be swallowed and 1.1 times its
+       ``min_pulse_width`` must pass, so a swap fails wherever the two differ
+       by more than a tenth.
+     - ``tests/test_glitch_second.py`` runs ``benches/clkfilt_pulse.sp`` on the
+       extracted filter at tt, and the same deck with the polarities swapped
+       must fail, which it does because the swallowed widths differ by 12.8%.
+       The full-swing widths differ by only 8.6% at tt, so a swap of
+       ``min_pulse_width`` alone passes that deck. ``cleat pulse-check``
+       catches it (doc/glitch.rst, Second simulation).

@@ -128,7 +128,7 @@ RULES = {**dict.fromkeys(CANDIDATES, "budget"), **dict.fromkeys(OVER_BUDGET, Non
          **dict.fromkeys(SHARED, "shared"), **dict.fromkeys(BALANCE, "shared")}
 EVERY = {**CANDIDATES, **OVER_BUDGET, **SHARED, **BALANCE}
 
-CHOSEN = "s2"
+CHOSEN = "b2"
 
 
 def grid():
@@ -470,10 +470,24 @@ def devices(folder, corner, lengths):
     return table
 
 
+# output stage w, both fingers
+OUTPUT_WIDTHS = (2 * 0.60, 2 * 1.04)
+# net y's wiring in build/extracted/cleat_clkfilt_2.spice, summed
+Y_WIRING_FF = 1.25
+
+
 def by_hand(table, candidate, vdd):
-    """C x (VDD/2) / I for each edge of d1 and d2, with I the mean of the currents at |Vds| = VDD and VDD/2."""
+    """C x (VDD/2) / I for each edge of d1 and d2, with I the mean of the currents at |Vds| = VDD and VDD/2.
+
+    Y's flip takes the stack as one device of the series w, against half the keeper's VDD/2
+    current, since the keeper starts from nothing at the rail. The windows are at A: the stage
+    plus the flip, and a ramp version where d2 and the stack act only once their input has
+    finished its swing (twice its half-swing time).
+    """
     d1, d2, nstack, pstack = candidate["d1"], candidate["d2"], candidate["nstack"], candidate["pstack"]
+    keeper = candidate["keeper"]
     short, first, second = table[f"{SHORT_L:g}"], table[f"{d1[2]:g}"], table[f"{d2[2]:g}"]
+    keeper_row = table[f"{keeper[2]:g}"]
 
     def current(row, kind):
         return (row[f"{kind}_ua_per_um"] + row[f"{kind}_half_ua_per_um"]) / 2 * 1e-6
@@ -493,6 +507,29 @@ def by_hand(table, candidate, vdd):
     }
     estimate["stage_rise_ps"] = estimate["d1_fall_ps"] + estimate["d2_rise_ps"]
     estimate["stage_fall_ps"] = estimate["d1_rise_ps"] + estimate["d2_fall_ps"]
+
+    # node Y and its flip against the keeper
+    node_y = (short["gate_ff_per_um"] * sum(OUTPUT_WIDTHS)
+              + short["nmos_drain_ff_per_um"] * nstack[0] + short["pmos_drain_ff_per_um"] * pstack[0]
+              + keeper_row["nmos_drain_ff_per_um"] * keeper[0] + keeper_row["pmos_drain_ff_per_um"] * keeper[1]
+              + Y_WIRING_FF) * 1e-15
+    nstack_w = nstack[0] * nstack[1] / (nstack[0] + nstack[1])
+    pstack_w = pstack[0] * pstack[1] / (pstack[0] + pstack[1])
+    pull_down = nstack_w * current(short, "nmos") - keeper[1] * keeper_row["pmos_half_ua_per_um"] / 2 * 1e-6
+    pull_up = pstack_w * current(short, "pmos") - keeper[0] * keeper_row["nmos_half_ua_per_um"] / 2 * 1e-6
+    estimate["node_y_ff"] = node_y * 1e15
+    estimate["y_fall_ua"] = pull_down * 1e6
+    estimate["y_rise_ua"] = pull_up * 1e6
+    estimate["y_fall_ps"] = node_y * swing / pull_down * 1e12
+    estimate["y_rise_ps"] = node_y * swing / pull_up * 1e12
+
+    # window at A, high pulse (Y falls) and low pulse (Y rises)
+    estimate["window_high_ps"] = estimate["stage_rise_ps"] + estimate["y_fall_ps"]
+    estimate["window_low_ps"] = estimate["stage_fall_ps"] + estimate["y_rise_ps"]
+    estimate["window_high_ramp_ps"] = (2 * (estimate["d1_fall_ps"] + estimate["d2_rise_ps"])
+                                       + estimate["y_fall_ps"])
+    estimate["window_low_ramp_ps"] = (2 * (estimate["d1_rise_ps"] + estimate["d2_fall_ps"])
+                                      + estimate["y_rise_ps"])
     return estimate
 
 

@@ -14,7 +14,7 @@ descriptions.
 | command | what it does |
 | --- | --- |
 | `make` | builds the library from source: virtual environments, netlists in `build/netlists/`, `build/lib.gds`, one GDS per cell in `build/gds/`, LEF in `build/lef/`, the extracted netlists in `build/extracted/`, Liberty at each corner in `build/liberty/`, Verilog models in `build/verilog/`, and the routed block in `build/block/` |
-| `make check` | everything `make` does, then the tests (pytest), `cleat drc` on a one-cell GDS and `signoff run signoff/cleat.toml`; it prints how long each step took and the pending list, and fails when signoff fails |
+| `make check` | everything `make` does, then the tests (pytest), `cleat drc` on a one-cell GDS, `signoff run signoff/cleat.toml` and `cleat pulse-check`; it prints how long each step took and the pending list, and fails when signoff or the pulse check fails |
 
 `make views` copies the fresh LEF, netlists, Liberty and Verilog into the committed `lef/`,
 `netlists/`, `liberty/` and `verilog/`, which signoff's `rebuilt` check compares with the ones just
@@ -24,6 +24,11 @@ describes the stick language, and doc/clkfilt.rst the SET filter clock buffer `c
 one single-threaded run per worker on every core, and prints how many runs it made and how long
 they took. `cleat views build/liberty/cleat_dense_tt.lib` writes the Verilog models. The
 characterisation is described in doc/characterisation.rst.
+`cleat glitch NETLIST --corner C` finds the SET filter's window by bisection at one corner
+(doc/glitch.rst); signoff's `glitch` bench and `cleat char` call the same search, and
+`cleat pulse-check build/signoff/cleat`, the step after signoff in `make check`, compares the
+filter's `min_pulse_width` in Liberty with what signoff's bench printed.
+`block/protect_filter.tcl` sets dont_touch on the filter's instances in any OpenROAD flow.
 `cleat drc FILE.gds` judges any GDS of library cells: it splits the file under `build/drc/`,
 runs `signoff run ... --only drc,abutment` on the split cells (the kit's DRC and abutment), then
 runs the library deck `decks/library.drc`, prints its findings per rule and cell, and exits
@@ -61,14 +66,14 @@ cut while the pending list holds a row.
 | --- | --- |
 | `cells/` | stick diagrams, one per cell |
 | `block/` | the routed block: structural netlist, SDC, flow configuration and its Tcl hooks |
-| `cleat/` | template and rule loaders, stick parser, compiler (plan, packing, drawing, net check), LEF writer, characteriser, Liberty and Verilog writers, the block's platform and usage check, the deck driver, the `cleat` command |
+| `cleat/` | template and rule loaders, stick parser, compiler (plan, packing, drawing, net check), LEF writer, characteriser, the SET filter's glitch search and pulse check, Liberty and Verilog writers, the block's platform and usage check, the deck driver, the `cleat` command |
 | `decks/` | the library deck, a KLayout Ruby DRC script that `cleat drc` runs in batch |
 | `char/` | each cell's output functions, drive and role, for the characteriser |
-| `benches/` | signoff's own benches (the clock cells' rise and fall balance) |
+| `benches/` | signoff's own benches (the clock cells' rise and fall balance), the SET filter's stage and heavy-load decks and the second simulation of its window |
 | `schematics/` | Hdl21 schematics and their netlister |
 | `tmpl/` | the dense template |
 | `lef/`, `netlists/`, `liberty/`, `verilog/` | committed views, each first line naming its generator |
 | `signoff/` | signoff configuration, locked limits and the pending list |
-| `doc/` | the template's budget, the stick language, the SET filter, the library rules, the characterisation, the routed block and the design review table |
+| `doc/` | the template's budget, the stick language, the SET filter and its window, the library rules, the characterisation, the routed block and the design review table |
 | `tests/` | pytest cases, with their own inputs in `tests/cases/` (the deck's cases in `tests/cases/library/`) and planted faults in `tests/faults/` |
-| `scripts/` | the step timer of `make check`, `block_probe.sh`, which routes the block in a patched copy, and `bench_deck.py`, the deck's benchmark |
+| `scripts/` | the step timer of `make check`, `block_probe.sh`, which routes the block in a patched copy, `bench_deck.py`, the deck's benchmark, the filter's sizing study, `glitch_sweep.py`, which plots the filter's response against pulse width, and the OpenROAD probe of `protect_filter.tcl` |
