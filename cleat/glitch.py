@@ -18,7 +18,8 @@ swallowed, in percent (doc/glitch.rst).
 import functools
 import math
 import re
-from concurrent.futures import ThreadPoolExecutor
+import threading
+from concurrent.futures import Future, ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -44,7 +45,10 @@ class Settings:
     rise_tau_ps: float = 20.0
     fall_tau_ps: float = 60.0
     start_ps: float = 500.0
+    # after the pulse: fixed for the ends run, then this many of the slower edge's delay
     settle_ps: float = 5000.0
+    settle_delays: float = 3.0
+    least_settle_ps: float = 1000.0
     max_step_ps: float = 5.0
     loads: int = 4
 
@@ -79,7 +83,7 @@ class Bench:
 
 @dataclass
 class Bisection:
-    """One bisection: a polarity and what it looks for, its bracket and the widths seen at each end."""
+    """A polarity and what it looks for, its bracket and the widths seen at each end."""
     polarity: str
     kind: str
     low: float
@@ -194,7 +198,7 @@ def rest_level(polarity, vdd):
     return 0.0 if polarity == "high" else vdd
 
 
-def deck(setup, settings, labels):
+def deck(setup, settings, labels, settle_ps=None):
     """One run: a driver, the filter and its loads for each (label, polarity, duration_ps)."""
     for label, polarity, duration in labels:
         if not re.fullmatch(r"[a-z][a-z0-9_]*", label) or polarity not in POLARITIES or duration <= 0:
@@ -202,7 +206,8 @@ def deck(setup, settings, labels):
     corner = setup.corner
     vdd = corner.vdd
     start = settings.start_ps
-    stop = start + max(duration for _, _, duration in labels) + settings.settle_ps
+    settle = settings.settle_ps if settle_ps is None else settle_ps
+    stop = start + max(duration for _, _, duration in labels) + settle
     lines = [f"* {setup.cell} glitch search at {corner.name}"]
     lines += list(setup.header)
     lines += [f".include {path}" for path in setup.includes]
@@ -235,22 +240,6 @@ def deck(setup, settings, labels):
     lines.append(f".tran 1p {stop:.6g}p 0 {settings.max_step_ps:g}p")
     lines.append(".end")
     return "\n".join(lines) + "\n", expected
-
-
-def delay_deck(setup, settings):
-    """An ordinary clock edge each way: a long high pulse on a low clock and a long low pulse on
-    a high one, each timed from the filter's input to its output at half VDD."""
-    labels = [("delay_high", "high", settings.ceiling_ps), ("delay_low", "low", settings.ceiling_ps)]
-    text, _ = deck(setup, settings, labels)
-    half = setup.corner.vdd / 2
-    measures = [
-        f".meas tran delay_rise trig v(clk_delay_high) val={half:.6g} rise=1"
-        f" targ v(x_delay_high) val={half:.6g} rise=1",
-        f".meas tran delay_fall trig v(clk_delay_low) val={half:.6g} fall=1"
-        f" targ v(x_delay_low) val={half:.6g} fall=1",
-    ]
-    text = text.replace("\n.end\n", "\n" + "\n".join(measures) + "\n.end\n")
-    return text, ["delay_rise", "delay_fall"]
 
 
 # judging a run
@@ -328,31 +317,71 @@ def _run(simulate, folder, text, expected):
         raise GlitchError(str(error)) from None
 
 
-def run_search(bisection, setup, settings, folder, simulate):
+class Pulses:
+    """One run per polarity and duration, shared by the searches that ask for it. The two
+    searches of a polarity ask for the same durations until their brackets part, and the deck
+    is the same either way, so the second one waits for the first one's run."""
+
+    def __init__(self, setup, settings, folder, simulate, settle_ps):
+        self.setup, self.settings, self.folder, self.simulate = setup, settings, Path(folder), simulate
+        self.settle_ps = settle_ps
+        self.made = 0
+        self._lock = threading.Lock()
+        self._runs = {}
+
+    def judge(self, polarity, duration):
+        """('swallowed' | 'partial' | 'full', width on the input in ps) of one pulse."""
+        key = (polarity, duration)
+        with self._lock:
+            future = self._runs.get(key)
+            owner = future is None
+            if owner:
+                future = self._runs[key] = Future()
+        if owner:
+            try:
+                future.set_result(self._run(polarity, duration))
+            except Exception as error:
+                future.set_exception(error)
+        return future.result()
+
+    def _run(self, polarity, duration):
+        with self._lock:
+            self.made += 1
+        text, expected = deck(self.setup, self.settings, [(polarity, polarity, duration)], self.settle_ps)
+        where = self.folder / f"{polarity}_{duration:g}ps"
+        values = _run(self.simulate, where, text, expected)
+        return (judge(polarity, values, polarity, self.setup.corner.vdd, where),
+                values[f"width_{polarity}"] * 1e12)
+
+
+def run_search(bisection, pulses, steps):
     """Bisect from a checked bracket; returns the width found in ps."""
-    vdd = setup.corner.vdd
-    for step in range(settings.steps):
+    for _ in range(steps):
         duration = (bisection.low + bisection.high) / 2
-        text, expected = deck(setup, settings, [(bisection.label, bisection.polarity, duration)])
-        where = Path(folder) / f"{bisection.label}_step{step:02d}"
-        values = _run(simulate, where, text, expected)
-        found = judge(bisection.polarity, values, bisection.label, vdd, where)
-        _step(bisection, duration, found, values[f"width_{bisection.label}"] * 1e12)
+        found, width = pulses.judge(bisection.polarity, duration)
+        _step(bisection, duration, found, width)
         bisection.runs.append((duration, found))
     return result_of(bisection)
 
 
 def bracket(setup, settings, folder, simulate):
-    """The runs at both ends of the span; returns the four searches, or fails when an end does
-    not bracket what its search looks for."""
+    """The run at both ends of the span, which also times an ordinary edge each way on its
+    longest pulses. Returns the four searches and the two delays in ps, or fails when an end
+    does not bracket what its search looks for."""
     vdd = setup.corner.vdd
     labels = []
     for polarity in POLARITIES:
         labels += [(f"{polarity}_floor", polarity, settings.floor_ps),
                    (f"{polarity}_ceiling", polarity, settings.ceiling_ps)]
     text, expected = deck(setup, settings, labels)
+    half = vdd / 2
+    edges = [f".meas tran delay_rise trig v(clk_high_ceiling) val={half:.6g} rise=1"
+             f" targ v(x_high_ceiling) val={half:.6g} rise=1",
+             f".meas tran delay_fall trig v(clk_low_ceiling) val={half:.6g} fall=1"
+             f" targ v(x_low_ceiling) val={half:.6g} fall=1"]
+    text = text.replace("\n.end\n", "\n" + "\n".join(edges) + "\n.end\n")
     where = Path(folder) / "ends"
-    values = _run(simulate, where, text, expected)
+    values = _run(simulate, where, text, expected + ["delay_rise", "delay_fall"])
     searches = []
     for polarity in POLARITIES:
         floor = judge(polarity, values, f"{polarity}_floor", vdd, where)
@@ -368,28 +397,25 @@ def bracket(setup, settings, folder, simulate):
                               f" {setup.pin}) gives no full swing ({ceiling})")
         for kind in SEARCHES:
             searches.append(Bisection(polarity, kind, settings.floor_ps, settings.ceiling_ps,
-                                   floor_width, ceiling_width))
-    return searches
-
-
-def delays(setup, settings, folder, simulate):
-    text, expected = delay_deck(setup, settings)
-    values = _run(simulate, Path(folder) / "delay", text, expected)
-    return {"delay_rise_ps": values["delay_rise"] * 1e12, "delay_fall_ps": values["delay_fall"] * 1e12}
+                                      floor_width, ceiling_width))
+    delays = {"delay_rise_ps": values["delay_rise"] * 1e12, "delay_fall_ps": values["delay_fall"] * 1e12}
+    return searches, delays
 
 
 def search(setup, folder, simulate, settings=SETTINGS):
     """Every figure of one corner, as name -> value in ps or percent.
 
-    The ends run comes first; then the four bisections and the delay run go on side by side,
-    each in its own thread. How many ngspice runs go at once is the simulator's business
-    (simulator(), with a gate that the caller may share with other work).
+    The ends run comes first. The four bisections then go on side by side, each in its own
+    thread, with a settle time after each pulse of a few times the slower edge's delay. How
+    many ngspice runs go at once is the simulator's business (simulator(), with a gate that
+    the caller may share with other work).
     """
-    searches = bracket(setup, settings, folder, simulate)
-    with ThreadPoolExecutor(max_workers=len(searches) + 1) as pool:
-        futures = {bisection.label: pool.submit(run_search, bisection, setup, settings, folder, simulate)
+    searches, delays = bracket(setup, settings, folder, simulate)
+    settle = max(settings.settle_delays * max(delays.values()), settings.least_settle_ps)
+    pulses = Pulses(setup, settings, folder, simulate, settle)
+    with ThreadPoolExecutor(max_workers=len(searches)) as pool:
+        futures = {bisection.label: pool.submit(run_search, bisection, pulses, settings.steps)
                    for bisection in searches}
-        timed = pool.submit(delays, setup, settings, folder, simulate)
         figures = {polarity: {} for polarity in POLARITIES}
         errors = []
         for bisection in searches:
@@ -397,14 +423,10 @@ def search(setup, folder, simulate, settings=SETTINGS):
                 figures[bisection.polarity][bisection.kind] = futures[bisection.label].result()
             except GlitchError as error:
                 errors.append(str(error))
-        try:
-            edge_delays = timed.result()
-        except GlitchError as error:
-            errors.append(str(error))
     if errors:
         raise GlitchError(errors[0] + (f" (and {len(errors) - 1} more)" if len(errors) > 1 else ""))
     lines = summary(figures)
-    lines.update(edge_delays)
+    lines.update(delays)
     return lines
 
 

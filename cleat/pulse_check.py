@@ -100,6 +100,10 @@ def liberty_widths(path, cell, pin):
         raise GlitchError(f"{path}: unreadable ({error.strerror})") from None
     except Exception as error:
         raise GlitchError(f"{path}: not Liberty ({error})") from None
+    unit = library["time_unit"]
+    scale = {"1ns": 1000.0, "1ps": 1.0}.get(str(unit).strip('"') if unit is not None else None)
+    if scale is None:
+        raise GlitchError(f"{path}: time_unit {unit!r} is not 1ns or 1ps")
     groups = library.get_groups("cell", cell)
     if len(groups) != 1:
         raise GlitchError(f"{path}: {len(groups)} cells {cell}, not one" if groups else f"{path}: no cell {cell}")
@@ -113,7 +117,7 @@ def liberty_widths(path, cell, pin):
         if value is None:
             raise GlitchError(f"{path}: {cell} pin {pin} has no min_pulse_width_{polarity}")
         try:
-            widths[polarity] = float(value) * 1000
+            widths[polarity] = float(value) * scale
         except (TypeError, ValueError):
             raise GlitchError(f"{path}: {cell} min_pulse_width_{polarity} {value!r} is not a number") from None
     return widths

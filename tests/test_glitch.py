@@ -31,11 +31,14 @@ class StandIn:
         self.swallows, self.passes, self.offset = swallows, passes, offset
         self.rest, self.end, self.drop, self.vdd = rest, end, drop, vdd
         self.runs = 0
+        self.pulses = set()
+        self.stops = []
         self.lock = threading.Lock()
 
     def __call__(self, run):
         with self.lock:
             self.runs += 1
+            self.stops.append(float(re.search(r"^\.tran 1p ([0-9.e+-]+)p", run.deck, re.M).group(1)))
         durations = dict(re.findall(r"^vsrc_(\w+) \S+ 0 exp\(\S+ \S+ \S+ \S+ ([0-9.e+-]+)p", run.deck, re.M))
         start = float(re.search(r"exp\(\S+ \S+ ([0-9.e+-]+)p", run.deck).group(1))
         values = {}
@@ -43,6 +46,8 @@ class StandIn:
             polarity = label.split("_")[0] if label.split("_")[0] in glitch.POLARITIES else \
                 ("high" if label.endswith("high") else "low")
             duration = float(stop) - start
+            with self.lock:
+                self.pulses.add((label, duration))
             rest = glitch.rest_level(polarity, self.vdd)
             other = self.vdd - rest
             if duration <= self.swallows[polarity]:
@@ -154,8 +159,21 @@ def test_search_finds_both_edges_of_each_polarity(tmp_path):
     assert figures["window_ps"] == figures["high_swallowed_ps"]
     assert figures["delay_rise_ps"] == pytest.approx(700.0)
     assert figures["delay_fall_ps"] == pytest.approx(750.0)
-    # the ends, four searches of fixed length, and the delay run
-    assert stand_in.runs == 1 + 4 * SMALL.steps + 1
+    # the ends, then one run per polarity and duration: the two searches of a polarity share
+    # their first steps, until one of them meets a partly passed pulse
+    assert stand_in.runs == len(stand_in.pulses) - 3
+    assert stand_in.runs < 1 + 4 * SMALL.steps
+
+
+def test_steps_settle_for_three_edge_delays(tmp_path):
+    stand_in = StandIn({"high": 500.3, "low": 640.7}, {"high": 560.2, "low": 700.9})
+    glitch.search(stand_in_bench(), tmp_path, stand_in, SMALL)
+    ends, *steps = stand_in.stops
+    assert ends == SMALL.start_ps + SMALL.ceiling_ps + SMALL.settle_ps
+    # both polarities start in the middle of the span, once each, and 3 x 750 ps follow each pulse
+    middle = SMALL.start_ps + SMALL.floor_ps + SMALL.span_ps / 2
+    assert steps.count(middle + 3 * 750.0) == 2
+    assert all(stop - 3 * 750.0 - SMALL.start_ps < SMALL.ceiling_ps for stop in steps)
 
 
 def test_search_window_from_the_low_polarity(tmp_path):
@@ -178,6 +196,7 @@ def test_search_that_does_not_bracket_is_an_error(tmp_path, swallows, passes, wo
 
 def test_a_missing_measurement_fails_the_search(tmp_path):
     stand_in = StandIn({"high": 500.0, "low": 500.0}, {"high": 560.0, "low": 560.0}, drop="delay_fall")
+    # the edge delays are measured in the ends run
     with pytest.raises(GlitchError, match="delay_fall missing"):
         glitch.search(stand_in_bench(), tmp_path, stand_in, SMALL)
 

@@ -225,16 +225,17 @@ def test_grid_check_refuses_one_step_off(template, core, fault):
     assert on_grid(core, (0, 0, 96000, 58800), template) == [fault]
 
 
-def make_block_dry(flow_home):
+def make_block_dry(flow_home, work):
+    # make runs recursive make lines even under -n, so the block's folder is moved out of build/
     environment = {key: value for key, value in os.environ.items() if key != "FLOW_HOME"}
     if flow_home is not None:
         environment["FLOW_HOME"] = flow_home
-    return subprocess.run(["make", "-n", "--no-print-directory", "block"], cwd=ROOT,
+    return subprocess.run(["make", "-n", "--no-print-directory", "block", f"BLOCK_WORK={work}"], cwd=ROOT,
                           env=environment, capture_output=True, text=True)
 
 
-def test_make_block_needs_flow_home():
-    result = make_block_dry(None)
+def test_make_block_needs_flow_home(tmp_path):
+    result = make_block_dry(None, tmp_path / "block")
     assert result.returncode != 0
     assert "FLOW_HOME must name the flow folder of OpenROAD-flow-scripts" in result.stderr
     assert " platform -o " not in result.stdout
@@ -242,6 +243,6 @@ def test_make_block_needs_flow_home():
 
 def test_make_block_passes_flow_home(tmp_path):
     # make runs the flow's own make even under -n, and that fails on the empty folder
-    result = make_block_dry(str(tmp_path / "flow"))
+    result = make_block_dry(str(tmp_path / "flow"), tmp_path / "block")
     line = next(line for line in result.stdout.splitlines() if " platform -o " in line)
     assert f"--flow-home {tmp_path / 'flow'}" in line

@@ -75,6 +75,13 @@ def test_swapped_or_doubled_liberty_fails(case, plant):
     assert not any(item.passed for item in compare(case))
 
 
+def test_liberty_in_ps_is_read_in_ps(case):
+    text = (case / "case_tt.lib").read_text().replace('time_unit : "1ns"', 'time_unit : "1ps"')
+    text = text.replace("min_pulse_width_high : 0.95427", "min_pulse_width_high : 954.27")
+    (case / "case_tt.lib").write_text(text.replace("min_pulse_width_low : 1.03592", "min_pulse_width_low : 1035.92"))
+    assert all(item.passed for item in compare(case))
+
+
 def test_command_fails_on_a_swapped_liberty(case, tmp_path, capsys):
     limits = tmp_path / "limits.toml"
     limits.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.2\ntemp = 25\n'
@@ -118,6 +125,8 @@ def test_command_fails_on_a_swapped_liberty(case, tmp_path, capsys):
     (lambda case: edit(case / "case_tt.lib", "pin (CLK)", "pin (IN)"), "has no pin CLK"),
     (lambda case: edit(case / "case_tt.lib", "cell (cleat_clkfilt_2)", "cell (other)"), "no cell cleat_clkfilt_2"),
     (lambda case: (case / "case_ss.lib").write_text("library (x) {"), "not Liberty"),
+    (lambda case: edit(case / "case_tt.lib", 'time_unit : "1ns"', 'time_unit : "1us"'), "is not 1ns or 1ps"),
+    (lambda case: edit(case / "case_tt.lib", '  time_unit : "1ns";\n', ""), "is not 1ns or 1ps"),
     (lambda case: (case / "case_ss.lib").unlink(), "unreadable"),
 ])
 def test_missing_or_garbled_input_fails(case, plant, words):
