@@ -514,7 +514,8 @@ pending rows.
        ``tests/test_pulse_check.py`` fails swapped and doubled copies of the
        built Liberty and of a case Liberty, a width 1.01 ps off, and every
        missing or garbled input. ``tests/test_glitch_second.py`` checks the
-       widths with a second simulation at tt (doc/glitch.rst).
+       widths with a second simulation at every corner (doc/glitch.rst), which
+       is what catches a search that is itself wrong (H2).
    * - A2
      - A filter whose A or B crosses a block on a Metal2 jumper looks, to a
        pairing deck that stops at Metal1, like an undriven delay stage with no
@@ -1102,8 +1103,84 @@ added with it.
        ``min_pulse_width`` must pass, so a swap fails wherever the two differ
        by more than a tenth.
      - ``tests/test_glitch_second.py`` runs ``benches/clkfilt_pulse.sp`` on the
-       extracted filter at tt, and the same deck with the polarities swapped
-       must fail, which it does because the swallowed widths differ by 12.8%.
-       The full-swing widths differ by only 8.6% at tt, so a swap of
-       ``min_pulse_width`` alone passes that deck. ``cleat pulse-check``
-       catches it (doc/glitch.rst, Second simulation).
+       extracted filter at tt, ss and ff. Besides the plan's two pulses it
+       puts one at 0.97 times each ``min_pulse_width``, which must not swing
+       X fully, because at tt the two full-swing widths differ by only 8.6%
+       and 1.1 times the other polarity's width still passes (H2). The same
+       deck with the polarities' figures swapped fails at all three corners
+       (doc/glitch.rst, Second simulation).
+
+Review of the glitch bench
+--------------------------
+
+A helper that had no part in the glitch search, the pulse check, the gate,
+the filter's Liberty and ``protect_filter.tcl`` reviewed the three commits
+that brought them (97271c2 to 9819b5c), in a clone of its own. Each row says
+whether it was shown by a run or found by reading. The helper did not review
+the fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 9 28 30
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - H1
+     - ``*.log`` in ``.gitignore`` kept the pulse check's case logs out of
+       the commit, so 21 of its tests failed on a clean clone. Shown by a run
+       in a fresh clone, and by ``.ci/run`` on 9819b5c.
+     - blocks
+     - Fixed. ``.gitignore`` lets ``tests/cases/**/*.log`` through and the
+       logs are committed.
+     - ``.ci/run`` on a clean clone of 4f4d5f7.
+   * - H2
+     - A swap of high and low inside the search itself passes every check:
+       ``cleat char`` and the bench run one function on one netlist, so the
+       pulse check agrees with it, and at tt 1.1 times the other polarity's
+       ``min_pulse_width`` still gives a full swing. Shown by planting the
+       swap in the figures and all three Liberty files of a copy.
+     - wrong result
+     - Fixed. The second simulation runs at every corner and adds a pulse at
+       0.97 times each ``min_pulse_width`` that must not swing X fully. doc/glitch.rst
+       says which check finds what.
+     - ``tests/test_glitch_second.py::test_second_simulation_agrees`` and
+       ``test_swapped_polarities_fail`` at tt, ss and ff.
+   * - H3
+     - The search cost 459 CPU-seconds in ``cleat char`` and as much again in
+       signoff, with a 5 ns settle after every pulse, about 7.7 minutes on two
+       cores. Shown by summing the ngspice logs.
+     - costly
+     - Partly fixed. The two searches of a polarity share their runs until
+       their brackets part, the edge delays come from the ends run, and each
+       step settles for three edge delays. At 335f016 the search took 271 s
+       in ``make liberty`` with the same figures. Signoff still runs it again
+       on its own extraction, which the plan asks for.
+     - ``tests/test_glitch.py::test_search_finds_both_edges_of_each_polarity``
+       (runs shared) and ``test_steps_settle_for_three_edge_delays``; the
+       cost table in doc/glitch.rst.
+   * - H4
+     - doc/glitch.rst said the window by hand would show a window off by a
+       factor of two, but the hand models spread from 0.47 to 1.15 of the
+       measured windows. Found by reading and arithmetic.
+     - wrong result
+     - Fixed in the document. It now says the hand figures confirm the order
+       of magnitude and the shorter polarity at ff, and that the second
+       simulation is what would show a factor of two.
+     - doc/glitch.rst, Second simulation.
+   * - H5
+     - The pulse check took every Liberty value as ns, whatever its
+       ``time_unit``. Found by reading.
+     - wrong result
+     - Fixed. It reads ``time_unit`` and refuses any unit but 1ns and 1ps.
+     - ``tests/test_pulse_check.py::test_liberty_in_ps_is_read_in_ps`` and
+       the cases with ``1us`` and no ``time_unit``.
+   * - H6
+     - ``tests/test_platform.py`` ran ``make -n block``, and make runs the
+       recursive flow line even under ``-n``, so the test wrote into the
+       real ``build/block/flow.log``. Shown by the file's contents.
+     - costly
+     - Fixed. The test moves ``BLOCK_WORK`` into its own temporary folder.
+     - ``tests/test_platform.py::test_make_block_passes_flow_home``.

@@ -50,14 +50,19 @@ source's duration between 100 ps and 4196 ps in 12 steps, so the last step is
 must pass in full. When either fails, the search stops with an error that
 says every pulse passes or none does, and prints no figure. A run in which X
 does not rest at its rail before the pulse, or does not come back to it
-afterwards, is an error too, and so is any missing or garbled measurement. A
-last run times an ordinary edge each way (a 4196 ps pulse) from CLK to X at
-half VDD.
+afterwards, is an error too, and so is any missing or garbled measurement.
+The same run times an ordinary edge each way from CLK to X at half VDD, on
+its 4196 ps pulses.
 
-Every run is one ngspice process with one thread in its own folder. A corner
-makes 50 runs: the ends, four bisections of 12 steps and the edge run. The
-bisections of a corner go on in parallel, and every run takes a slot of one
-gate that bounds the ngspice processes to the cores given.
+Every run is one ngspice process with one thread in its own folder. The ends
+run lets X settle for 5 ns after its longest pulse, and every later run for
+three times the slower edge's delay (2.3 ns at ff, 5.7 ns at ss). The two
+bisections of a polarity ask for the same durations until one of them meets a
+partly passed pulse, and such a run is made once and shared, since its deck
+is the same. A corner made 37 to 40 runs in ``make liberty`` at 335f016,
+against 50 without the sharing. The bisections of a corner go on in
+parallel, and every run takes a slot of one gate that bounds the ngspice
+processes to the cores given.
 
 The search runs in three places:
 
@@ -80,16 +85,19 @@ the log's window is the one signoff judged at that corner
 that corner's Liberty. Each must lie within one bisection step (1 ps). The
 bench's figures have to be read from its logs, because ``report.json`` keeps
 only each row's worst value. ``tests/test_pulse_check.py`` applies a swapped
-and a doubled copy of the built Liberty, and both fail every comparison.
+and a doubled copy of the built Liberty, and both fail every comparison. Note
+that the bench and ``cleat char`` run one function on the same extracted
+netlist, so this check finds a Liberty that disagrees with the search, not a
+search that is wrong. The second simulation below checks the search itself.
 
 Results
 -------
 
 The figures below come from ``cleat char`` in ``make liberty`` on the
-extracted cell at commit 97271c2. Signoff's glitch bench, run with
-``signoff run signoff/cleat.toml --only spec`` on the same sources, printed
-the same window and gray figures at every corner, and ``cleat pulse-check``
-found each Liberty width within 0.01 ps of the bench's.
+extracted cell at commit 97271c2, and the same run at 335f016 gave the same
+figures. In ``.ci/run`` on a clean clone of 4f4d5f7, signoff's glitch bench
+printed the same window and gray figures at every corner, and
+``cleat pulse-check`` found each Liberty width within 0.01 ps of the bench's.
 
 .. list-table:: Window of the extracted cell (ps, gray in %)
    :header-rows: 1
@@ -197,83 +205,105 @@ Second simulation
 
 ``benches/clkfilt_pulse.sp`` checks the search with a plain deck. It puts
 trapezoid pulses with 30 ps edges straight on CLK of the extracted filter,
-with the same four loads. ``tests/test_glitch_second.py`` runs it at tt with
-0.9 times each polarity's longest swallowed width, which must be swallowed,
-and 1.1 times each polarity's ``min_pulse_width``, which must swing X fully
-and let it come back. ``pytest -s tests/test_glitch_second.py`` on the build
-of 97271c2 gave:
+with the same four loads, so neither the source nor the driving buffer is
+the search's. ``tests/test_glitch_second.py`` runs it at every corner with
+three pulses of each polarity, taken from the search's figures
+(``build/char/CORNER/cleat_clkfilt_2/glitch/figures.txt``) and the Liberty:
 
-.. list-table:: Second simulation at tt
+* 0.9 times the longest swallowed width, which must be swallowed;
+* 0.97 times ``min_pulse_width``, which must not swing X fully;
+* 1.1 times ``min_pulse_width``, which must swing X fully and let it come
+  back.
+
+``pytest -s tests/test_glitch_second.py`` on the build of 335f016 gave these
+extremes of X (VDD is 1.2, 1.08 and 1.32 V, and the 10% bands are 0.12,
+0.108 and 0.132 V from each rail):
+
+.. list-table:: Second simulation, width on CLK in ps and X's extreme in V
    :header-rows: 1
-   :widths: 30 20 25 25
+   :widths: 10 15 15 15 15 15 15
 
-   * - pulse
-     - width (ps)
-     - X's extreme (V)
-     - verdict
-   * - high, 0.9 × 871.3
-     - 784.2
-     - 0.027
-     - swallowed
-   * - high, 1.1 × 954.3
-     - 1049.7
-     - 1.220
-     - full swing
-   * - low, 0.9 × 982.9
-     - 884.6
-     - 1.190
-     - swallowed
-   * - low, 1.1 × 1035.9
-     - 1139.5
-     - −0.009
-     - full swing
+   * - corner
+     - high, 0.9 × swallowed
+     - high, 0.97 × mpw
+     - high, 1.1 × mpw
+     - low, 0.9 × swallowed
+     - low, 0.97 × mpw
+     - low, 1.1 × mpw
+   * - tt
+     - 784.2: 0.027
+     - 925.6: 0.316
+     - 1049.7: 1.220
+     - 884.6: 1.190
+     - 1004.8: 0.956
+     - 1139.5: −0.009
+   * - ss
+     - 1410.6: 0.030
+     - 1664.8: 0.280
+     - 1887.9: 1.099
+     - 1380.3: 1.073
+     - 1554.6: 0.899
+     - 1762.9: −0.007
+   * - ff
+     - 510.0: 0.033
+     - 607.9: 0.352
+     - 689.4: 1.341
+     - 587.8: 1.310
+     - 670.3: 1.015
+     - 760.1: −0.011
 
-The same test with each polarity's figures taken from the other one must
-fail, and it does: a high pulse of 0.9 × 982.9 ps is not swallowed. At tt the
-two polarities' swallowed widths differ by 12.8%, so a swap shows there. Their
-full-swing widths differ by only 8.6%, so a swap of ``min_pulse_width`` alone
-would pass this deck at tt. ``cleat pulse-check`` compares within 1 ps and
-catches that case.
+Every pulse did what its figure says. The pulses at 0.97 and 1.1 times
+``min_pulse_width`` put each polarity's full-swing width between two runs of
+another method, 3% below and 10% above it. The two polarities'
+``min_pulse_width`` differ by 8.6% at tt, 6.6% at ss and 10.3% at ff, so a
+search that swapped them would fail here at every corner. The same test run
+with each polarity's figures taken from the other one fails at all three
+corners, as it must.
 
 The window is also set beside the delay stage worked by hand (doc/clkfilt.rst,
 Window by hand). The stage's delay plus the time the stack needs to flip Y
 against the keeper gives 264 ps (high) and 402 ps (low) at ff with step edges,
 0.47 and 0.62 of the search's windows, and 412 and 752 ps (0.73 and 1.15) when
 d2 and the stack are taken to act only at the end of their input's ramp. The
-second model lands within a factor of two on both polarities, so a window
-figure off by a factor of two would show.
+hand figures thus spread over more than a factor of two between them, so they
+confirm the order of magnitude and that the high window is the shorter at ff,
+but on their own they would not show a window off by a factor of two. The
+second simulation does that.
 
 Cost in CI
 ----------
 
 The filter is the slowest cell to characterise, because its tables need a
 16 ns settle window (doc/clkfilt.rst, Heavy loads) and its glitch search is a
-chain of runs. In ``make liberty`` at 97271c2 on 8 workers, the ngspice logs
-give these run times, summed over the runs of each part:
+chain of dependent runs. In ``make liberty`` on the build of 335f016 with 8
+workers and nothing else running, the ngspice logs give these times, summed
+over the runs of each part:
 
 .. list-table:: ngspice time in ``cleat char`` (s)
    :header-rows: 1
-   :widths: 30 20 20 20
+   :widths: 40 20 20 20
 
    * - part
      - tt
      - ss
      - ff
-   * - cleat_clkfilt_2 tables
-     - 202
-     - 195
-     - 333
+   * - cleat_clkfilt_2 tables and leakage
+     - 182.5
+     - 179.9
+     - 152.8
    * - cleat_clkfilt_2 glitch search
-     - 163
-     - 171
-     - 125
-   * - the other four timing cells
-     - 103
-     - 139
-     - 126
+     - 80.0
+     - 119.9
+     - 70.8
+   * - the other cells
+     - 104.5
+     - 118.7
+     - 94.7
 
-The filter takes 1189 s of the 1549 s. The other cells' tables are unchanged.
-The gate serves the glitch search's runs before the table runs, so the
-search's chains of dependent runs are not left for the end, and the whole
-step keeps every core busy. ``.ci/run``'s times are in the closing note of
-the issue that added the search.
+The filter takes 786 s of the 1104 s, and the step took 154 s. The glitch
+search took 459 s before its runs were shared and shortened (the same
+``make liberty`` at 97271c2, on a machine that was busy with other runs, so
+that figure is high by some amount). The other cells' tables are unchanged.
+Signoff's glitch bench runs the search again on its own extraction, once per
+corner. ``.ci/run``'s times on 8 and 2 cores are in the closing note of the
+issue that added the search.
