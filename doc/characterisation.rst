@@ -110,7 +110,7 @@ log or a missing measurement as well as on a non-zero exit, and writes no
 Liberty when any run failed. The folder is emptied at the start of each
 ``cleat char``, so it holds the last set of runs only. After ``make liberty``
 it holds 99 table and leakage runs for the nine cells, 33 per corner, and the
-SET filter's 50 glitch runs per corner (below).
+SET filter's 37 to 40 glitch runs per corner (below).
 
 What is measured
 ----------------
