@@ -1,18 +1,10 @@
 """cleat glitch: the SET filter's window, by bisection over double-exponential pulses on its input.
 
-A source drives the filter's input through a clock buffer (the pulse reaches the filter with a
-real gate's edges), and the filter's output drives four clock-buffer inputs. For each polarity,
-a high pulse on a low clock and a low pulse on a high clock, two searches run side by side:
-
-* swallowed: the longest pulse after which the output stays within 10% of its rail;
-* full: the shortest pulse that gives a full-swing pulse on the output (within 10% of the other
-  rail), after which the output comes back to its rail.
-
-Each search bisects the source's duration between FLOOR and FLOOR + SPAN in a fixed number of
-steps, down to SPAN / 2**STEPS. The figure reported is the pulse width measured on the filter's
-input at half VDD in the run at the bound found. The window is the smaller of the two polarities'
-longest swallowed widths, and gray is the larger of the two polarities' (full - swallowed) /
-swallowed, in percent (doc/glitch.rst).
+A source drives the filter's input through a clock buffer and the output drives four clock-buffer
+inputs. For a high pulse on a low clock and a low pulse on a high clock, one bisection finds the
+longest pulse after which the output stays within 10% of its rail and another the shortest that
+swings it fully and lets it come back. Widths are measured on the filter's input at half VDD, and
+the window and gray figures follow from them (doc/glitch.rst).
 """
 
 import functools
@@ -20,7 +12,7 @@ import math
 import re
 import threading
 from concurrent.futures import Future, ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 from . import char
@@ -90,7 +82,6 @@ class Bisection:
     high: float
     width_low: float = None
     width_high: float = None
-    runs: list = field(default_factory=list)
 
     @property
     def label(self):
@@ -360,7 +351,6 @@ def run_search(bisection, pulses, steps):
         duration = (bisection.low + bisection.high) / 2
         found, width = pulses.judge(bisection.polarity, duration)
         _step(bisection, duration, found, width)
-        bisection.runs.append((duration, found))
     return result_of(bisection)
 
 

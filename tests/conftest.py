@@ -21,6 +21,12 @@ THRESHOLDS = {
 }
 
 
+def require(path, target):
+    """A built file that a test reads; missing, it fails the test and names the make target."""
+    if not Path(path).is_file():
+        pytest.fail(f"{path} is missing, run {target}")
+
+
 def cell_paths():
     return sorted(CELLS.glob("*.stick"))
 

@@ -8,7 +8,7 @@ from liberty.parser import parse_liberty
 from cleat import char
 from cleat.char import Corner, Run
 
-from conftest import ROOT
+from conftest import ROOT, require
 
 BENCH = ROOT / "benches" / "balance.sp"
 EXTRACTED = ROOT / "build" / "extracted"
@@ -22,11 +22,6 @@ def edge_measures(suffix):
     """The driver's output edge, so the Liberty can be read at the slew the cell under test sees."""
     return (f"\n.meas tran slew_rise trig v(a_{suffix}) val={{0.2*vdd}} rise=2 targ v(a_{suffix}) val={{0.8*vdd}} rise=2"
             f"\n.meas tran slew_fall trig v(a_{suffix}) val={{0.8*vdd}} fall=2 targ v(a_{suffix}) val={{0.2*vdd}} fall=2\n")
-
-
-def require(path, target):
-    if not path.is_file():
-        pytest.fail(f"{path} is missing, run {target}")
 
 
 def run_bench(folder, suffix):

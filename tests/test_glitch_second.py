@@ -7,7 +7,7 @@ import pytest
 from cleat import char, pulse_check
 from cleat.char import Corner, Run
 
-from conftest import ROOT
+from conftest import ROOT, require
 
 BENCH = ROOT / "benches" / "clkfilt_pulse.sp"
 FILTER = ROOT / "build" / "extracted" / "cleat_clkfilt_2.spice"
@@ -22,11 +22,6 @@ def figures_of(corner):
 
 def liberty_of(corner):
     return ROOT / "build" / "liberty" / f"cleat_dense_{corner}.lib"
-
-
-def require(path, target):
-    if not path.is_file():
-        pytest.fail(f"{path} is missing, run {target}")
 
 
 def widths(corner, swapped=False):

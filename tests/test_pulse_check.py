@@ -9,7 +9,7 @@ import pytest
 from cleat import cli, pulse_check
 from cleat.glitch import GlitchError
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, require
 
 CASE = CASES / "pulse_check"
 CORNERS = ("tt", "ss")
@@ -141,8 +141,7 @@ def built(corner):
     figures = CHAR_RUNS / corner / "cleat_clkfilt_2" / "glitch" / "figures.txt"
     library = BUILT_LIBERTY / f"cleat_dense_{corner}.lib"
     for path in (figures, library):
-        if not path.is_file():
-            pytest.fail(f"{path} is missing, run make liberty")
+        require(path, "make liberty")
     return figures, library
 
 
