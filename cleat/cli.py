@@ -109,7 +109,7 @@ def main(argv=None):
             return 0
         names = builder.build(args.cells, args.template, args.output, kit=args.kit, only=args.only)
     except (CompileError, KitError, StickError, TemplateError, char.CharError,
-            platform.PlatformError, blocks.BlockError, decks.DeckError, glitch.GlitchError) as error:
+            platform.PlatformError, blocks.BlockError, decks.DeckError) as error:
         print(f"cleat: {error}", file=sys.stderr)
         return 1
     print(f"cleat: built {len(names)} cells into {args.output}")
@@ -140,6 +140,8 @@ def _char(args):
 
 
 def _glitch(args):
+    if args.jobs < 1:
+        raise glitch.GlitchError(f"--jobs {args.jobs}: at least one worker is needed")
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise glitch.GlitchError("PDK_ROOT must name the folder that holds ihp-sg13g2")
@@ -150,8 +152,6 @@ def _glitch(args):
     header = glitch.read_header(args.header, corner) if args.header else glitch.model_header(corner, pdk_root)
     setup = glitch.bench(corner, header, args.netlist, args.buffer)
     runs = Path(args.runs or f"build/glitch/{corner.name}")
-    if args.jobs < 1:
-        raise glitch.GlitchError(f"--jobs {args.jobs}: at least one worker is needed")
     figures = glitch.search(setup, runs, glitch.simulator(pdk_root, char.Gate(args.jobs)))
     for line in glitch.printed(figures):
         print(line)

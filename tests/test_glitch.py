@@ -331,3 +331,15 @@ def test_attach_without_the_cell_fails(tmp_path):
 def test_deck_refuses_a_bad_run(label):
     with pytest.raises(GlitchError, match="a label of letters"):
         glitch.deck(stand_in_bench(), SMALL, [label])
+
+
+@pytest.mark.parametrize("arguments, words", [
+    (["--corner", "tt", "--jobs", "0"], "--jobs 0: at least one worker"),
+    (["--corner", "zz"], "no corner zz"),
+    (["--corner", "tt", "--header", str(GLITCH / "header_no_models.spice")], "no .lib"),
+])
+def test_command_refuses_bad_arguments(capsys, arguments, words):
+    from cleat import cli
+    assert cli.main(["glitch", str(GLITCH / "filter.spice"), "--buffer", str(GLITCH / "buffer.spice"),
+                     *arguments]) == 1
+    assert words in capsys.readouterr().err
