@@ -227,7 +227,9 @@ script and without it. It fails when, with the script, a filter is lost or a
 new one appears. We ran ``scripts/protect_filter_probe.sh --work
 build/protect_probe/run-final`` on commit 97271c2, before the script and the
 probe were committed, on a Liberty that marks the filter ``dont_touch`` and
-``dont_use``. It passed, and both runs took about a second.
+``dont_use``. It passed, and both runs took about a second. The same command
+on 2ccea27 (``--work build/protect_probe/final-2ccea27``) gave the same
+result.
 
 .. list-table::
    :header-rows: 1
