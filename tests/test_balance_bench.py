@@ -20,23 +20,30 @@ CELLS = [("cleat_clkbuf_2", "A", "clkbuf_2"), ("cleat_clkfilt_2", "CLK", "clkfil
 
 def edge_measures(suffix):
     """The driver's output edge, so the Liberty can be read at the slew the cell under test sees."""
-    return (f"\n.meas tran slew_rise trig v(a_{suffix}) val={{0.2*vdd}} rise=2 targ v(a_{suffix}) val={{0.8*vdd}} rise=2"
-            f"\n.meas tran slew_fall trig v(a_{suffix}) val={{0.8*vdd}} fall=2 targ v(a_{suffix}) val={{0.2*vdd}} fall=2\n")
+    return (f"\n.meas tran slew_rise_{suffix} trig v(a_{suffix}) val={{0.2*vdd}} rise=2"
+            f" targ v(a_{suffix}) val={{0.8*vdd}} rise=2"
+            f"\n.meas tran slew_fall_{suffix} trig v(a_{suffix}) val={{0.8*vdd}} fall=2"
+            f" targ v(a_{suffix}) val={{0.2*vdd}} fall=2")
 
 
-def run_bench(folder, suffix):
-    """The bench as signoff runs it: models, temperature, vdd and the cells put in around it."""
+@pytest.fixture(scope="module")
+def measured(tmp_path_factory):
+    """The bench as signoff runs it, once for every cell: models, temperature, vdd and the cells
+    put in around it."""
     netlists = [EXTRACTED / f"{cell}.spice" for cell, _, _ in CELLS]
     for netlist in netlists:
         require(netlist, "make extracted")
     pdk_root = os.environ["PDK_ROOT"]
     title, body = BENCH.read_text().split("\n", 1)
-    body = body.replace("\n.end", edge_measures(suffix) + ".end")
+    body = body.replace("\n.end", "".join(edge_measures(suffix) for _, _, suffix in CELLS) + "\n.end")
     tt = Corner("tt", "tt", 1.2, 25.0)
     header = char.header(tt, pdk_root, netlists[0]) + [f".include {path}" for path in netlists[1:]]
     deck = "\n".join([title, *header, ".param vdd=1.2", body])
-    names = [f"rise_{suffix}", f"fall_{suffix}", f"cleat_{suffix}_pct", "slew_rise", "slew_fall"]
-    run = char.simulate(Run(folder, deck, names), char.spiceinit(pdk_root), pdk_root=pdk_root)
+    names = [f"{kind}_{suffix}" for _, _, suffix in CELLS
+             for kind in ("rise", "fall", "slew_rise", "slew_fall")]
+    names += [f"cleat_{suffix}_pct" for _, _, suffix in CELLS]
+    run = char.simulate(Run(tmp_path_factory.mktemp("balance"), deck, names), char.spiceinit(pdk_root),
+                        pdk_root=pdk_root)
     return run.values
 
 
@@ -72,10 +79,10 @@ def liberty_delays(name, pin, slew_rise, slew_fall):
 # each cell loads its own kind four times, and each output edge is paired with the input edge
 # that causes it, so a pairing one period off or of the wrong sense would miss the table by far
 @pytest.mark.parametrize("name, pin, suffix", CELLS)
-def test_balance_bench_against_liberty(tmp_path, name, pin, suffix):
-    measured = run_bench(tmp_path, suffix)
+def test_balance_bench_against_liberty(measured, name, pin, suffix):
     rise, fall = measured[f"rise_{suffix}"] * 1e9, measured[f"fall_{suffix}"] * 1e9
-    table_rise, table_fall = liberty_delays(name, pin, measured["slew_rise"] * 1e9, measured["slew_fall"] * 1e9)
+    table_rise, table_fall = liberty_delays(name, pin, measured[f"slew_rise_{suffix}"] * 1e9,
+                                            measured[f"slew_fall_{suffix}"] * 1e9)
     print(f"bench rise {rise * 1000:.1f} ps, fall {fall * 1000:.1f} ps;"
           f" Liberty rise {table_rise * 1000:.1f} ps, fall {table_fall * 1000:.1f} ps")
 

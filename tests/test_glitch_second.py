@@ -37,7 +37,7 @@ def widths(corner, swapped=False):
             "hp": 1.1 * liberty[high], "lp": 1.1 * liberty[low]}
 
 
-def run_bench(folder, corner, pulses):
+def bench_run(folder, corner, pulses):
     require(FILTER, "make extracted")
     require(BUFFER, "make extracted")
     pdk_root = os.environ["PDK_ROOT"]
@@ -50,9 +50,23 @@ def run_bench(folder, corner, pulses):
     settle = 3 * max(figures["delay_rise_ps"], figures["delay_fall_ps"])
     lines.append(f".param stop={500 + max(pulses.values()) + settle:.0f}p")
     names = [f"width_{label}" for label in LABELS] + [f"peak_{label}" for label in LABELS] + ["end_hp", "end_lp"]
-    run = char.simulate(Run(folder, "\n".join(lines) + "\n" + body, names), char.spiceinit(pdk_root),
-                        pdk_root=pdk_root)
-    return run.values
+    return Run(folder, "\n".join(lines) + "\n" + body, names)
+
+
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    """Every corner with its own figures and with the other polarity's, run side by side once."""
+    folder = tmp_path_factory.mktemp("second")
+    made = {}
+    for corner in CORNERS:
+        for swapped in (False, True):
+            pulses = widths(corner, swapped)
+            made[(corner, swapped)] = (pulses, bench_run(folder / f"{corner}_{'swapped' if swapped else 'own'}",
+                                                         corner, pulses))
+    pdk_root = os.environ["PDK_ROOT"]
+    char.run_all([run for _, run in made.values()], char.spiceinit(pdk_root), len(os.sched_getaffinity(0)),
+                 pdk_root=pdk_root)
+    return {key: (pulses, run.values) for key, (pulses, run) in made.items()}
 
 
 def verdicts(values, vdd):
@@ -70,9 +84,8 @@ def verdicts(values, vdd):
 
 
 @pytest.mark.parametrize("corner", sorted(CORNERS))
-def test_second_simulation_agrees(tmp_path, corner):
-    pulses = widths(corner)
-    values = run_bench(tmp_path, corner, pulses)
+def test_second_simulation_agrees(runs, corner):
+    pulses, values = runs[(corner, False)]
     print(f"{corner}: " + ", ".join(f"{label} {pulses[label]:.1f} ps peak {values[f'peak_{label}']:.3f} V"
                                     for label in LABELS))
     for label in LABELS:
@@ -81,11 +94,11 @@ def test_second_simulation_agrees(tmp_path, corner):
 
 
 @pytest.mark.parametrize("corner", sorted(CORNERS))
-def test_swapped_polarities_fail(tmp_path, corner):
+def test_swapped_polarities_fail(runs, corner):
     # each polarity's min_pulse_width lies within 3% below the pulse that must pass in full, and
     # the two polarities' widths differ by more than that at every corner, so figures taken
     # from the other polarity must give at least one wrong verdict
     liberty = pulse_check.liberty_widths(liberty_of(corner), "cleat_clkfilt_2", "CLK")
     assert abs(liberty["high"] - liberty["low"]) / min(liberty.values()) > 0.03
-    values = run_bench(tmp_path, corner, widths(corner, swapped=True))
+    _, values = runs[(corner, True)]
     assert not all(verdicts(values, CORNERS[corner].vdd).values())
