@@ -226,8 +226,13 @@ def spiceinit(pdk_root):
     return source.read_text().rstrip() + "\n\n* one thread a run, many runs share the cores\nset num_threads=1\n"
 
 
+def mos_models(pdk_root):
+    """The kit's corner library of the low-voltage MOS devices."""
+    return Path(pdk_root) / KIT / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
+
+
 def header(corner, pdk_root, netlist):
-    models = Path(pdk_root) / KIT / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
+    models = mos_models(pdk_root)
     return [
         f".lib {models} mos_{corner.process}",
         f".include {Path(netlist).resolve()}",

@@ -116,12 +116,18 @@ def main(argv=None):
     return 0
 
 
-def _char(args):
-    if args.jobs < 1:
-        raise char.CharError(f"--jobs {args.jobs}: at least one worker is needed")
+def _kit_for_ngspice(jobs):
+    """PDK_ROOT, after checking it and the number of ngspice runs at once."""
+    if jobs < 1:
+        raise char.CharError(f"--jobs {jobs}: at least one worker is needed")
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise char.CharError("PDK_ROOT must name the folder that holds ihp-sg13g2")
+    return pdk_root
+
+
+def _char(args):
+    pdk_root = _kit_for_ngspice(args.jobs)
     grid = liberty.kit_grid(pdk_root)
     corners = char.load_corners(args.limits)
     cells = char.load_cells(args.cells, args.extracted)
@@ -140,11 +146,7 @@ def _char(args):
 
 
 def _glitch(args):
-    if args.jobs < 1:
-        raise glitch.GlitchError(f"--jobs {args.jobs}: at least one worker is needed")
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise glitch.GlitchError("PDK_ROOT must name the folder that holds ihp-sg13g2")
+    pdk_root = _kit_for_ngspice(args.jobs)
     corners = {corner.name: corner for corner in char.load_corners(args.limits)}
     if args.corner not in corners:
         raise glitch.GlitchError(f"{args.limits}: no corner {args.corner} (there are {', '.join(corners)})")

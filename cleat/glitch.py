@@ -115,7 +115,7 @@ def _ports(path, cell, wanted):
 
 def model_header(corner, pdk_root):
     """The kit's MOS models at the corner, and its temperature."""
-    models = Path(pdk_root) / char.KIT / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
+    models = char.mos_models(pdk_root)
     if not models.is_file():
         raise GlitchError(f"{models}: the kit's models are missing")
     return (f".lib {models} mos_{corner.process}", f".temp {corner.temp:g}")

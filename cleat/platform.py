@@ -14,6 +14,8 @@ import re
 import shutil
 from pathlib import Path
 
+from liberty.parser import parse_liberty
+
 from .lef import preamble
 
 KIT_PLATFORM = "ihp-sg13g2"
@@ -159,16 +161,24 @@ def config(out, template, kit_dir, lef_path, liberty, gds, fills, dont_use):
     return "\n".join(lines) + "\n"
 
 
-# cells whose function copies their input but which no tool may insert (doc/block.rst)
-FILTERS = ("cleat_clkfilt_2",)
+def liberty_dont_use(path):
+    """Cells that the Liberty marks dont_use, in its order."""
+    try:
+        library = parse_liberty(Path(path).read_text())
+    except OSError as error:
+        raise PlatformError(f"{path}: unreadable ({error.strerror})") from None
+    except Exception as error:
+        raise PlatformError(f"{path}: not Liberty ({error})") from None
+    return [str(cell.args[0]).strip('"') for cell in library.get_groups("cell")
+            if str(cell["dont_use"]).strip('"') == "true"]
 
 
 def write(out, template, flow_home, lef_dir, liberty, gds, fills, repository=REPOSITORY):
     """Write the platform into `out`, which must lie outside the repository.
 
     The tap and the fillers are the flow's to place, so synthesis and repair never use them.
-    Repair would take the SET filter for a buffer, so it is kept out too, beside its Liberty's
-    dont_use.
+    Every cell that the Liberty marks dont_use is listed too, the SET filter among them, because
+    repair would take it for a buffer.
     """
     if not outside(out, repository):
         raise PlatformError(f"{out}: the platform belongs outside the repository {repository}")
@@ -180,7 +190,8 @@ def write(out, template, flow_home, lef_dir, liberty, gds, fills, repository=REP
         if not Path(path).is_file():
             raise PlatformError(f"{path}: missing; build the library first")
     text, names = merged_lef(lef_dir, template)
-    dont_use = [template["tap.cell"]] + list(fills) + list(FILTERS)
+    dont_use = [template["tap.cell"]] + list(fills)
+    dont_use += [cell for cell in liberty_dont_use(liberty) if cell not in dont_use]
     for cell in dont_use:
         if cell not in names:
             raise PlatformError(f"{cell}: no such cell in {lef_dir}")

@@ -207,7 +207,8 @@ Protecting the filter
 
 OpenROAD takes ``cleat_clkfilt_2`` for a plain buffer (X = CLK). The Liberty
 marks it ``dont_use``, which keeps repair from inserting it, our platform lists
-it in ``DONT_USE_CELLS`` as well, and the shipped
+every cell that the Liberty marks ``dont_use`` in ``DONT_USE_CELLS`` as well,
+and the shipped
 ``block/protect_filter.tcl`` sets dont_touch on the instances a design already
 has. In ORFS it can be the design's ``PRE_FLOORPLAN_TCL``. In any other flow
 it is sourced after ``link_design`` and before the first buffer removal, and

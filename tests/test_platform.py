@@ -135,15 +135,35 @@ def test_fill_not_in_lef(tmp_path, views, template):
     refused(tmp_path, views, template, "cleat_fill_3: no such cell", fills=["cleat_fill_3"])
 
 
-def test_tap_fill_and_filter_are_dont_use(tmp_path, views, template):
+MARKED = """library (cleat_dense_tt) {
+  cell (cleat_inv_1) { area : 4.23; }
+  cell (cleat_clkfilt_2) { area : 29.6; dont_touch : true; dont_use : true; }
+  cell (cleat_fill_1) { area : 1.41; dont_touch : true; dont_use : true; }
+}
+"""
+
+
+def test_tap_fill_and_liberty_dont_use(tmp_path, views, template):
+    views["liberty"].write_text(MARKED)
     out = make(tmp_path, views, template, fills=["cleat_fill_2", "cleat_fill_1"])
     assert "export DONT_USE_CELLS = cleat_tap cleat_fill_2 cleat_fill_1 cleat_clkfilt_2" in \
         (out / "config.mk").read_text().splitlines()
 
 
-def test_filter_not_in_lef(tmp_path, views, template):
+def test_liberty_without_dont_use_adds_nothing(tmp_path, views, template):
+    out = make(tmp_path, views, template, fills=["cleat_fill_1"])
+    assert "export DONT_USE_CELLS = cleat_tap cleat_fill_1" in (out / "config.mk").read_text().splitlines()
+
+
+def test_dont_use_cell_not_in_lef(tmp_path, views, template):
+    views["liberty"].write_text(MARKED)
     (views["lef_dir"] / "cleat_clkfilt_2.lef").unlink()
     refused(tmp_path, views, template, "cleat_clkfilt_2: no such cell")
+
+
+def test_garbled_liberty(tmp_path, views, template):
+    views["liberty"].write_text("library (cleat_dense_tt) {")
+    refused(tmp_path, views, template, "not Liberty")
 
 
 def test_tap_not_in_lef(tmp_path, views, template):
