@@ -13,9 +13,10 @@ BLOCK_RESULTS := $(BLOCK_WORK)/results/ihp-sg13g2/cleat_block/base
 BLOCK_REPORTS := $(BLOCK_WORK)/reports/ihp-sg13g2/cleat_block/base
 
 DECK_FAULT := build/deck-fault
+LVS_FAULT := build/lvs-fault
 
 .PHONY: all cells netlists extracted liberty verilog views venvs block test signoff check clean \
-	drc-one-cell deck-fault-gds deck-fault bench-deck pulse-check
+	drc-one-cell deck-fault-gds deck-fault lvs-one-cell lvs-fault-gds lvs-fault bench-deck pulse-check
 
 # each view is made from the one before it, in the order that `all` lists
 .NOTPARALLEL:
@@ -88,6 +89,22 @@ deck-fault-gds:
 
 deck-fault: deck-fault-gds
 	$(CLEAT) drc $(DECK_FAULT)/$(FAULT)/$(FAULT).gds
+
+# cleat lvs on the filter with no tap of its own: signoff's lvs, then the pairing deck
+lvs-one-cell: $(VENV)/.installed
+	$(CLEAT) lvs build/gds/cleat_clkfilt_2.gds --schem build/netlists
+
+# a pairing fault: the filter and the tap with their netlists, built alone and judged by cleat lvs;
+# no venv prerequisite, for the same reason as deck-fault-gds
+lvs-fault-gds:
+	$(if $(FAULT),,$(error FAULT must name the fault))
+	rm -rf $(LVS_FAULT)/$(FAULT)
+	$(CLEAT) build cells --template tmpl/dense.toml --only cleat_clkfilt_2 cleat_tap \
+		-o $(LVS_FAULT)/$(FAULT)/$(FAULT).gds
+	$(HDL21)/bin/python schematics/netlist.py -o $(LVS_FAULT)/$(FAULT)/netlists cleat_clkfilt_2 cleat_tap
+
+lvs-fault: lvs-fault-gds
+	$(CLEAT) lvs $(LVS_FAULT)/$(FAULT)/$(FAULT).gds --schem $(LVS_FAULT)/$(FAULT)/netlists
 
 # the library deck's time against the kit's DRC in signoff, on the same cells
 bench-deck: $(VENV)/.installed

@@ -66,6 +66,16 @@ def main(argv=None):
                      help="folder of the library's own tap, for a file without one")
     drc.add_argument("--out", default="build/drc", help="folder for the split files")
 
+    lvs = commands.add_parser("lvs", help="signoff's lvs on a GDS, then the pairing deck")
+    lvs.add_argument("gds", help="the layout; every cell with a prBoundary of its own is judged")
+    lvs.add_argument("--schem", required=True, help="folder of CELL.spice, one for every cell")
+    lvs.add_argument("--template", default="tmpl/dense.toml")
+    lvs.add_argument("--sticks", default="cells", help="folder of CELL.stick, where a cell declares its pair")
+    lvs.add_argument("--limits", default="signoff/cleat.limits.toml", help="the filter's window")
+    lvs.add_argument("--tap-from", default="build/gds",
+                     help="folder of the library's own tap, for a file without one")
+    lvs.add_argument("--out", default="build/lvs", help="folder for the split files")
+
     pulses = commands.add_parser("glitch", help="the SET filter's window at one corner, by bisection")
     pulses.add_argument("netlist", help="the filter's extracted netlist, e.g. build/extracted/cleat_clkfilt_2.spice")
     pulses.add_argument("--corner", required=True, help="a corner of the limits file")
@@ -94,6 +104,8 @@ def main(argv=None):
             return _glitch(args)
         if args.command == "drc":
             return _drc(args)
+        if args.command == "lvs":
+            return _lvs(args)
         if args.command == "platform":
             return _platform(args)
         if args.command == "block-check":
@@ -177,7 +189,7 @@ def _drc(args):
     folder, config, cells = decks.prepare(args.gds, template, args.out, args.tap_from)
     print(f"cleat drc: {len(cells)} cells of {args.gds} split into {folder}")
     print(f"cleat drc: signoff run {config} --only drc,abutment", flush=True)
-    passed = _signoff(config, decks.signoff_name(args.gds))
+    passed = _signoff(config, decks.signoff_name(args.gds), ("drc", "abutment"), "cleat drc")
 
     findings = decks.run("drc", args.gds, template, run_dir=folder / "deck")
     for line in decks.table(findings):
@@ -188,13 +200,34 @@ def _drc(args):
     return 0 if passed and not findings else 1
 
 
-def _signoff(config, name):
-    """Run signoff on a generated configuration, echoing its lines; True when drc and abutment pass."""
+def _lvs(args):
+    template = load_template(args.template)
+    folder, config, cells = decks.prepare(args.gds, template, args.out, args.tap_from, "lvs", args.schem)
+    print(f"cleat lvs: {len(cells)} cells of {args.gds} split into {folder}")
+    print(f"cleat lvs: signoff run {config} --only lvs", flush=True)
+    passed = _signoff(config, decks.signoff_name(args.gds, "lvs"), ("lvs",), "cleat lvs")
+
+    findings = decks.run("lvs", args.gds, template, schem=args.schem, sticks=args.sticks,
+                         limits=args.limits, run_dir=folder / "deck")
+    for line in decks.table(findings):
+        print(line)
+    for cell, first, second in findings.judged:
+        print(f"cleat lvs: {cell} judged as a filter, A = {first}, B = {second}")
+    print(f"cleat lvs: no keeper-held node, so not judged by the pairing rules: "
+          f"{', '.join(findings.not_judged) or 'none'}")
+    print(f"cleat lvs: signoff's lvs {'passed' if passed else 'did not pass'}; "
+          f"decks/pairing.lvs left {len(findings)} findings on {len(findings.judged)} judged cells "
+          f"({folder / 'deck'})")
+    return 0 if passed and not findings else 1
+
+
+def _signoff(config, name, checks, prefix):
+    """Run signoff on a generated configuration with only `checks`, echoing its lines; True when all pass."""
     report = Path("build/signoff") / name / "report.json"
     if report.exists():
         report.unlink()
     try:
-        process = subprocess.Popen(["signoff", "run", str(config), "--only", "drc,abutment"],
+        process = subprocess.Popen(["signoff", "run", str(config), "--only", ",".join(checks)],
                                    stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     except OSError as error:
         raise decks.DeckError(f"cannot start signoff: {error.strerror}") from None
@@ -202,10 +235,10 @@ def _signoff(config, name):
         print(line, end="", flush=True)
     process.wait()
     try:
-        checks = json.loads(report.read_text())["checks"]
-        statuses = [checks[check]["status"] for check in ("drc", "abutment")]
+        results = json.loads(report.read_text())["checks"]
+        statuses = [results[check]["status"] for check in checks]
     except (OSError, ValueError, KeyError, TypeError) as error:
-        print(f"cleat drc: signoff left no readable verdict in {report} ({error})", flush=True)
+        print(f"{prefix}: signoff left no readable verdict in {report} ({error})", flush=True)
         return False
     return process.returncode == 0 and all(status == "pass" for status in statuses)
 

@@ -34,6 +34,13 @@ runs `signoff run ... --only drc,abutment` on the split cells (the kit's DRC and
 runs the library deck `decks/library.drc`, prints its findings per rule and cell, and exits
 non-zero when either left something. `make bench-deck` times the deck against the kit's DRC.
 doc/library_rules.rst gives the rules, their cases and a worked finding.
+`cleat lvs FILE.gds --schem DIR` does the same for LVS. It needs `DIR/CELL.spice` for every cell
+that signoff compares (the tap too, when it comes from `build/gds`), splits the file under
+`build/lvs/`, runs `signoff run ... --only lvs` on the split cells (Magic and Netgen against those
+schematics), then runs the pairing deck `decks/pairing.lvs`. It prints the deck's findings, the
+pair (A and B) of each cell that holds a filter's keeper-held node and the cells that hold none,
+and exits non-zero when signoff's lvs did not pass or a finding is left. `make lvs-one-cell` runs
+it on the built filter against `build/netlists`.
 `make block` places and routes `block/cleat_block.v` with the OpenROAD flow scripts on a platform
 that `cleat platform` makes at run time outside the repository. It fails when the routed block
 lacks any row cell, and prints the block's instance count and flow time. doc/block.rst describes
