@@ -108,10 +108,19 @@ def signoff_name(gds, command="drc"):
     return f"{command}-{Path(gds).stem}"
 
 
-def run(kind, gds, template="tmpl/dense.toml", run_dir=None, klayout="klayout"):
-    """Run one deck on a GDS in a KLayout process of its own; return its findings."""
+def run(kind, gds, template="tmpl/dense.toml", run_dir=None, klayout="klayout", **pairing_options):
+    """Run one deck on a GDS in a KLayout process of its own; return its findings.
+
+    'drc' is decks/library.drc; 'lvs' is decks/pairing.lvs, which also takes schem (the folder of
+    CELL.spice), sticks and limits (see cleat.pairing.run).
+    """
+    if kind == "lvs":
+        from . import pairing
+        return pairing.run(gds, template, run_dir=run_dir, klayout=klayout, **pairing_options)
     if kind != "drc":
-        raise DeckError(f"no deck for {kind!r} yet; decks/library.drc ('drc') is the only one")
+        raise DeckError(f"no deck for {kind!r}; there are 'drc' (decks/library.drc) and 'lvs' (decks/pairing.lvs)")
+    if pairing_options:
+        raise DeckError(f"decks/library.drc takes no {', '.join(sorted(pairing_options))}")
     if not isinstance(template, dense.Template):
         try:
             template = dense.load(template)
@@ -208,6 +217,12 @@ def read_report(path, known, cells=None):
         findings.append(Finding(rule, cell.name(), value, limit,
                                 (where.left, where.bottom, where.right, where.top), note))
     return findings
+
+
+def pairing_table(findings):
+    """The pairing deck's findings as text lines."""
+    from . import pairing
+    return pairing.table(findings)
 
 
 def table(findings):
