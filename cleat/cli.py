@@ -209,7 +209,7 @@ def _lvs(args):
 
     findings = decks.run("lvs", args.gds, template, schem=args.schem, sticks=args.sticks,
                          limits=args.limits, run_dir=folder / "deck")
-    for line in decks.table(findings):
+    for line in decks.pairing_table(findings):
         print(line)
     for cell, first, second in findings.judged:
         print(f"cleat lvs: {cell} judged as a filter, A = {first}, B = {second}")

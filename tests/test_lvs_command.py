@@ -208,11 +208,6 @@ def test_unreadable_report_is_no_pass(tmp_path, library, schem, bench, monkeypat
 
 # the whole command on the built filter and the tap, signoff and the pairing deck both real
 
-PAIRING_LANDED = (ROOT / "decks" / "pairing.lvs").is_file() and (ROOT / "cleat" / "pairing.py").is_file()
-
-
-@pytest.mark.skipif(not PAIRING_LANDED,
-                    reason="the pairing deck (decks/pairing.lvs and cleat/pairing.py) has not landed")
 def test_built_filter_end_to_end(tmp_path, monkeypatch, capsys):
     for cell in (FILTER, "cleat_tap"):
         require(ROOT / "build" / "gds" / f"{cell}.gds", "make cells")
