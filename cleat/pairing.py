@@ -229,9 +229,11 @@ def run(gds, template="tmpl/dense.toml", schem=None, sticks="cells", limits="sig
         raise decks.DeckError(f"cannot start {klayout}: {error.strerror}") from None
     log.write_text(done.stdout + done.stderr)
     if done.returncode != 0:
-        tail = "\n".join((done.stdout + done.stderr).strip().splitlines()[-6:])
+        lines = (done.stdout + done.stderr).strip().splitlines()
+        # KLayout prints the script's own message on the first ERROR line, then a backtrace
+        errors = [line for line in lines if line.startswith("ERROR:")][:1] or lines[-6:]
         raise decks.DeckError(f"decks/pairing.lvs stopped with exit {done.returncode} on {gds}; "
-                              f"see {log}\n{tail}")
+                              f"see {log}\n" + "\n".join(errors))
     findings = decks.read_report(report, RULES, cells)
     judged, not_judged = read_judged(judged_path, cells)
     return Report(findings, judged, not_judged)

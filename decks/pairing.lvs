@@ -689,15 +689,24 @@ library.each do |cell|
       band = BAND * VDD
       worst = 0.0
       rest_bad = []
+      figures = []
       { "h" => "high", "l" => "low" }.each do |key, polarity|
         rest = values["rest_#{key}"]
         rail = rest < VDD / 2 ? 0.0 : VDD
         rest_bad << polarity if (rest - rail).abs > band
         excursion = [(values["high_#{key}"] - rail).abs, (values["low_#{key}"] - rail).abs].max
         worst = [worst, excursion].max
+        figures << "#{polarity}_excursion = #{(excursion / VDD).round(5)}"
       end
+      if first && second
+        %w[r f].each do |key|
+          figures << "#{key == 'r' ? 'rise' : 'fall'}_gap = #{((values["a_#{key}"] - values["b_#{key}"]).abs / VDD).round(5)}"
+        end
+      end
+      # the run's figures as fractions of VDD, for the comparison with the glitch search
+      File.write(File.join(folder, "figures.txt"), figures.join("\n") + "\n")
       if !rest_bad.empty?
-        report.call("pair.window", [], 1, 0,
+        report.call("pair.window", [], rest_bad.size, 0,
                     "the output rests off its rail before the #{rest_bad.join(' and ')} pulse", "pulses")
       elsif worst > band
         report.call("pair.window", [], (worst / VDD).round(4), BAND,
