@@ -483,6 +483,7 @@ end
 
 checked = 0
 found = 0
+simulated = 0.0
 judged_lines = []
 started = Time.now
 Dir.mkdir(RUNS) unless File.directory?(RUNS)
@@ -685,7 +686,9 @@ library.each do |cell|
         probes = { "r" => [probe.call("r", first), probe.call("r", second)],
                    "f" => [probe.call("f", first), probe.call("f", second)] }
       end
+      clock = Time.now
       values = simulate(folder, cell.name, probes)
+      simulated += Time.now - clock
       band = BAND * VDD
       worst = 0.0
       rest_bad = []
@@ -732,4 +735,5 @@ end
 
 rdb.save(REPORT)
 File.write(JUDGED, judged_lines.join("\n") + "\n")
-puts "pairing.lvs: #{checked} cells, #{found} findings, #{(Time.now - started).round(3)} s after loading"
+puts "pairing.lvs: #{checked} cells, #{found} findings, #{(Time.now - started).round(3)} s after loading, " \
+     "#{simulated.round(3)} s of it in ngspice"
