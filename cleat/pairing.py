@@ -157,30 +157,18 @@ def command(gds, report, judged, runs, arguments, klayout="klayout"):
             "-rd", f"judged={Path(judged).resolve()}", "-rd", f"runs={Path(runs).resolve()}"] + arguments
 
 
-def run(gds, template="tmpl/dense.toml", schem=None, sticks="cells", limits="signoff/cleat.limits.toml",
-        run_dir=None, klayout="klayout", ngspice="ngspice", pdk_root=None):
-    """decks/pairing.lvs on every cell of a GDS; a Report of findings."""
-    if schem is None:
-        raise decks.DeckError("the pairing deck needs the schematic netlists (schem=DIR)")
+def deck_arguments(template, schem, limits, declared=(), ngspice="ngspice", pdk_root=None):
+    """The -rd pairs of decks/pairing.lvs, after checking each value it reads."""
     if not isinstance(template, dense.Template):
         try:
             template = dense.load(template)
         except dense.TemplateError as error:
             raise decks.DeckError(str(error)) from None
-    spacing = template.values.get("redundant.spacing")
     try:
-        spacing = dense.convert("redundant.spacing", spacing, dense.SCHEMA["redundant.spacing"], template.path)
+        spacing = dense.convert("redundant.spacing", template.values.get("redundant.spacing"),
+                                dense.SCHEMA["redundant.spacing"], template.path)
     except dense.TemplateError as error:
         raise decks.DeckError(str(error)) from None
-
-    gds = Path(gds)
-    _, library = decks.cells_of(gds)
-    cells = [cell.name for cell in library]
-    schem = Path(schem)
-    missing = [cell for cell in cells if not (schem / f"{cell}.spice").is_file()]
-    if missing:
-        raise decks.DeckError(f"no netlist in {schem} for {', '.join(missing)}")
-
     stated, corner = window(limits)
     pdk_root = pdk_root or os.environ.get("PDK_ROOT")
     if not pdk_root:
@@ -193,18 +181,32 @@ def run(gds, template="tmpl/dense.toml", schem=None, sticks="cells", limits="sig
         raise decks.DeckError(f"{init}: the kit's .spiceinit is missing")
     if shutil.which(ngspice) is None:
         raise decks.DeckError(f"cannot find {ngspice}")
-    units = capacitances(pdk_root)
-    declared = declared_pairs(cells, sticks)
 
     values = {
-        "schem": schem.resolve(), "redundant_spacing": spacing, "window_ps": stated,
+        "schem": Path(schem).resolve(), "redundant_spacing": spacing, "window_ps": stated,
         "vdd": corner.vdd, "temp": corner.temp, "process": corner.process, "models": models,
         "spiceinit": init, "ngspice": shutil.which(ngspice), "load_ff": LOAD_FF, "edge_ps": EDGE_PS,
-        "settle_ns": SETTLE_NS, "band": BAND, "declared": ",".join(declared), **units,
+        "settle_ns": SETTLE_NS, "band": BAND, "declared": ",".join(declared), **capacitances(pdk_root),
     }
     arguments = []
     for key, value in values.items():
         arguments += ["-rd", f"{key}={value}"]
+    return arguments
+
+
+def run(gds, template="tmpl/dense.toml", schem=None, sticks="cells", limits="signoff/cleat.limits.toml",
+        run_dir=None, klayout="klayout", ngspice="ngspice", pdk_root=None):
+    """decks/pairing.lvs on every cell of a GDS; a Report of findings."""
+    if schem is None:
+        raise decks.DeckError("the pairing deck needs the schematic netlists (schem=DIR)")
+    gds = Path(gds)
+    _, library = decks.cells_of(gds)
+    cells = [cell.name for cell in library]
+    schem = Path(schem)
+    missing = [cell for cell in cells if not (schem / f"{cell}.spice").is_file()]
+    if missing:
+        raise decks.DeckError(f"no netlist in {schem} for {', '.join(missing)}")
+    arguments = deck_arguments(template, schem, limits, declared_pairs(cells, sticks), ngspice, pdk_root)
 
     if run_dir is None:
         root = Path("build/decks")
