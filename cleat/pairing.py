@@ -248,6 +248,6 @@ def table(findings):
     rows = sorted(findings, key=lambda f: (RULES.index(f.rule) if f.rule in RULES else 99, f.cell, f.where))
     lines = [f"{'rule':<14} {'cell':<20} {'value':>9} {'limit':>9}  note"]
     for f in rows:
-        note = re.sub(r"^[^:]*: ", "", f.note)
+        note = re.sub(r" \([^()]*\)$", "", re.sub(r"^[^:]*: ", "", f.note))
         lines.append(f"{f.rule:<14} {f.cell:<20} {f.value:>9.4g} {f.limit:>9.4g}  {note}")
     return lines

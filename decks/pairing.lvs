@@ -650,6 +650,7 @@ library.each do |cell|
     end
 
     if declared
+      inputs_found = first && second ? [first, second] : [pgates.first, pgates.last]
       found_names = [first, second].map { |id| id && schematic_name[id] }
       if !matched && found_names.compact.size < 2
         report.call("pair.distinct", c_marks, 0, 1,
@@ -658,7 +659,7 @@ library.each do |cell|
       elsif found_names.map { |name| name.to_s.upcase } != declared.map(&:upcase)
         report.call("pair.distinct", c_marks, 0, 1,
                     "the stick declares pair #{declared.join(' ')}; the C-element's inputs are " \
-                    "#{[first, second].map { |id| id ? label.call(id) : '-' }.join(' ')}", "pairs")
+                    "#{inputs_found.map(&label).join(' and ')}", "pairs")
       end
     end
 

@@ -125,7 +125,7 @@ def test_inputs_tied_through_metal2(outcomes):
     assert fired(report) == ["pair.distinct", "pair.window"]
     found = notes(report, "pair.distinct")
     assert any("both C-element inputs into Y are net A" in note for note in found)
-    assert any("the stick declares pair A B; the C-element's inputs are A -" in note for note in found)
+    assert any("the stick declares pair A B; the C-element's inputs are A and A" in note for note in found)
     assert report.judged == [("clkfilt_tied", "A", "-")]
 
 
@@ -148,7 +148,7 @@ def test_declared_pair_other_than_found(outcomes):
     report = outcomes["declared_other"]
     assert fired(report) == ["pair.distinct"]
     [note] = notes(report, "pair.distinct")
-    assert "the stick declares pair Ab d1; the C-element's inputs are A B" in note
+    assert "the stick declares pair Ab d1; the C-element's inputs are A and B" in note
 
 
 def test_cell_without_netlist(tmp_path):

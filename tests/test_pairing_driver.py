@@ -258,5 +258,5 @@ def test_table_lines():
                             "(1.995 um, limit 2.0 um)")
     lines = pairing.table([finding])
     assert lines[1].split()[:4] == ["pair.apart", "cleat_clkfilt_2", "1.995", "2"]
-    assert "a diffusion of A's driver" in lines[1]
+    assert lines[1].endswith("a diffusion of A's driver is 1.995 um from the delay stage")
     assert pairing.table([]) == []
