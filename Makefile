@@ -16,7 +16,7 @@ DECK_FAULT := build/deck-fault
 LVS_FAULT := build/lvs-fault
 
 .PHONY: all cells netlists extracted liberty verilog views venvs block test signoff check clean \
-	drc-one-cell deck-fault-gds deck-fault lvs-one-cell lvs-fault-gds lvs-fault bench-deck pulse-check
+	drc-one-cell deck-fault-gds deck-fault lvs-one-cell lvs-fault-gds lvs-fault bench-deck bench-pairing pulse-check
 
 # each view is made from the one before it, in the order that `all` lists
 .NOTPARALLEL:
@@ -110,6 +110,14 @@ lvs-fault: lvs-fault-gds
 bench-deck: $(VENV)/.installed
 	$(VENV)/bin/python scripts/bench_deck.py build/lib.gds
 
+# the pairing deck's time against signoff's lvs, on the filter and the tap
+bench-pairing: $(VENV)/.installed
+	mkdir -p build/bench-pairing
+	$(VENV)/bin/python -c "import klayout.db as db; layout = db.Layout(); \
+		[layout.read(f'build/gds/{cell}.gds') for cell in ('cleat_clkfilt_2', 'cleat_tap')]; \
+		layout.write('build/bench-pairing/filter_tap.gds')"
+	$(VENV)/bin/python scripts/bench_pairing.py build/bench-pairing/filter_tap.gds
+
 # refresh the committed views from a fresh build
 views: cells netlists extracted liberty verilog
 	mkdir -p lef netlists liberty verilog
@@ -138,6 +146,7 @@ check:
 	$(TIMED) block $(MAKE) --no-print-directory block
 	$(TIMED) pytest $(MAKE) --no-print-directory test
 	$(TIMED) drc-one-cell $(MAKE) --no-print-directory drc-one-cell
+	$(TIMED) lvs-one-cell $(MAKE) --no-print-directory lvs-one-cell
 	$(TIMED) signoff $(MAKE) --no-print-directory signoff
 	$(TIMED) pulse-check $(MAKE) --no-print-directory pulse-check
 	@echo "signoff/pending:"
