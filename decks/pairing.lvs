@@ -641,7 +641,8 @@ library.each do |cell|
         pairs = near.separation_check(far, (SPACING / DBU).round, false, RBA::Region::Euclidian)
         unless pairs.is_empty?
           closest = pairs.each.min_by(&:distance)
-          where = [closest.first.bbox, closest.second.bbox].map { |box| RBA::Polygon.new(box.enlarged(1, 1)) }
+          # the gap between the two facing edges
+          where = [closest.polygon(0)]
           report.call("pair.apart", where, (closest.distance * DBU).round(4), SPACING,
                       "a diffusion of #{label.call(first)}'s driver is #{(closest.distance * DBU).round(4)} um " \
                       "from the delay stage", "um")
