@@ -247,9 +247,14 @@ and keeps only the pending row of ``cleat lvs``.
        keeps each segment it passed at least the template's spacing from each
        segment with a contact on A (``tests/test_packing.py``: at 2.375 um a
        stick with both ends held on pin columns compiles with exactly that
-       gap, and 5 nm more is refused). ``cleat_clkfilt_2`` has 4.34 um. The
-       deck rule is not built yet.
-     - ``deck:pairing``, ``fault:pair_side_by_side``
+       gap, and 5 nm more is refused). ``cleat_clkfilt_2`` has 4.34 um.
+       ``pair.apart`` in ``decks/pairing.lvs`` takes the delay stage as every
+       device behind B back to A, d1 included.
+     - ``tests/test_pairing_deck.py``: the stage 2.0 um from A's driver passes
+       and 1.995 um fails with value 1.995, the stage on either side
+       (``test_clean_cases_pass``, ``test_stage_inside_the_spacing``). The
+       ``pair_side_by_side`` fault, with d1 0.21 um from the buffer, fails
+       ``pair.apart`` (faults check at 623d8f8).
    * - S4
      - Taking the window as the longest swallowed pulse over both polarities
        hides the weaker one. A 490 ps high glitch can reach X while the window
@@ -525,12 +530,16 @@ pending rows.
      - The pairing deck extracts through Via1 and Metal2 and fails when A does
        not reach B through a delay stage. The compiler's two-net check merges
        Via1 and Metal2 as well.
-     - The compiler's part is built: ``cleat/netcheck.py`` joins Via1 and
-       Metal2 (``tests/test_packing.py``: overlapping jumpers and a jumper on
-       another net's strap are refused, and ``joined_nets`` finds A and B
-       joined through two Via1 and one Metal2). ``cleat_clkfilt_2`` crosses A
-       on Metal2, which is the clean case for the pairing deck
-       (``deck:pairing``, ``fault:filter_inputs_tied``), not built yet.
+     - ``cleat/netcheck.py`` joins Via1 and Metal2 (``tests/test_packing.py``:
+       overlapping jumpers and a jumper on another net's strap are refused,
+       and ``joined_nets`` finds A and B joined through two Via1 and one
+       Metal2). ``decks/pairing.lvs`` connects Via1 and Metal2: the drawn
+       filter, whose A crosses on Metal2, is judged with A and B found
+       (``tests/test_pairing_deck.py::test_clean_cases_pass``), the tied
+       case fails ``pair.distinct`` (``test_inputs_tied_through_metal2``),
+       and the ``filter_inputs_tied`` fault, tied on a Metal2 jumper, passes
+       signoff's lvs and fails ``pair.distinct`` (faults check at 623d8f8,
+       doc/pairing.rst).
    * - A3
      - At ff the low glitches were swallowed up to 500 ps and the high ones up
        to 565 ps. Taking the gray band from the polarity that needs the longer
@@ -1066,8 +1075,7 @@ The third revision of the plan made the glitch search a function of
 runs on a stand-in filter and G3 and G4 by tracing the build and a user's run
 (Design review of the architecture, Review of the revision for the glitch
 bench, the pairing deck and the comparison). G3 and G5 belong to the glitch
-bench and are below. G1, G2 and G4 belong to the pairing deck and will be
-added with it.
+bench, and G1, G2 and G4 to the pairing deck.
 
 .. list-table::
    :header-rows: 1
@@ -1078,6 +1086,41 @@ added with it.
      - severity
      - fix or reason for none
      - test or run that covers it
+   * - G1
+     - Comparing the delay stage's own A-to-B delay with the window fails a
+       compliant filter: at ff a stage of 386 ps gave a 525 ps window in the
+       stand-in, because the C-element needs A and B to agree long enough to
+       overcome the keeper.
+     - blocks
+     - ``pair.window`` simulates the whole cell, as the deck extracted it, at
+       ff with a pulse of the stated window on CLK in each polarity, and X
+       must stay within 10% of its rail.
+     - ``tests/test_pairing_deck.py``: the drawn filter passes, d2 at 0.99 um
+       passes and at 0.98 um fails (``test_stage_below_the_window``);
+       the ``filter_delay_cut`` fault fails ``pair.window`` with signoff's lvs
+       passing (faults check at 623d8f8); ``tests/test_pairing_window.py``
+       puts the pulse test within 5% of the glitch search at ff.
+   * - G2
+     - A stage of three inverters gave 598 ps from A to B and passed every
+       rule, while a 300 ps glitch drove X to full swing and held it.
+     - wrong result
+     - ``pair.distinct`` requires B within 10% of VDD of A 10 ns after a
+       rising and a falling step on CLK, and ``pair.window`` fails such a
+       cell too.
+     - ``tests/test_pairing_deck.py::test_odd_stage``: both steps and the
+       pulse test fail the three-inverter stage.
+   * - G4
+     - A user's filter with its C-element inputs tied on a Metal2 jumper and
+       no stick has no declared pair, so a deck that works from the
+       declaration skips it and exits 0.
+     - wrong result
+     - The deck finds every keeper-held node driven by two series stacks,
+       takes A and B from the stacks' gates, lists each cell judged and not
+       judged, and checks a stick's declared pair against the pair found.
+     - ``tests/test_pairing_deck.py::test_tied_inputs_without_a_stick``,
+       ``test_declared_pair_without_a_c_element``,
+       ``test_declared_pair_other_than_found``; ``cleat lvs`` prints the
+       judged and unjudged cells (``tests/test_lvs_command.py``).
    * - G3
      - Liberty is written early in ``make check`` and ``signoff run`` empties
        its report folder first, so a ``min_pulse_width`` taken from the
