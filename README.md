@@ -14,7 +14,7 @@ descriptions.
 | command | what it does |
 | --- | --- |
 | `make` | builds the library from source: virtual environments, netlists in `build/netlists/`, `build/lib.gds`, one GDS per cell in `build/gds/`, LEF in `build/lef/`, the extracted netlists in `build/extracted/`, Liberty at each corner in `build/liberty/`, Verilog models in `build/verilog/`, and the routed block in `build/block/` |
-| `make check` | everything `make` does, then the tests (pytest), `cleat drc` on a one-cell GDS, `signoff run signoff/cleat.toml` and `cleat pulse-check`; it prints how long each step took and the pending list, and fails when signoff or the pulse check fails |
+| `make check` | everything `make` does, then the tests (pytest), `cleat drc` and `cleat lvs` on a one-cell GDS, `signoff run signoff/cleat.toml` and `cleat pulse-check`; it prints how long each step took and the pending list, and fails when signoff or the pulse check fails |
 
 `make views` copies the fresh LEF, netlists, Liberty and Verilog into the committed `lef/`,
 `netlists/`, `liberty/` and `verilog/`, which signoff's `rebuilt` check compares with the ones just
@@ -40,7 +40,8 @@ that signoff compares (the tap too, when it comes from `build/gds`), splits the 
 schematics), then runs the pairing deck `decks/pairing.lvs`. It prints the deck's findings, the
 pair (A and B) of each cell that holds a filter's keeper-held node and the cells that hold none,
 and exits non-zero when signoff's lvs did not pass or a finding is left. `make lvs-one-cell` runs
-it on the built filter against `build/netlists`.
+it on the built filter against `build/netlists`, and `make bench-pairing` times the deck against
+signoff's lvs. doc/pairing.rst gives the pairing rules, their cases and a worked finding.
 `make block` places and routes `block/cleat_block.v` with the OpenROAD flow scripts on a platform
 that `cleat platform` makes at run time outside the repository. It fails when the routed block
 lacks any row cell, and prints the block's instance count and flow time. doc/block.rst describes
@@ -73,14 +74,14 @@ cut while the pending list holds a row.
 | --- | --- |
 | `cells/` | stick diagrams, one per cell |
 | `block/` | the routed block: structural netlist, SDC, flow configuration and its Tcl hooks |
-| `cleat/` | template and rule loaders, stick parser, compiler (plan, packing, drawing, net check), LEF writer, characteriser, the SET filter's glitch search and pulse check, Liberty and Verilog writers, the block's platform and usage check, the deck driver, the `cleat` command |
-| `decks/` | the library deck, a KLayout Ruby DRC script that `cleat drc` runs in batch |
+| `cleat/` | template and rule loaders, stick parser, compiler (plan, packing, drawing, net check), LEF writer, characteriser, the SET filter's glitch search and pulse check, Liberty and Verilog writers, the block's platform and usage check, the deck drivers, the `cleat` command |
+| `decks/` | the library deck and the pairing deck, KLayout Ruby scripts that `cleat drc` and `cleat lvs` run in batch |
 | `char/` | each cell's output functions, drive and role, for the characteriser |
 | `benches/` | signoff's own benches (the clock cells' rise and fall balance), the SET filter's stage and heavy-load decks and the second simulation of its window |
 | `schematics/` | Hdl21 schematics and their netlister |
 | `tmpl/` | the dense template |
 | `lef/`, `netlists/`, `liberty/`, `verilog/` | committed views, each first line naming its generator |
 | `signoff/` | signoff configuration, locked limits and the pending list |
-| `doc/` | the template's budget, the stick language, the SET filter and its window, the library rules, the characterisation, the routed block and the design review table |
-| `tests/` | pytest cases, with their own inputs in `tests/cases/` (the deck's cases in `tests/cases/library/`) and planted faults in `tests/faults/` |
-| `scripts/` | the step timer of `make check`, `block_probe.sh`, which routes the block in a patched copy, `bench_deck.py`, the deck's benchmark, the filter's sizing study, `glitch_sweep.py`, which plots the filter's response against pulse width, and the OpenROAD probe of `protect_filter.tcl` |
+| `doc/` | the template's budget, the stick language, the SET filter and its window, the library rules, the pairing rules, the characterisation, the routed block and the design review table |
+| `tests/` | pytest cases, with their own inputs in `tests/cases/` (the decks' cases in `tests/cases/library/` and `tests/cases/pairing/`) and planted faults in `tests/faults/` |
+| `scripts/` | the step timer of `make check`, `block_probe.sh`, which routes the block in a patched copy, `bench_deck.py` and `bench_pairing.py`, the decks' benchmarks, the filter's sizing study, `glitch_sweep.py`, which plots the filter's response against pulse width, and the OpenROAD probe of `protect_filter.tcl` |
