@@ -1,6 +1,6 @@
 # decks/pairing.lvs on the cases of tests/cases/pairing (see its README)
 
-import shutil
+import os
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -67,7 +67,7 @@ def outcomes(tmp_path_factory):
         except decks.DeckError as error:
             return error
 
-    with ThreadPoolExecutor(max_workers=4) as pool:
+    with ThreadPoolExecutor(max_workers=min(4, len(os.sched_getaffinity(0)))) as pool:
         return dict(zip(BUILT, pool.map(judge, BUILT)))
 
 

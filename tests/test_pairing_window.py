@@ -1,5 +1,6 @@
 # pair.window's pulse test against the glitch search at ff, on the deck's own extraction
 
+import os
 import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -57,7 +58,7 @@ def outcomes(tmp_path_factory):
         decks.run("lvs", FILTER, TEMPLATE, run_dir=folder / "deck", schem=NETLISTS, sticks=None, limits=limits)
         return width, pulse_check.read_log(folder / "deck" / "runs" / "cleat_clkfilt_2" / "figures.txt")
 
-    with ThreadPoolExecutor(max_workers=4) as pool:
+    with ThreadPoolExecutor(max_workers=min(4, len(os.sched_getaffinity(0)))) as pool:
         results = dict(zip(jobs, pool.map(judge, jobs)))
     return results
 
