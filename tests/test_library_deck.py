@@ -353,8 +353,8 @@ def test_columns_follow_their_pitch(outcomes):
 
 
 def test_unknown_kind_fails(library, template):
-    with pytest.raises(decks.DeckError, match="lvs"):
-        decks.run("lvs", library / "lib.gds", template)
+    with pytest.raises(decks.DeckError, match="no deck for 'pex'"):
+        decks.run("pex", library / "lib.gds", template)
 
 
 # the report database
