@@ -7,7 +7,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import block as blocks, build as builder, char, decks, glitch, liberty, platform, pulse_check, verilog
+from . import block as blocks, build as builder, char, decks, glitch, liberty, pairing, platform, pulse_check, verilog
 from .template import load as load_template
 from .compiler import CompileError
 from .rules import KitError
@@ -215,9 +215,10 @@ def _lvs(args):
         print(f"cleat lvs: {cell} judged as a filter, A = {first}, B = {second}")
     print(f"cleat lvs: no keeper-held node, so not judged by the pairing rules: "
           f"{', '.join(findings.not_judged) or 'none'}")
-    print(f"cleat lvs: signoff's lvs {'passed' if passed else 'did not pass'}; "
-          f"decks/pairing.lvs left {len(findings)} findings on {len(findings.judged)} judged cells "
-          f"({folder / 'deck'})")
+    fired = [rule for rule in pairing.RULES if any(finding.rule == rule for finding in findings)]
+    verdict = f"found {', '.join(fired)} ({len(findings)} findings)" if findings else "left no finding"
+    print(f"cleat lvs: signoff's lvs {'passed' if passed else 'did not pass'}; decks/pairing.lvs {verdict} "
+          f"on {len(findings.judged)} judged cells ({folder / 'deck'})")
     return 0 if passed and not findings else 1
 
 

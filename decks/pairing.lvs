@@ -184,9 +184,10 @@ def extract(layout, cell, index)
 end
 
 
-# the circuit as plain records: devices and the nets they touch
-Device = Struct.new(:name, :type, :gate, :source, :drain, :w, :l, :as, :ad, :ps, :pd, :channel)
+load File.expand_path("pairing_structure.rb", File.dirname(__FILE__))
 
+
+# the circuit as plain records: devices and the nets they touch
 def records(l2n, circuit)
   devices = []
   circuit.each_device do |device|
@@ -208,139 +209,9 @@ def records(l2n, circuit)
 end
 
 
-# structure: what drives a net, and the keeper-held nodes
-class Structure
-  attr_reader :devices, :rails, :ports, :names
-
-  def initialize(devices, names, rails, ports)
-    @devices = devices
-    @names = names
-    @rails = rails
-    @ports = ports
-  end
-
-  def ends(device)
-    [device.source, device.drain]
-  end
-
-  def other_end(device, net)
-    device.source == net ? device.drain : device.source
-  end
-
-  def gates_on(net)
-    @devices.select { |device| device.gate == net }
-  end
-
-  def touching(net)
-    @devices.select { |device| ends(device).include?(net) }
-  end
-
-  # a diffusion node: no rail, port or gate, only source and drain ends
-  def inner?(net)
-    !@rails.value?(net) && !@ports.value?(net) && gates_on(net).empty?
-  end
-
-  # devices on a path from net to a rail through inner nodes only
-  def drivers(net)
-    found = []
-    walk = lambda do |node, used|
-      reached = false
-      touching(node).each do |device|
-        next if used.include?(device)
-        other = other_end(device, node)
-        if @rails.value?(other)
-          found |= used + [device]
-          reached = true
-        elsif inner?(other) && walk.call(other, used + [device])
-          found |= used + [device]
-          reached = true
-        end
-      end
-      reached
-    end
-    walk.call(net, [])
-    found
-  end
-
-  # devices behind net, level by level through their gates, stopping at ports and at stop
-  def cone(net, stop = nil)
-    devices = []
-    nets = [net]
-    seen = { net => true }
-    met = []
-    until nets.empty?
-      drivers(nets.shift).each do |device|
-        devices |= [device]
-        gate = device.gate
-        next if seen[gate]
-        seen[gate] = true
-        if gate == stop || @ports.value?(gate)
-          met |= [gate]
-        else
-          nets << gate
-        end
-      end
-    end
-    [devices, seen.keys - [net], met]
-  end
-
-  def rail_of(type)
-    @rails[type == :p ? "VDD" : "VSS"]
-  end
-
-  # two devices of one type in series from the rail to net: [rail-side, net-side]
-  def stacks(net, type)
-    found = []
-    touching(net).each do |upper|
-      next unless upper.type == type
-      middle = other_end(upper, net)
-      next unless inner?(middle)
-      touching(middle).each do |lower|
-        next if lower.equal?(upper) || lower.type != type
-        next unless other_end(lower, middle) == rail_of(type)
-        next unless touching(middle).size == 2
-        found << [lower, upper]
-      end
-    end
-    found
-  end
-
-  # an inverter from net into another net: that net, or nil
-  def inverted(net)
-    gates_on(net).each do |device|
-      out = (ends(device) - [rail_of(device.type)]).first
-      next unless ends(device).include?(rail_of(device.type)) && out
-      twin = gates_on(net).find do |other|
-        other.type != device.type && ends(other).include?(rail_of(other.type)) && ends(other).include?(out)
-      end
-      return out if twin
-    end
-    nil
-  end
-
-  # nets held by a keeper, with the stacks that drive them
-  def keeper_nodes
-    found = []
-    nets = @devices.flat_map { |device| ends(device) }.uniq - @rails.values
-    nets.each do |net|
-      pstacks = stacks(net, :p)
-      nstacks = stacks(net, :n)
-      next if pstacks.empty? || nstacks.empty?
-      fed = inverted(net)
-      next unless fed
-      keeper = touching(net).select do |device|
-        device.gate == fed && ends(device).include?(rail_of(device.type))
-      end
-      next if keeper.empty?
-      found << { node: net, pstacks: pstacks, nstacks: nstacks, keeper: keeper, fed: fed }
-    end
-    found
-  end
-end
-
-
 # wiring capacitance: each conductor's area and perimeter to substrate where nothing of a lower
-# layer shields it, area over a lower conductor to that net, and facing edges of one layer
+# layer shields it, area over a lower conductor to that net, and facing edges of one layer with
+# no third net between them
 def parasitics(l2n, circuit, region)
   shapes = {}
   circuit.each_net do |net|
@@ -373,11 +244,16 @@ def parasitics(l2n, circuit, region)
       ground[id] += rest.area * DBU * DBU * CAP[upper][:area]
     end
   end
+  whole = {}
+  CONDUCTORS.each { |layer| whole[layer] = ids.map { |id| shapes[id][layer] }.reduce(RBA::Region.new, :+) }
   ids.combination(2).each do |a, b|
     CONDUCTORS.each do |layer|
       near, far = shapes[a][layer], shapes[b][layer]
       next if near.is_empty? || far.is_empty?
+      third = whole[layer] - near - far
       near.separation_check(far, (HALO / DBU).round, false, RBA::Region::Projection).each do |pair|
+        # a third net's conductor in the gap shields the two edges from each other
+        next unless (RBA::Region.new(pair.polygon(0)) & third).is_empty?
         length = [pair.first.length, pair.second.length].min * DBU
         coupling[[a, b]] += CAP[layer][:side] / (pair.distance * DBU + CAP[layer][:offset]) * length
       end
@@ -556,7 +432,7 @@ library.each do |cell|
   end
   label = lambda { |id| schematic_name[id] || names[id] || "?" }
 
-  structure = Structure.new(devices, names, rails, ports.reject { |name, _| RAILS.include?(name) })
+  structure = Structure.new(devices, rails, ports.reject { |name, _| RAILS.include?(name) })
   nodes = structure.keeper_nodes
   if nodes.empty?
     judged_lines << "not-judged #{cell.name}"
@@ -571,81 +447,70 @@ library.each do |cell|
   outputs = structure.ports.values.select { |id| !structure.touching(id).empty? }
 
   nodes.each do |node|
-    c_element = (node[:pstacks] + node[:nstacks]).flatten
-    c_marks = c_element.map(&:channel).reduce(:+).each.to_a
-    pgates = node[:pstacks].first.map(&:gate).uniq.sort
-    ngates = node[:nstacks].first.map(&:gate).uniq.sort
-    first = nil
-    second = nil
-    stage = []
-
-    if pgates != ngates
-      report.call("pair.distinct", c_marks, 0, 1,
-                  "the stacks into #{label.call(node[:node])} have inputs #{pgates.map(&label).join(', ')} and " \
-                  "#{ngates.map(&label).join(', ')}, not one pair", "C-elements")
-    elsif pgates.size == 1
-      first = pgates.first
-      report.call("pair.distinct", c_marks, 1, 2,
-                  "both C-element inputs into #{label.call(node[:node])} are net #{label.call(first)}", "nets")
-    else
-      u, v = pgates
-      _, behind_u, = structure.cone(u)
-      _, behind_v, = structure.cone(v)
-      if behind_u.include?(v) && behind_v.include?(u)
+    c_marks = (node[:pstack] + node[:nstack]).map(&:channel).reduce(:+).each.to_a
+    pgates = node[:pgates]
+    ngates = node[:ngates]
+    pair = structure.pair_of(node, inputs)
+    first = pair[:first]
+    second = pair[:second]
+    driver = pair[:driver]
+    stage = pair[:stage]
+    marks_of = lambda { |group| group.empty? ? [] : group.map(&:channel).reduce(:+).each.to_a }
+    pair[:problems].each do |kind, *nets|
+      case kind
+      when :stacks_differ
         report.call("pair.distinct", c_marks, 0, 1,
-                    "the C-element inputs #{label.call(u)} and #{label.call(v)} each feed the other", "stages")
-      elsif behind_u.include?(v) || behind_v.include?(u)
-        first, second = behind_v.include?(u) ? [u, v] : [v, u]
+                    "the stacks into #{label.call(node[:node])} have inputs #{pgates.map(&label).join(', ')} and " \
+                    "#{ngates.map(&label).join(', ')}, not one pair", "C-elements")
+      when :tied
+        report.call("pair.distinct", c_marks, 1, 2,
+                    "both C-element inputs into #{label.call(node[:node])} are net #{label.call(nets[0])}", "nets")
+      when :loop
+        report.call("pair.distinct", c_marks, 0, 1,
+                    "the C-element inputs #{label.call(nets[0])} and #{label.call(nets[1])} each feed the other",
+                    "stages")
+      when :no_stage
+        report.call("pair.distinct", c_marks, 0, 1,
+                    "neither C-element input (#{label.call(nets[0])}, #{label.call(nets[1])}) is reached through " \
+                    "the other, so no delay stage lies between them", "stages")
+      when :undriven
+        report.call("pair.distinct", c_marks, 0, 1, "no device of its own drives #{label.call(nets[0])}", "drivers")
+      when :around
+        report.call("pair.distinct", marks_of.call(stage), nets[0].size, 0,
+                    "#{label.call(second)} is reached from #{nets[0].map(&label).join(', ')} around the delay stage",
+                    "ports")
+      when :unreached
+        report.call("pair.distinct", c_marks, 0, 1,
+                    "#{label.call(nets[0])} is not reached from #{label.call(nets[1])}", "paths")
       else
-        report.call("pair.distinct", c_marks, 0, 1,
-                    "neither C-element input (#{label.call(u)}, #{label.call(v)}) is reached through the other, " \
-                    "so no delay stage lies between them", "stages")
+        raise "pairing.lvs: unknown structure problem #{kind}"
       end
     end
 
     if first && second
-      driver = structure.drivers(first)
-      stage, _, met = structure.cone(second, first)
-      around = met - [first]
-      if driver.empty?
-        report.call("pair.distinct", c_marks, 0, 1, "no device of its own drives #{label.call(first)}", "drivers")
-      end
-      if structure.drivers(second).empty?
-        report.call("pair.distinct", c_marks, 0, 1,
-                    "no device of its own drives #{label.call(second)}", "drivers")
-      end
-      unless around.empty?
-        report.call("pair.distinct", stage.map(&:channel).reduce(:+).each.to_a, around.size, 0,
-                    "#{label.call(second)} is reached from #{around.map(&label).join(', ')} around the delay stage",
-                    "ports")
-      end
-      _, behind_first, = structure.cone(first)
-      if inputs.size == 1 && !behind_first.include?(inputs.first)
-        report.call("pair.distinct", c_marks, 0, 1,
-                    "#{label.call(first)} is not reached from #{label.call(inputs.first)}", "paths")
-      end
-
-      # pair.apart, diffusion by diffusion
-      activ = region[:activ].merged
-      holding = lambda do |group|
-        marks = group.map(&:channel).reduce(:+)
-        activ.interacting(marks)
-      end
-      near = holding.call(driver)
-      far = holding.call(stage)
-      shared = near & far
-      if !shared.is_empty?
-        report.call("pair.apart", shared.each.to_a, 0, SPACING,
-                    "a diffusion holds both a driver of #{label.call(first)} and the delay stage", "um")
-      else
-        pairs = near.separation_check(far, (SPACING / DBU).round, false, RBA::Region::Euclidian)
-        unless pairs.is_empty?
-          closest = pairs.each.min_by(&:distance)
-          # the gap between the two facing edges
-          where = [closest.polygon(0)]
-          report.call("pair.apart", where, (closest.distance * DBU).round(4), SPACING,
-                      "a diffusion of #{label.call(first)}'s driver is #{(closest.distance * DBU).round(4)} um " \
-                      "from the delay stage", "um")
+      # pair.apart, diffusion by diffusion; with no driver or no stage pair.distinct has fired
+      unless driver.empty? || stage.empty?
+        activ = region[:activ].merged
+        holding = lambda do |group|
+          marks = group.map(&:channel).reduce(:+)
+          activ.interacting(marks)
+        end
+        near = holding.call(driver)
+        far = holding.call(stage)
+        shared = near & far
+        if !shared.is_empty?
+          report.call("pair.apart", shared.each.to_a, 0, SPACING,
+                      "a diffusion holds both a driver of #{label.call(first)} and the delay stage", "um")
+        else
+          pairs = near.separation_check(far, (SPACING / DBU).round, false, RBA::Region::Euclidian)
+          unless pairs.is_empty?
+            closest = pairs.each.min_by(&:distance)
+            # the gap between the two facing edges
+            where = [closest.polygon(0)]
+            report.call("pair.apart", where, (closest.distance * DBU).round(4), SPACING,
+                        "a diffusion of #{label.call(first)}'s driver is #{(closest.distance * DBU).round(4)} um " \
+                        "from the delay stage", "um")
+          end
         end
       end
     end

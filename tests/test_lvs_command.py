@@ -182,7 +182,10 @@ def test_exit_status(tmp_path, library, schem, bench, monkeypatch, capsys, statu
     assert ("pair.window" in out) == bool(findings)
     last = out.strip().splitlines()[-1]
     assert last.startswith(f"cleat lvs: signoff's lvs {'passed' if status == 'pass' else 'did not pass'};")
-    assert f"left {len(findings)} findings on 1 judged cells" in last
+    if findings:
+        assert f"decks/pairing.lvs found pair.window ({len(findings)} findings) on 1 judged cells" in last
+    else:
+        assert "decks/pairing.lvs left no finding on 1 judged cells" in last
 
 
 def test_deck_gets_the_options(tmp_path, library, schem, bench, monkeypatch):
@@ -221,5 +224,5 @@ def test_built_filter_end_to_end(tmp_path, monkeypatch, capsys):
     out = capsys.readouterr().out
     assert f"cleat lvs: {FILTER} judged as a filter, A = A, B = B" in out
     assert "not judged by the pairing rules: cleat_tap" in out
-    assert "cleat lvs: signoff's lvs passed; decks/pairing.lvs left 0 findings on 1 judged cells" in out
+    assert "cleat lvs: signoff's lvs passed; decks/pairing.lvs left no finding on 1 judged cells" in out
     assert status == 0

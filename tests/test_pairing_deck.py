@@ -31,6 +31,8 @@ BUILT = {
     "pair_no_celement": (PAIRING / "pair_no_celement", "clkfilt_no_celement", "same", None),
     "mirrored": (CELLS, FILTER, CELLS, None),
     "declared_other": (CELLS, FILTER, PAIRING / "declared_other", None),
+    "keeper_series_tied": (PAIRING / "keeper_series_tied", "clkfilt_tiedk", "same", None),
+    "no_buffer": (PAIRING / "no_buffer", "clkfilt_nobuf", "same", None),
 }
 
 
@@ -134,6 +136,21 @@ def test_tied_inputs_without_a_stick(outcomes):
     assert fired(report) == ["pair.distinct", "pair.window"]
     [note] = notes(report, "pair.distinct")
     assert "both C-element inputs into Y are net A" in note
+
+
+def test_tied_inputs_with_a_series_keeper(outcomes):
+    report = outcomes["keeper_series_tied"]
+    assert fired(report) == ["pair.distinct", "pair.window"]
+    assert any("both C-element inputs into Y are net A" in note for note in notes(report, "pair.distinct"))
+    assert report.judged == [("clkfilt_tiedk", "A", "-")]
+
+
+def test_input_on_the_c_element_without_a_buffer(outcomes):
+    report = outcomes["no_buffer"]
+    assert fired(report) == ["pair.distinct", "pair.window"]
+    assert notes(report, "pair.distinct") == ["clkfilt_nobuf: no device of its own drives CLK (0.0 drivers, limit 1.0 drivers)"]
+    [window] = notes(report, "pair.window")
+    assert "0 inputs and 1 outputs among the ports" in window
 
 
 def test_declared_pair_without_a_c_element(outcomes):

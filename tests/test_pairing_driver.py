@@ -91,6 +91,7 @@ def kit_copy(tmp_path, edit):
     source = Path(PDK_ROOT) / "ihp-sg13g2" / pairing.MAGIC_TECH
     target = tmp_path / "ihp-sg13g2" / pairing.MAGIC_TECH
     target.parent.mkdir(parents=True)
+    assert "\nvariants ()\n" in source.read_text()
     target.write_text(edit(source.read_text()))
     return tmp_path
 
@@ -113,10 +114,17 @@ def test_capacitance_garbled(tmp_path):
 
 
 def test_only_the_nominal_section_counts(tmp_path):
-    # the first metal1 area value of another style is not the nominal one
-    root = kit_copy(tmp_path, lambda text: text.replace("allm1 metal1 35.015", "allm1 metal1 99.0", 1))
+    # a value of another style ahead of the nominal section is not taken
+    def other_first(text):
+        return text.replace("\nvariants ()\n", "\nvariants (hrhc)\n defaultareacap     allm1 metal1 99.0\n"
+                                                "variants ()\n", 1)
+    root = kit_copy(tmp_path / "other_first", other_first)
+    assert "99.0" in (root / "ihp-sg13g2" / pairing.MAGIC_TECH).read_text()
+    assert pairing.capacitances(root)["cap_metal1_area"] == 35.015
+
+    # and the nominal value itself is
+    root = kit_copy(tmp_path / "nominal", lambda text: text.replace("allm1 metal1 35.015", "allm1 metal1 99.0", 1))
     assert pairing.capacitances(root)["cap_metal1_area"] == 99.0
-    assert pairing.capacitances(PDK_ROOT)["cap_metal1_area"] == 35.015
 
 
 # the list of judged cells

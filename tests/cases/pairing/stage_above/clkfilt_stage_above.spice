@@ -1,4 +1,4 @@
-* clkfilt_stage_above: cleat_clkfilt_2 with d2 at l = 0.99 um
+* clkfilt_stage_above: cleat_clkfilt_2 with d2 at l = 1.03 um
 
 .SUBCKT clkfilt_stage_above
 + CLK X VDD VSS
@@ -37,12 +37,12 @@ xpmos_d1
 xnmos_d2
 + B d1 VSS VSS
 + sg13_lv_nmos
-+ w='0.4u' l='0.99u' ng='1' m='1'
++ w='0.4u' l='1.03u' ng='1' m='1'
 
 xpmos_d2
 + B d1 VDD VDD
 + sg13_lv_pmos
-+ w='1.04u' l='0.99u' ng='1' m='1'
++ w='1.04u' l='1.03u' ng='1' m='1'
 
 xnmos_b
 + nstack B VSS VSS
