@@ -81,15 +81,23 @@ borrows the schematic's names (A, B, d1) for its messages. Where the comparer
 cannot match a net, the deck's own name (``$7``) is printed.
 
 A cell is judged when it holds a keeper-held node: a net Y driven by two PMOS
-in series from VDD and two NMOS in series from VSS, with a device from Y to a
-rail whose gate is a net that an inverter drives from Y. In our filter Y is the
-C-element's output, the inverter is the output stage and the keeper's gate is
-X. The stacks' gate nets are the C-element's inputs. B is the one whose
+in series from VDD and two NMOS in series from VSS, and held by a keeper, a
+path from Y to a rail through a device whose gate is driven by an inverter from
+Y. In our filter Y is the C-element's output, the inverter is the output stage
+and the keeper is the pair of long devices gated by X. A keeper of two devices
+in series, or one gated by an inverter of its own, is found the same way.
+Fingers of one device (the same gate and the same two ends) count as one
+device. The stacks' gate nets are the C-element's inputs. B is the one whose
 fan-in, traced back through drivers and their gates to the ports, reaches the
 other, which is A. The devices between A and B are the delay stage. A cell
 whose four stack gates are one net is still judged, and fails
-``pair.distinct``. A cell with no keeper-held node is listed as not judged, and
-where its stick declares a pair that is a ``pair.distinct`` finding too.
+``pair.distinct``, and so is one where a stack's inputs are among the other
+stack's (one side tied). A node whose stacks have different inputs, such as a
+latch's clocked inverter, is not a C-element. A cell with no keeper-held node
+is listed as not judged, and where its stick declares a pair that is a
+``pair.distinct`` finding too. The recognition is in
+``decks/pairing_structure.rb``, and tests/test_pairing_structure.py runs it on
+SPICE netlists of filters drawn other ways.
 
 The extraction
 --------------
@@ -104,24 +112,25 @@ the unit values of the kit's Magic extraction rules (the nominal style):
 * area over a lower conductor of another net (Metal1 over poly or diffusion,
   Metal2 over Metal1, poly or diffusion) as a capacitor between the two nets;
 * facing edges of one layer within the rules' side halo (8 um) as a capacitor
-  between the two nets, at the unit value over the separation plus offset.
+  between the two nets, at the unit value over the separation plus offset,
+  unless a conductor of a third net lies in the gap.
 
-There is no resistance, no shielding of one net's edges by a third net and no
-fringe from an edge to the layer below. On the drawn filter this gives every
-net more capacitance than Magic's extraction. The table sums each net's
-capacitors in build/extracted/cleat_clkfilt_2.spice (``signoff extract``) and
-in the deck's ``runs/cleat_clkfilt_2/cell.sp``, both at 3e49174:
+There is no resistance and no fringe from an edge to the layer below. On the
+drawn filter each net ends up with 0 to 17% more capacitance than in Magic's
+extraction. The table sums each net's capacitors in
+build/extracted/cleat_clkfilt_2.spice (``signoff extract``) and in the deck's
+``runs/cleat_clkfilt_2/cell.sp``, both at b91dff6:
 
 =====  ==========  =========  =====
 net    Magic (fF)  deck (fF)  ratio
 =====  ==========  =========  =====
-CLK    0.438       0.545      1.24
-Ab     0.849       1.155      1.36
-A      2.146       2.419      1.13
-d1     1.463       1.577      1.08
-B      0.784       1.052      1.34
-Y      1.254       1.563      1.25
-X      1.447       1.802      1.25
+CLK    0.438       0.499      1.14
+Ab     0.849       0.991      1.17
+A      2.146       2.170      1.01
+d1     1.463       1.463      1.00
+B      0.784       0.900      1.15
+Y      1.254       1.331      1.06
+X      1.447       1.533      1.06
 =====  ==========  =========  =====
 
 The test bench puts four copies of the cell in one ngspice run (one thread, in
@@ -144,31 +153,34 @@ swallowed up to 566.7 ps and passed in full from 626.7 ps, low pulses
 swallowed up to 653.1 ps and passed in full from 691.0 ps.
 tests/test_pairing_window.py runs the deck with the window set to 5% under each
 polarity's longest swallowed pulse and 5% over its full-swing width. The
-figures below are from that bench at 3e49174.
+figures below are from that bench at b91dff6.
 
 ==========================  ==========  ======================  ==========
 pulse                       width (ps)  X off its rail          must
 ==========================  ==========  ======================  ==========
-high, 0.95 x 566.7          538.4       3.3% of VDD             under 10%
+high, 0.95 x 566.7          538.4       4.5% of VDD             under 10%
 low, 0.95 x 653.1           620.4       1.6%                    under 10%
 high, 1.05 x 626.7          658.0       101.5%                  over 90%
 low, 1.05 x 691.0           725.6       100.8%                  over 90%
 ==========================  ==========  ======================  ==========
 
 With the polarities' figures exchanged, the high pulse of 620.4 ps moves X by
-22.3% and the low one of 658.0 ps by only 5.8%, so two of the four verdicts
+30.4% and the low one of 658.0 ps by only 10.1%, so two of the four verdicts
 fail, and a swapped polarity would show. An extraction off by a factor of two
 in capacitance would move both windows by far more than 5%.
 
-The cases ``stage_above`` and ``stage_below`` (d2 at 0.99 and 0.98 um) show the
+The cases ``stage_above`` and ``stage_below`` (d2 at 1.03 and 1.01 um) show the
 other side of the comparison. On the deck's extraction a 500 ps high pulse
-moves X by 9.41% and 10.33%. On Magic's extraction, with the same bench, it
-moves X by 13.23% and 14.51%, and the boundary lies between 1.03 and 1.02 um.
-The deck is therefore the milder judge of a stage within about four 10 nm
-steps of the boundary, a window some 2% short of the stated one on Magic's
-netlist. For the library that is covered by signoff's own ``filter_window``
-row, which judges Magic's extraction at every corner. For a user's GDS the
-deck is the only judge, and such a stage passes.
+moves X by 8.74% and 10.53%, and on Magic's extraction, with the same bench, by
+9.14% and 10.99%. The deck puts the boundary between 1.01 and 1.02 um and
+Magic between 1.02 and 1.03 um, so at 1.02 um the deck passes a stage that
+moves X 10.02% on Magic's netlist. That case is ``stage_between``, kept as a
+listed miss (``miss:pairing_stage_between``). For the library, signoff's own
+``filter_window`` row judges Magic's extraction at every corner. For a user's
+GDS the deck is the only judge, and it is milder by that one step. Before the
+review, when facing edges were coupled through a third net, the deck's nets
+carried 8 to 36% more than Magic's and the boundaries lay four steps apart
+(P4 in doc/design_review.rst).
 
 A worked finding
 ----------------
@@ -255,7 +267,9 @@ What it does not check
 ----------------------
 
 The deck knows one form of filter, the C-element with a keeper fed back
-through an inverter. It reads Metal1 labels for the ports and needs VDD and VSS
+through an inverter. A C-element with no keeper is not judged, because a
+latch's clocked inverters look much the same to a deck that reads only the
+circuit. It reads Metal1 labels for the ports and needs VDD and VSS
 among them. It connects no layer above Metal2, and it does not judge the
 filter's window at ss or tt, which signoff's ``filter_window`` row does on the
 library.

@@ -33,6 +33,7 @@ BUILT = {
     "declared_other": (CELLS, FILTER, PAIRING / "declared_other", None),
     "keeper_series_tied": (PAIRING / "keeper_series_tied", "clkfilt_tiedk", "same", None),
     "no_buffer": (PAIRING / "no_buffer", "clkfilt_nobuf", "same", None),
+    "stage_between": (PAIRING / "stage_between", "clkfilt_stage_between", "same", None),
 }
 
 
@@ -105,6 +106,12 @@ def test_stage_below_the_window(outcomes):
     [finding] = report
     # just past the band: the case is one 10 nm step of d2 from stage_above
     assert 0.1 < finding.value < 0.12 and finding.limit == 0.1
+
+
+@pytest.mark.xfail(strict=True, reason="miss:pairing_stage_between: on Magic's extraction the 1.02 um stage "
+                   "moves X 10.02% of VDD; on the deck's own, 9.59%, which passes")
+def test_stage_below_the_window_on_signoffs_extraction(outcomes):
+    assert fired(outcomes["stage_between"]) == ["pair.window"]
 
 
 def test_odd_stage(outcomes):
