@@ -267,9 +267,9 @@ What it does not check
 ----------------------
 
 The deck knows one form of filter, the C-element with a keeper fed back
-through an inverter. A C-element with no keeper is not judged, because a
-latch's clocked inverters look much the same to a deck that reads only the
-circuit. It reads Metal1 labels for the ports and needs VDD and VSS
+through an inverter. A C-element with no keeper is not judged, since the
+keeper-held node is what marks a filter, and such a cell is only listed among
+those not judged. It reads Metal1 labels for the ports and needs VDD and VSS
 among them. It connects no layer above Metal2, and it does not judge the
 filter's window at ss or tt, which signoff's ``filter_window`` row does on the
 library.
