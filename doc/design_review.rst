@@ -1227,3 +1227,100 @@ the fixes.
      - costly
      - Fixed. The test moves ``BLOCK_WORK`` into its own temporary folder.
      - ``tests/test_platform.py::test_make_block_passes_flow_home``.
+
+Review of the pairing deck
+--------------------------
+
+A helper that had no part in the pairing deck, ``cleat lvs``, the three
+faults and the cases reviewed the commits 08a3c54 to 9ba5e10 in a clone of its
+own. It applied each fault in its own clone, ran the deck on sticks and GDS
+edits of its own, and fed SPICE netlists of filters drawn other ways to the
+deck's recognition. Each row says whether it was shown by a run or found by
+reading. The helper did not review the fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 9 28 30
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - P1
+     - A filter with tied inputs whose keeper is two series devices a side
+       passed ``cleat lvs`` with exit 0, listed as holding no keeper-held
+       node, although signoff's lvs passed it. The recognition also missed
+       fingered C-elements (the stack's middle node touches four devices)
+       and a keeper gated by its own inverter when that inverter came after
+       the output stage in the netlist. Shown by a run and by SPICE netlists
+       fed to the recognition.
+     - wrong result
+     - Fixed. Fingers with one gate and the same ends are one device, every
+       inverter driven from the node counts, the keeper is any path to a rail
+       through a device gated by such an inverter, and a stack whose inputs
+       are among the other stack's is a C-element too. The recognition is in
+       ``decks/pairing_structure.rb``. A C-element with no keeper is still not
+       judged, because the plan marks a filter by its keeper-held node.
+     - ``tests/test_pairing_structure.py`` (fingered_tied, keeper_series,
+       keeper_series_tied, keeper_inverter_before and _after, one_side_tied,
+       latch); ``tests/test_pairing_deck.py::test_tied_inputs_with_a_series_keeper``
+       on the helper's GDS case.
+   * - P2
+     - With CLK straight on the C-element and the stage (no buffer), the deck
+       stopped in ``pair.apart`` on an empty driver instead of reporting.
+       Shown by a run.
+     - minor
+     - Fixed. ``pair.apart`` is left out where there is no driver or no
+       stage, which ``pair.distinct`` has already reported.
+     - ``tests/test_pairing_deck.py::test_input_on_the_c_element_without_a_buffer``.
+   * - P3
+     - No test reached B found around the stage, an input without a driver,
+       inputs that feed each other, A not reached from the input, or the
+       port count of the pulse test. Found by reading and shown on SPICE
+       netlists.
+     - costly
+     - Fixed with cases for each branch.
+     - ``tests/test_pairing_structure.py`` (bypass, no_buffer, loop,
+       unreached, separate_paths); the no_buffer GDS case gives the port
+       count.
+   * - P4
+     - The deck was milder than signoff's extraction: d2 at 0.99 um passed
+       the deck (9.41%) and moved X 13.1% of VDD on Magic's netlist, because
+       facing edges were coupled through a third net. Shown by running the
+       deck's bench on both netlists.
+     - wrong result
+     - Partly fixed. A conductor of a third net in the gap now shields two
+       facing edges, each net carries 0 to 17% more than Magic's instead of 8
+       to 36%, and the boundaries are one 10 nm step apart (1.01/1.02 um on
+       the deck, 1.02/1.03 um on Magic). The stage cases were moved to 1.03
+       and 1.01 um, where both extractions agree. At 1.02 um the deck still
+       passes a stage that moves X 10.02% on Magic's netlist. No margin was
+       added to the stated window.
+     - ``tests/test_pairing_deck.py``: stage_above and stage_below;
+       ``test_stage_below_the_window_on_signoffs_extraction`` is an xfail on
+       the 1.02 um case, listed as ``miss:pairing_stage_between``.
+   * - P5
+     - ``test_only_the_nominal_section_counts`` passed with the filter on the
+       nominal section removed, since that section comes first in the file.
+       Shown by a run.
+     - minor
+     - Fixed. The test puts another style's value ahead of the nominal
+       section, and fails with the filter removed (run).
+     - ``tests/test_pairing_driver.py::test_only_the_nominal_section_counts``.
+   * - P6
+     - A fault's ``says`` matched the rule's name even where the planted copy
+       had failed signoff's lvs. Found by reading.
+     - minor
+     - Fixed. ``cleat lvs`` ends with "signoff's lvs passed; decks/pairing.lvs
+       found RULES", and each fault's ``says`` is that text with its rule.
+     - The faults check of ``signoff run signoff/cleat.toml``;
+       ``tests/test_lvs_command.py::test_exit_status``.
+   * - P7
+     - A filter with B fed from CLK through a buffer and a stage of its own,
+       not through A, fails with "no delay stage lies between them". Shown on
+       a SPICE netlist.
+     - minor
+     - None. The plan asks for B behind A through a delay stage and fails
+       every other arrangement, and the message says what was found.
+     - ``tests/test_pairing_structure.py`` (separate_paths).
