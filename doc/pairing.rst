@@ -218,9 +218,10 @@ Faults
 Each fault is a ``[[fault]]`` of signoff/cleat.toml: a patch to a copy of the
 project, ``make lvs-fault-gds`` to build the filter, the tap and their
 netlists, and ``make lvs-fault``, which runs ``cleat lvs`` on them and must
-print the rule. Where the circuit changes, the patch changes the stick and the
+print signoff's verdict and the rule ("signoff's lvs passed; decks/pairing.lvs
+found RULE"). Where the circuit changes, the patch changes the stick and the
 schematic together. The table is from ``signoff run signoff/cleat.toml --only
-faults`` at 623d8f8 (8 of 8 faults caught, 191 s on 8 cores), each row from
+faults`` at 697fa71 (8 of 8 faults caught, 193 s on 8 cores), each row from
 the same run of ``cleat lvs``.
 
 ======================  ==========================================  ===============  =================================
@@ -231,7 +232,7 @@ fault                   change                                      signoff's lv
                         stage stays and drives only B's strap                        not the pair found;
                                                                                      ``pair.window``: 102.4% of VDD
 ``filter_delay_cut``    d1 from 0.35 to 0.13 um and d2 from 1.20    pass, 4 of 4     ``pair.window``: a 500 ps pulse
-                        to 0.40 um (the glitch search gives a                        moves X 102.2% of VDD
+                        to 0.40 um (the glitch search gives a                        moves X 102.3% of VDD
                         202 ps window at ff)
 ``pair_side_by_side``   placement: d1 and d2 drawn right of the     pass, 4 of 4     ``pair.apart``: 0.21 um
                         input buffer; the packer's pair rule
@@ -256,12 +257,12 @@ Cost
 ----
 
 ``make bench-pairing`` times the deck against signoff's lvs on the filter and
-the tap. At f637e7c, with other jobs on the machine, the deck took 7.5 to
-10.2 s, of which 3.1 to 5.3 s in ngspice and 4.3 to 4.8 s before the deck's
-own timer starts (KLayout took 4.8 s to start and end an empty ``.lvs``
-script), and signoff's lvs took 1.0 s (2.1 to 2.6 s with its start).
-The deck is the slower of the two because it simulates, and a cell that is not
-judged costs only its extraction.
+the tap. At 697fa71, on a machine with nothing else running, the deck took
+9.6 to 11.3 s in three runs, of which 5.3 to 6.0 s in ngspice and about 4 s
+before the deck's own timer starts (KLayout took 4.8 s to start and end an
+empty ``.lvs`` script), and signoff's lvs took 0.8 to 1.0 s (1.7 to 2.3 s with
+its start). The deck is the slower of the two because it simulates, and a cell
+that is not judged costs only its extraction.
 
 What it does not check
 ----------------------
