@@ -254,7 +254,7 @@ and keeps only the pending row of ``cleat lvs``.
        and 1.995 um fails with value 1.995, the stage on either side
        (``test_clean_cases_pass``, ``test_stage_inside_the_spacing``). The
        ``pair_side_by_side`` fault, with d1 0.21 um from the buffer, fails
-       ``pair.apart`` (faults check at 623d8f8).
+       ``pair.apart`` (faults check at 697fa71).
    * - S4
      - Taking the window as the longest swallowed pulse over both polarities
        hides the weaker one. A 490 ps high glitch can reach X while the window
@@ -538,7 +538,7 @@ pending rows.
        (``tests/test_pairing_deck.py::test_clean_cases_pass``), the tied
        case fails ``pair.distinct`` (``test_inputs_tied_through_metal2``),
        and the ``filter_inputs_tied`` fault, tied on a Metal2 jumper, passes
-       signoff's lvs and fails ``pair.distinct`` (faults check at 623d8f8,
+       signoff's lvs and fails ``pair.distinct`` (faults check at 697fa71,
        doc/pairing.rst).
    * - A3
      - At ff the low glitches were swallowed up to 500 ps and the high ones up
@@ -1098,7 +1098,7 @@ bench, and G1, G2 and G4 to the pairing deck.
      - ``tests/test_pairing_deck.py``: the drawn filter passes, d2 at 0.99 um
        passes and at 0.98 um fails (``test_stage_below_the_window``);
        the ``filter_delay_cut`` fault fails ``pair.window`` with signoff's lvs
-       passing (faults check at 623d8f8); ``tests/test_pairing_window.py``
+       passing (faults check at 697fa71); ``tests/test_pairing_window.py``
        puts the pulse test within 5% of the glitch search at ff.
    * - G2
      - A stage of three inverters gave 598 ps from A to B and passed every
