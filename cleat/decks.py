@@ -132,12 +132,7 @@ def run(kind, gds, template="tmpl/dense.toml", run_dir=None, klayout="klayout", 
         raise DeckError(f"{gds}: no such layout")
     _, library = cells_of(gds)
 
-    if run_dir is None:
-        root = Path("build/decks")
-        root.mkdir(parents=True, exist_ok=True)
-        run_dir = Path(tempfile.mkdtemp(prefix=f"{kind}-{gds.stem}-", dir=root))
-    run_dir = Path(run_dir)
-    run_dir.mkdir(parents=True, exist_ok=True)
+    run_dir = run_folder(run_dir, kind, gds)
     report = run_dir / "library.lyrdb"
     log = run_dir / "library.log"
     if report.exists():
@@ -154,6 +149,17 @@ def run(kind, gds, template="tmpl/dense.toml", run_dir=None, klayout="klayout", 
         raise DeckError(f"decks/library.drc stopped with exit {done.returncode} on {gds}; "
                         f"see {log}\n{tail}")
     return read_report(report, LIBRARY_RULES, [cell.name for cell in library])
+
+
+def run_folder(run_dir, kind, gds):
+    """The deck's run folder, made; without one, a new folder under build/decks."""
+    if run_dir is None:
+        root = Path("build/decks")
+        root.mkdir(parents=True, exist_ok=True)
+        run_dir = tempfile.mkdtemp(prefix=f"{kind}-{Path(gds).stem}-", dir=root)
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    return run_dir
 
 
 def read_report(path, known, cells=None):

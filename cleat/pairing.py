@@ -4,7 +4,6 @@ import os
 import re
 import shutil
 import subprocess
-import tempfile
 import tomllib
 from pathlib import Path
 
@@ -208,12 +207,7 @@ def run(gds, template="tmpl/dense.toml", schem=None, sticks="cells", limits="sig
         raise decks.DeckError(f"no netlist in {schem} for {', '.join(missing)}")
     arguments = deck_arguments(template, schem, limits, declared_pairs(cells, sticks), ngspice, pdk_root)
 
-    if run_dir is None:
-        root = Path("build/decks")
-        root.mkdir(parents=True, exist_ok=True)
-        run_dir = Path(tempfile.mkdtemp(prefix=f"lvs-{gds.stem}-", dir=root))
-    run_dir = Path(run_dir)
-    run_dir.mkdir(parents=True, exist_ok=True)
+    run_dir = decks.run_folder(run_dir, "lvs", gds)
     report = run_dir / "pairing.lyrdb"
     judged_path = run_dir / "judged.txt"
     log = run_dir / "pairing.log"

@@ -1232,8 +1232,8 @@ Review of the pairing deck
 --------------------------
 
 A helper that had no part in the pairing deck, ``cleat lvs``, the three
-faults and the cases reviewed the commits 08a3c54 to 9ba5e10 in a clone of its
-own. It applied each fault in its own clone, ran the deck on sticks and GDS
+faults and the cases reviewed the commits 08a3c54 to f637e7c in a clone of its
+own, and ran its findings again on 9ba5e10. It applied each fault in its own clone, ran the deck on sticks and GDS
 edits of its own, and fed SPICE netlists of filters drawn other ways to the
 deck's recognition. Each row says whether it was shown by a run or found by
 reading. The helper did not review the fixes.

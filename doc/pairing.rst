@@ -188,8 +188,8 @@ A worked finding
 The ``pair_side_by_side`` fault redraws the filter with d1 and d2 right of the
 input buffer. Applied to a copy of the project::
 
-   git worktree add /tmp/side HEAD
-   cd /tmp/side
+   git worktree add ../cleat-side HEAD
+   cd ../cleat-side
    patch -p1 < tests/faults/pair_side_by_side.patch
    make lvs-fault FAULT=pair_side_by_side
 

@@ -14,7 +14,7 @@ from conftest import CASES, ROOT, TEMPLATE, require
 LIMITS = ROOT / "signoff" / "cleat.limits.toml"
 FILTER = ROOT / "build" / "gds" / "cleat_clkfilt_2.gds"
 NETLISTS = ROOT / "build" / "netlists"
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+PDK_ROOT = os.environ["PDK_ROOT"]
 
 
 def limits(tmp_path, old, new, count=1):
