@@ -27,6 +27,7 @@ LAYERS = {"allpoly active": "poly", "allm1 metal1": "metal1", "allm2 metal2": "m
           "alldifflvnonfet active": "diff"}
 OVERLAPS = (("metal1", "poly"), ("metal1", "diff"), ("metal2", "metal1"), ("metal2", "poly"), ("metal2", "diff"))
 
+
 class Report(list):
     """Findings, with the cells that the deck judged and those it did not."""
 
