@@ -602,5 +602,6 @@ end
 
 rdb.save(REPORT)
 File.write(JUDGED, judged_lines.join("\n") + "\n")
+judged_lines.each { |line| puts "pairing.lvs: #{line}" }
 puts "pairing.lvs: #{checked} cells, #{found} findings, #{(Time.now - started).round(3)} s after loading, " \
      "#{simulated.round(3)} s of it in ngspice"
