@@ -112,11 +112,7 @@ bench-deck: $(VENV)/.installed
 
 # the pairing deck's time against signoff's lvs, on the filter and the tap
 bench-pairing: $(VENV)/.installed
-	mkdir -p build/bench-pairing
-	$(VENV)/bin/python -c "import klayout.db as db; layout = db.Layout(); \
-		[layout.read(f'build/gds/{cell}.gds') for cell in ('cleat_clkfilt_2', 'cleat_tap')]; \
-		layout.write('build/bench-pairing/filter_tap.gds')"
-	$(VENV)/bin/python scripts/bench_pairing.py build/bench-pairing/filter_tap.gds
+	$(VENV)/bin/python scripts/bench_pairing.py build/gds/cleat_clkfilt_2.gds build/gds/cleat_tap.gds
 
 # refresh the committed views from a fresh build
 views: cells netlists extracted liberty verilog

@@ -203,7 +203,7 @@ def run(gds, template="tmpl/dense.toml", schem=None, sticks="cells", limits="sig
     _, library = decks.cells_of(gds)
     cells = [cell.name for cell in library]
     schem = Path(schem)
-    missing = [cell for cell in cells if not (schem / f"{cell}.spice").is_file()]
+    missing = decks.missing_schematics(schem, cells)
     if missing:
         raise decks.DeckError(f"no netlist in {schem} for {', '.join(missing)}")
     arguments = deck_arguments(template, schem, limits, declared_pairs(cells, sticks), ngspice, pdk_root)

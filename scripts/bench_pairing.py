@@ -11,6 +11,8 @@ import sys
 import time
 from pathlib import Path
 
+import klayout.db as db
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from cleat import decks, template as dense  # noqa: E402
@@ -39,7 +41,7 @@ def deck_split(log):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("gds", help="e.g. the filter and the tap in one file")
+    parser.add_argument("gds", nargs="+", help="GDS files, judged as one (e.g. the filter's and the tap's)")
     parser.add_argument("--schem", default="build/netlists")
     parser.add_argument("--template", default="tmpl/dense.toml")
     parser.add_argument("--out", default="build/bench-pairing")
@@ -47,6 +49,15 @@ def main():
     args = parser.parse_args()
     template = dense.load(args.template)
     out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    if len(args.gds) > 1:
+        layout = db.Layout()
+        for path in args.gds:
+            layout.read(path)
+        args.gds = out / "cells.gds"
+        layout.write(str(args.gds))
+    else:
+        args.gds = Path(args.gds[0])
 
     try:
         folder, config, cells = decks.prepare(args.gds, template, out / "split", command="lvs", schem=args.schem)

@@ -233,31 +233,18 @@ def test_klayout_failure_is_an_error(tmp_path):
         decks.run("lvs", FILTER, TEMPLATE, run_dir=tmp_path, schem=NETLISTS, klayout="no-such-klayout")
 
 
-def test_ngspice_failure_is_an_error(tmp_path):
+@pytest.mark.parametrize("script, message", [
+    ("echo 'ngspice stand-in: no licence for this'\nexit 3", "ngspice exited 3 on cleat_clkfilt_2"),
+    ("echo 'high_h = 0.01'\nexit 0", "no rest_h, low_h"),
+    ("echo 'high_h = failed'\nexit 0", "garbled high_h"),
+])
+def test_ngspice_that_cannot_serve(tmp_path, script, message):
     require(FILTER, "make cells")
-    failing = tmp_path / "ngspice"
-    failing.write_text("#!/bin/sh\necho 'ngspice stand-in: no licence for this'\nexit 3\n")
-    failing.chmod(0o755)
-    with pytest.raises(decks.DeckError, match="ngspice exited 3 on cleat_clkfilt_2"):
-        pairing.run(FILTER, TEMPLATE, schem=NETLISTS, run_dir=tmp_path / "deck", ngspice=str(failing))
-
-
-def test_ngspice_without_measures_is_an_error(tmp_path):
-    require(FILTER, "make cells")
-    silent = tmp_path / "ngspice"
-    silent.write_text("#!/bin/sh\necho 'high_h = 0.01'\nexit 0\n")
-    silent.chmod(0o755)
-    with pytest.raises(decks.DeckError, match="no rest_h, low_h"):
-        pairing.run(FILTER, TEMPLATE, schem=NETLISTS, run_dir=tmp_path / "deck", ngspice=str(silent))
-
-
-def test_ngspice_garbled_measure_is_an_error(tmp_path):
-    require(FILTER, "make cells")
-    garbled = tmp_path / "ngspice"
-    garbled.write_text("#!/bin/sh\necho 'high_h = failed'\nexit 0\n")
-    garbled.chmod(0o755)
-    with pytest.raises(decks.DeckError, match="garbled high_h"):
-        pairing.run(FILTER, TEMPLATE, schem=NETLISTS, run_dir=tmp_path / "deck", ngspice=str(garbled))
+    stand_in = tmp_path / "ngspice"
+    stand_in.write_text(f"#!/bin/sh\n{script}\n")
+    stand_in.chmod(0o755)
+    with pytest.raises(decks.DeckError, match=message):
+        pairing.run(FILTER, TEMPLATE, schem=NETLISTS, run_dir=tmp_path / "deck", ngspice=str(stand_in))
 
 
 def test_table_lines():
