@@ -3,11 +3,12 @@
 import argparse
 import json
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
 
-from . import block as blocks, build as builder, char, decks, glitch, liberty, pairing, platform, pulse_check, verilog
+from . import block as blocks, build as builder, char, decks, glitch, liberty, pairing, platform, pulse_check, qa, verilog
 from .template import load as load_template
 from .compiler import CompileError
 from .rules import KitError
@@ -76,6 +77,21 @@ def main(argv=None):
                      help="folder of the library's own tap, for a file without one")
     lvs.add_argument("--out", default="build/lvs", help="folder for the split files")
 
+    check = commands.add_parser("qa", help="a library's views against each other, its routing grid and the template")
+    check.add_argument("library", help="the library's GDS, or a kit folder with gds/, lef/, lib/ and verilog/")
+    check.add_argument("--lef", help="folder of LEF (default: build/lef, or the folder's lef/)")
+    check.add_argument("--lib", help="folder of Liberty, one file a corner (default: build/liberty, or lib/)")
+    check.add_argument("--verilog", help="folder of Verilog models (default: build/verilog, or verilog/)")
+    check.add_argument("--tech-lef", help="the technology LEF (default: the one among the LEF, else the kit's)")
+    check.add_argument("--template", default="tmpl/dense.toml")
+    check.add_argument("--limits", default="signoff/cleat.limits.toml", help="the corners that need Liberty")
+    check.add_argument("--generic-only", action="store_true",
+                       help="only the rules that need no template and no corners, for any library")
+    check.add_argument("--study", metavar="FILE",
+                       help="write the findings to FILE and exit 0 once every rule has run, for a library "
+                            "whose findings are recorded rather than required to be none")
+    check.add_argument("--out", default="build/qa", help="folder for the deck's run")
+
     pulses = commands.add_parser("glitch", help="the SET filter's window at one corner, by bisection")
     pulses.add_argument("netlist", help="the filter's extracted netlist, e.g. build/extracted/cleat_clkfilt_2.spice")
     pulses.add_argument("--corner", required=True, help="a corner of the limits file")
@@ -106,6 +122,8 @@ def main(argv=None):
             return _drc(args)
         if args.command == "lvs":
             return _lvs(args)
+        if args.command == "qa":
+            return _qa(args, argv)
         if args.command == "platform":
             return _platform(args)
         if args.command == "block-check":
@@ -220,6 +238,39 @@ def _lvs(args):
     print(f"cleat lvs: signoff's lvs {'passed' if passed else 'did not pass'}; decks/pairing.lvs {verdict} "
           f"on {len(findings.judged)} judged cells ({folder / 'deck'})")
     return 0 if passed and not findings else 1
+
+
+def _qa(args, argv):
+    library = Path(args.library)
+    folders = {"lef": args.lef, "liberty": args.lib, "verilog": args.verilog}
+    if library.is_file():
+        defaults = {"lef": "build/lef", "liberty": "build/liberty", "verilog": "build/verilog"}
+        folders = {key: value or defaults[key] for key, value in folders.items()}
+    corners = None if args.generic_only else [corner.name for corner in char.load_corners(args.limits)]
+    run_dir = Path(args.out) / (library.stem if library.is_file() else library.name)
+    if run_dir.exists():
+        shutil.rmtree(run_dir)
+    result = qa.run(library, args.template, generic=args.generic_only, tech_lef=args.tech_lef,
+                    corners=corners, run_dir=run_dir, **folders)
+    findings = result.findings
+    rules = qa.GENERIC_RULES if args.generic_only else qa.RULES
+    if args.study:
+        words = sys.argv[1:] if argv is None else list(argv)
+        command = "cleat " + " ".join(qa.shown(word) for word in words)
+        study = Path(args.study)
+        study.parent.mkdir(parents=True, exist_ok=True)
+        partial = study.with_name(study.name + ".partial")
+        partial.write_text(qa.study(result, command))
+        partial.replace(study)
+    else:
+        for line in qa.table(findings):
+            print(line)
+    for line in qa.summary(findings, rules):
+        print(f"cleat qa: {line}")
+    print(f"cleat qa: {len(findings)} findings on {len(result.cells)} cells of {args.library}"
+          f"{' (generic rules only)' if args.generic_only else ''}"
+          f"{f', written to {args.study}' if args.study else ''}")
+    return 0 if args.study or not findings else 1
 
 
 def _signoff(config, name, checks, prefix):

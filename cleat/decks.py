@@ -108,19 +108,24 @@ def signoff_name(gds, command="drc"):
     return f"{command}-{Path(gds).stem}"
 
 
-def run(kind, gds, template="tmpl/dense.toml", run_dir=None, klayout="klayout", **pairing_options):
+def run(kind, gds, template="tmpl/dense.toml", run_dir=None, klayout="klayout", **options):
     """Run one deck on a GDS in a KLayout process of its own; return its findings.
 
     'drc' is decks/library.drc; 'lvs' is decks/pairing.lvs, which also takes schem (the folder of
-    CELL.spice), sticks and limits (see cleat.pairing.run).
+    CELL.spice), sticks and limits (see cleat.pairing.run); 'qa' is decks/qa.drc with the rules
+    on the views, which takes lef, liberty, verilog, tech_lef, corners and generic (see cleat.qa.run).
     """
     if kind == "lvs":
         from . import pairing
-        return pairing.run(gds, template, run_dir=run_dir, klayout=klayout, **pairing_options)
+        return pairing.run(gds, template, run_dir=run_dir, klayout=klayout, **options)
+    if kind == "qa":
+        from . import qa
+        return qa.run(gds, template, run_dir=run_dir, klayout=klayout, **options).findings
     if kind != "drc":
-        raise DeckError(f"no deck for {kind!r}; there are 'drc' (decks/library.drc) and 'lvs' (decks/pairing.lvs)")
-    if pairing_options:
-        raise DeckError(f"decks/library.drc takes no {', '.join(sorted(pairing_options))}")
+        raise DeckError(f"no deck for {kind!r}; there are 'drc' (decks/library.drc), 'lvs' "
+                        f"(decks/pairing.lvs) and 'qa' (decks/qa.drc)")
+    if options:
+        raise DeckError(f"decks/library.drc takes no {', '.join(sorted(options))}")
     if not isinstance(template, dense.Template):
         try:
             template = dense.load(template)
@@ -231,15 +236,15 @@ def pairing_table(findings):
     return pairing.table(findings)
 
 
-def table(findings):
+def table(findings, rules=LIBRARY_RULES):
     """The findings as text lines, per rule and cell."""
     if not findings:
         return []
-    rows = sorted(findings, key=lambda f: (LIBRARY_RULES.index(f.rule)
-                                           if f.rule in LIBRARY_RULES else 99, f.cell, f.where))
+    rows = sorted(findings, key=lambda f: (rules.index(f.rule) if f.rule in rules else 99,
+                                           f.cell, f.where, f.note))
     lines = [f"{'rule':<14} {'cell':<24} {'value':>9} {'limit':>9}  where (um)  note"]
     for f in rows:
-        where = ",".join(f"{v:g}" for v in f.where)
+        where = ",".join(f"{v:g}" for v in f.where) or "-"
         note = f.note.split(": ", 1)[-1].rsplit(" (", 1)[0]
         lines.append(f"{f.rule:<14} {f.cell:<24} {f.value:>9.4g} {f.limit:>9.4g}  {where}  {note}")
     return lines
