@@ -16,7 +16,8 @@ DECK_FAULT := build/deck-fault
 LVS_FAULT := build/lvs-fault
 
 .PHONY: all cells netlists extracted liberty verilog views venvs block test signoff check clean \
-	drc-one-cell deck-fault-gds deck-fault lvs-one-cell lvs-fault-gds lvs-fault bench-deck bench-pairing pulse-check
+	drc-one-cell deck-fault-gds deck-fault lvs-one-cell lvs-fault-gds lvs-fault bench-deck bench-pairing pulse-check \
+	qa qa-kit
 
 # each view is made from the one before it, in the order that `all` lists
 .NOTPARALLEL:
@@ -106,6 +107,17 @@ lvs-fault-gds:
 lvs-fault: lvs-fault-gds
 	$(CLEAT) lvs $(LVS_FAULT)/$(FAULT)/$(FAULT).gds --schem $(LVS_FAULT)/$(FAULT)/netlists
 
+# QA on the library just built: its views against each other, the routing grid and the template
+qa: $(VENV)/.installed
+	$(CLEAT) qa build/lib.gds --lef build/lef --lib build/liberty --verilog build/verilog
+
+# the generic QA rules on the kit's sg13g2_stdcell; its findings are recorded in doc/kit_findings.txt,
+# which signoff's rebuilt check compares with this run's
+KIT_STDCELL = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+qa-kit: $(VENV)/.installed
+	$(if $(PDK_ROOT),,$(error PDK_ROOT must name the folder that holds ihp-sg13g2))
+	$(CLEAT) qa $(KIT_STDCELL) --generic-only --study build/qa/kit_findings.txt
+
 # the library deck's time against the kit's DRC in signoff, on the same cells
 bench-deck: $(VENV)/.installed
 	$(VENV)/bin/python scripts/bench_deck.py build/lib.gds
@@ -115,12 +127,13 @@ bench-pairing: $(VENV)/.installed
 	$(VENV)/bin/python scripts/bench_pairing.py build/gds/cleat_clkfilt_2.gds build/gds/cleat_tap.gds
 
 # refresh the committed views from a fresh build
-views: cells netlists extracted liberty verilog
+views: cells netlists extracted liberty verilog qa-kit
 	mkdir -p lef netlists liberty verilog
 	cp build/lef/*.lef lef/
 	cp build/netlists/*.spice netlists/
 	cp build/liberty/*.lib liberty/
 	cp build/verilog/*.v verilog/
+	cp build/qa/kit_findings.txt doc/kit_findings.txt
 
 test: $(VENV)/.installed
 	$(VENV)/bin/pytest -q
@@ -143,6 +156,8 @@ check:
 	$(TIMED) pytest $(MAKE) --no-print-directory test
 	$(TIMED) drc-one-cell $(MAKE) --no-print-directory drc-one-cell
 	$(TIMED) lvs-one-cell $(MAKE) --no-print-directory lvs-one-cell
+	$(TIMED) qa $(MAKE) --no-print-directory qa
+	$(TIMED) qa-kit $(MAKE) --no-print-directory qa-kit
 	$(TIMED) signoff $(MAKE) --no-print-directory signoff
 	$(TIMED) pulse-check $(MAKE) --no-print-directory pulse-check
 	@echo "signoff/pending:"
