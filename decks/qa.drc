@@ -204,5 +204,20 @@ unless GENERIC
   end
 end
 
+# the library's values, for the log
+common = lambda do |measured, &value|
+  return "none" if measured.empty?
+  counts = Hash.new(0)
+  measured.each { |entry| counts[value.call(entry)] += 1 }
+  best = counts.values.max
+  values = counts.select { |_, count| count == best }.keys.sort.map { |key| "#{um(key)} um" }.join(" or ")
+  "#{values} (#{best} of #{measured.size})"
+end
+rails.each do |name, measured|
+  puts "qa.drc: #{name} rail width #{common.call(measured) { |entry| entry[2] }}, " \
+       "centre offset #{common.call(measured) { |entry| entry[3] / 2.0 }}"
+end
+puts "qa.drc: NWell at the sides from #{common.call(sides) { |entry| entry[3] }}"
+
 rdb.save($report_path)
 puts "qa.drc: #{library.size} cells, #{found} findings, #{(Time.now - started).round(3)} s after loading"
