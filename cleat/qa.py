@@ -927,6 +927,7 @@ def run_deck(gds, template, run_dir, klayout="klayout"):
     if not generic:
         arguments += decks.deck_arguments(template, DECK_KEYS)
     _, library = decks.cells_of(gds)
+    Path(run_dir).mkdir(parents=True, exist_ok=True)
     report = Path(run_dir) / "qa.lyrdb"
     log = Path(run_dir) / "qa.log"
     if report.exists():
