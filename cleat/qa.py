@@ -658,6 +658,9 @@ def read_liberty(path):
         if name in cells:
             raise DeckError(f"{path}: cell {name} twice")
         inputs, arcs = {}, {}
+        grouped = [group.group_name for group in cell.groups if group.group_name in ("bus", "bundle")]
+        if grouped:
+            raise DeckError(f"{path}: {name} has a {grouped[0]}, whose pins QA does not read")
         for pin in cell.get_groups("pin"):
             pin_name = _text(pin.args[0])
             direction = _text(pin["direction"])

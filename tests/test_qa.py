@@ -100,6 +100,8 @@ GARBLED_LIBERTY = [
     ('timing () { related_pin : "A";\n        cell_rise (delay) { values ("0.02, 0.10", "0.04, 0.12"); }',
      'timing () {\n        cell_rise (delay) { values ("0.02, 0.10", "0.04, 0.12"); }', "no related_pin"),
     ("library (ladder) {", "library (ladder)", "not Liberty"),
+    ("cell (lone_4) {\n", "cell (lone_4) {\n    bus (D) { bus_type : d2; direction : input; }\n",
+     "lone_4 has a bus"),
 ]
 
 

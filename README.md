@@ -14,7 +14,7 @@ descriptions.
 | command | what it does |
 | --- | --- |
 | `make` | builds the library from source: virtual environments, netlists in `build/netlists/`, `build/lib.gds`, one GDS per cell in `build/gds/`, LEF in `build/lef/`, the extracted netlists in `build/extracted/`, Liberty at each corner in `build/liberty/`, Verilog models in `build/verilog/`, and the routed block in `build/block/` |
-| `make check` | everything `make` does, then the tests (pytest), `cleat drc` and `cleat lvs` on a one-cell GDS, `signoff run signoff/cleat.toml` and `cleat pulse-check`; it prints how long each step took and the pending list, and fails when signoff or the pulse check fails |
+| `make check` | everything `make` does, then the tests (pytest), `cleat drc` and `cleat lvs` on a one-cell GDS, `cleat qa` on the library and on the kit's sg13g2_stdcell, `signoff run signoff/cleat.toml` and `cleat pulse-check`; it prints how long each step took and the pending list, and fails when QA on our library, signoff or the pulse check fails |
 
 `make views` copies the fresh LEF, netlists, Liberty and Verilog into the committed `lef/`,
 `netlists/`, `liberty/` and `verilog/`, which signoff's `rebuilt` check compares with the ones just
@@ -42,6 +42,15 @@ pair (A and B) of each cell that holds a filter's keeper-held node and the cells
 and exits non-zero when signoff's lvs did not pass or a finding is left. `make lvs-one-cell` runs
 it on the built filter against `build/netlists`, and `make bench-pairing` times the deck against
 signoff's lvs. doc/pairing.rst gives the pairing rules, their cases and a worked finding.
+`cleat qa build/lib.gds` checks the library's views against each other and the routing grid:
+every cell in GDS, LEF, Liberty at each corner and Verilog, macros of whole sites, signal pins
+that take a Via1 on a track crossing, rails and NWell shared by every cell, drive families whose
+input capacitance rises and delay falls, and, for our library, agreement with the template. It
+runs `decks/qa.drc` on the GDS and exits non-zero when any finding is left; `make qa` runs it on
+the built library. `make qa-kit` runs its generic rules on the kit's sg13g2_stdcell with
+`--study`, which records the findings in `build/qa/kit_findings.txt` rather than failing on them,
+and signoff compares that file with the committed `doc/kit_findings.txt`. doc/qa.rst gives the
+rules, their cases and the kit's findings.
 `make block` places and routes `block/cleat_block.v` with the OpenROAD flow scripts on a platform
 that `cleat platform` makes at run time outside the repository. It fails when the routed block
 lacks any row cell, and prints the block's instance count and flow time. doc/block.rst describes
@@ -74,14 +83,14 @@ cut while the pending list holds a row.
 | --- | --- |
 | `cells/` | stick diagrams, one per cell |
 | `block/` | the routed block: structural netlist, SDC, flow configuration and its Tcl hooks |
-| `cleat/` | template and rule loaders, stick parser, compiler (plan, packing, drawing, net check), LEF writer, characteriser, the SET filter's glitch search and pulse check, Liberty and Verilog writers, the block's platform and usage check, the deck drivers, the `cleat` command |
-| `decks/` | the library deck and the pairing deck, KLayout Ruby scripts that `cleat drc` and `cleat lvs` run in batch |
+| `cleat/` | template and rule loaders, stick parser, compiler (plan, packing, drawing, net check), LEF writer, characteriser, the SET filter's glitch search and pulse check, Liberty and Verilog writers, the block's platform and usage check, the deck drivers, the QA rules on LEF, Liberty and Verilog, the `cleat` command |
+| `decks/` | the library deck, the pairing deck and the QA deck, KLayout Ruby scripts that `cleat drc`, `cleat lvs` and `cleat qa` run in batch |
 | `char/` | each cell's output functions, drive and role, for the characteriser |
 | `benches/` | signoff's own benches (the clock cells' rise and fall balance), the SET filter's stage and heavy-load decks and the second simulation of its window |
 | `schematics/` | Hdl21 schematics and their netlister |
 | `tmpl/` | the dense template |
 | `lef/`, `netlists/`, `liberty/`, `verilog/` | committed views, each first line naming its generator |
 | `signoff/` | signoff configuration, locked limits and the pending list |
-| `doc/` | the template's budget, the stick language, the SET filter and its window, the library rules, the pairing rules, the characterisation, the routed block and the design review table |
-| `tests/` | pytest cases, with their own inputs in `tests/cases/` (the decks' cases in `tests/cases/library/` and `tests/cases/pairing/`) and planted faults in `tests/faults/` |
+| `doc/` | the template's budget, the stick language, the SET filter and its window, the library rules, the pairing rules, the QA rules and the kit's QA findings, the characterisation, the routed block and the design review table |
+| `tests/` | pytest cases, with their own inputs in `tests/cases/` (the decks' cases in `tests/cases/library/`, `tests/cases/pairing/` and `tests/cases/qa/`) and planted faults in `tests/faults/` |
 | `scripts/` | the step timer of `make check`, `block_probe.sh`, which routes the block in a patched copy, `bench_deck.py` and `bench_pairing.py`, the decks' benchmarks, the filter's sizing study, `glitch_sweep.py`, which plots the filter's response against pulse width, and the OpenROAD probe of `protect_filter.tcl` |
