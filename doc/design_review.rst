@@ -87,7 +87,10 @@ tap, drawn by hand to the fixed plan, which is not part of the project.
        offset 0.
      - ``tests/test_compile.py::test_pin_columns`` (pin centres on
        x = 0.48 j), and signoff ``lef`` in ``make check``. The generic
-       ``lef.pin_track`` rule comes later with the QA deck.
+       ``lef.pin_track`` rule of ``cleat qa`` takes its tracks from the
+       technology LEF (Metal2 every 0.48 um from 0) and passes every pin of the
+       built library in ``make qa``. ``pin_a_left`` in tests/test_qa.py fails
+       it 5 nm off (doc/qa.rst).
    * - R6
      - A one-site tap cannot hold a tie. The tie's Activ needs 0.30 um (Cnt.a
        plus Cnt.c twice) and only 0.27 um is left inside the keep-outs.
@@ -472,8 +475,10 @@ calculation or found by reading.
        orientation, as the kit's Via1_XX and Via1_YY vias do.
      - ``pin.track`` accepts either orientation. The built ``cleat_inv_1``
        passes with Y's vertical landing, and ``pin_y_left`` and
-       ``pin_y_right`` fail it 5 nm off. ``lef.pin_track`` belongs to the QA
-       deck, which is not built yet.
+       ``pin_y_right`` fail it 5 nm off. ``lef.pin_track`` takes every
+       single-cut Via1 of the technology LEF, Via1_YY's 0.21 x 0.29 um among
+       them, so Y passes it in ``make qa``, and ``template.match`` takes the
+       template's landing either way round (tests/test_qa.py).
    * - L14
      - A tapcell run on five rows with ``-distance 14`` and ``cleat_tap`` as
        end cap put taps 27.84 um apart in inner rows but every 13.44 um in the
