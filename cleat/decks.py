@@ -97,10 +97,30 @@ def deck_arguments(template, keys=LIBRARY_KEYS):
     return arguments
 
 
-def command(gds, report, arguments, klayout="klayout"):
-    """The KLayout command line of decks/library.drc."""
-    return [klayout, "-b", "-r", str(DECKS / "library.drc"),
+def command(gds, report, arguments, klayout="klayout", deck="library.drc"):
+    """The KLayout command line of a deck that reads gds and writes report (decks/library.drc)."""
+    return [klayout, "-b", "-r", str(DECKS / deck),
             "-rd", f"gds={Path(gds).resolve()}", "-rd", f"report={Path(report).resolve()}"] + arguments
+
+
+def batch(deck, gds, run_dir, arguments, klayout="klayout"):
+    """Run a deck in KLayout's batch mode in run_dir; its report database, or DeckError."""
+    stem = Path(deck).stem
+    report = run_dir / f"{stem}.lyrdb"
+    log = run_dir / f"{stem}.log"
+    if report.exists():
+        report.unlink()
+    try:
+        done = subprocess.run(command(gds, report, arguments, klayout, deck), capture_output=True,
+                              text=True)
+    except OSError as error:
+        raise DeckError(f"cannot start {klayout}: {error.strerror}") from None
+    log.write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        tail = "\n".join((done.stdout + done.stderr).strip().splitlines()[-6:])
+        raise DeckError(f"decks/{deck} stopped with exit {done.returncode} on {gds}; "
+                        f"see {log}\n{tail}")
+    return report
 
 
 def signoff_name(gds, command="drc"):
@@ -137,22 +157,7 @@ def run(kind, gds, template="tmpl/dense.toml", run_dir=None, klayout="klayout", 
         raise DeckError(f"{gds}: no such layout")
     _, library = cells_of(gds)
 
-    run_dir = run_folder(run_dir, kind, gds)
-    report = run_dir / "library.lyrdb"
-    log = run_dir / "library.log"
-    if report.exists():
-        report.unlink()
-
-    try:
-        done = subprocess.run(command(gds, report, arguments, klayout), capture_output=True,
-                              text=True)
-    except OSError as error:
-        raise DeckError(f"cannot start {klayout}: {error.strerror}") from None
-    log.write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        tail = "\n".join((done.stdout + done.stderr).strip().splitlines()[-6:])
-        raise DeckError(f"decks/library.drc stopped with exit {done.returncode} on {gds}; "
-                        f"see {log}\n{tail}")
+    report = batch("library.drc", gds, run_folder(run_dir, kind, gds), arguments, klayout)
     return read_report(report, LIBRARY_RULES, [cell.name for cell in library])
 
 

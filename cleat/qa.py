@@ -2,7 +2,6 @@
 
 import os
 import re
-import subprocess
 from collections import Counter
 from math import prod
 from concurrent.futures import ProcessPoolExecutor
@@ -918,11 +917,6 @@ def _lef_rail(name, pin, macro, edge, rail, layer):
 
 # the deck
 
-def deck_command(gds, report, arguments, klayout="klayout"):
-    return [klayout, "-b", "-r", str(decks.DECKS / "qa.drc"),
-            "-rd", f"gds={Path(gds).resolve()}", "-rd", f"report={Path(report).resolve()}"] + arguments
-
-
 def run_deck(gds, template, run_dir, klayout="klayout"):
     """decks/qa.drc on the GDS; with a template, its template.match rules too."""
     generic = template is None
@@ -930,21 +924,11 @@ def run_deck(gds, template, run_dir, klayout="klayout"):
     if not generic:
         arguments += decks.deck_arguments(template, DECK_KEYS)
     _, library = decks.cells_of(gds)
-    Path(run_dir).mkdir(parents=True, exist_ok=True)
-    report = Path(run_dir) / "qa.lyrdb"
-    log = Path(run_dir) / "qa.log"
-    if report.exists():
-        report.unlink()
-    try:
-        done = subprocess.run(deck_command(gds, report, arguments, klayout), capture_output=True, text=True)
-    except OSError as error:
-        raise DeckError(f"cannot start {klayout}: {error.strerror}") from None
-    log.write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        tail = "\n".join((done.stdout + done.stderr).strip().splitlines()[-6:])
-        raise DeckError(f"decks/qa.drc stopped with exit {done.returncode} on {gds}; see {log}\n{tail}")
-    rules = DECK_RULES if generic else DECK_TEMPLATE_RULES
-    return [cell.name for cell in library], decks.read_report(report, rules, [cell.name for cell in library])
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    report = decks.batch("qa.drc", gds, run_dir, arguments, klayout)
+    cells = [cell.name for cell in library]
+    return cells, decks.read_report(report, DECK_RULES if generic else DECK_TEMPLATE_RULES, cells)
 
 
 def _read_all(paths, reader, jobs):

@@ -1,10 +1,11 @@
 # shared fixtures for the cleat tests
 
+import subprocess
 from pathlib import Path
 
 import pytest
 
-from cleat import build as builder, compiler, rules as kit_rules, stick, template as dense
+from cleat import build as builder, compiler, decks, rules as kit_rules, stick, template as dense
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -56,3 +57,10 @@ def library(tmp_path_factory):
     out = tmp_path_factory.mktemp("library")
     builder.build(CELLS, TEMPLATE, out / "lib.gds")
     return out
+
+
+def deck_direct(deck, gds, arguments, folder):
+    """A deck run as its driver would, but with -rd values of our choosing: (exit, report written, log)."""
+    report = folder / f"{Path(deck).stem}.lyrdb"
+    done = subprocess.run(decks.command(gds, report, arguments, deck=deck), capture_output=True, text=True)
+    return done.returncode, report.exists(), done.stdout + done.stderr

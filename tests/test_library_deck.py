@@ -12,7 +12,7 @@ import pytest
 
 from cleat import build as builder, decks, template as dense
 
-from conftest import CASES, CELLS, ROOT, TEMPLATE
+from conftest import CASES, CELLS, ROOT, TEMPLATE, deck_direct
 
 LIBRARY = CASES / "library"
 
@@ -98,13 +98,6 @@ PATCHES = [
 ]
 
 
-def _deck_direct(gds, arguments, folder):
-    """decks/library.drc run as the driver would, but with arguments of our choosing."""
-    report = folder / "library.lyrdb"
-    done = subprocess.run(decks.command(gds, report, arguments), capture_output=True, text=True)
-    return done.returncode, report.exists(), done.stdout + done.stderr
-
-
 @pytest.fixture(scope="session")
 def outcomes(library, tmp_path_factory):
     """Every case that starts KLayout, run at once on the cores this process may use."""
@@ -138,13 +131,13 @@ def outcomes(library, tmp_path_factory):
         folder = root / "without_rail_width"
         folder.mkdir()
         keys = [key for key in decks.LIBRARY_KEYS if key != "rail.width"]
-        return _deck_direct(library / "lib.gds", decks.deck_arguments(template, keys), folder)
+        return deck_direct("library.drc", library / "lib.gds", decks.deck_arguments(template, keys), folder)
 
     def garbled_rail_width():
         folder = root / "garbled_rail_width"
         folder.mkdir()
         changed = ["rail_width=0,30" if a.startswith("rail_width=") else a for a in arguments]
-        return _deck_direct(library / "lib.gds", changed, folder)
+        return deck_direct("library.drc", library / "lib.gds", changed, folder)
 
     def garbled_gds():
         folder = root / "garbled_gds"
@@ -178,7 +171,7 @@ def outcomes(library, tmp_path_factory):
         return done.returncode, done.stdout
 
     def no_boundary_deck():
-        return _deck_direct(root / "no_boundary" / "cleat_inv_1.gds", arguments,
+        return deck_direct("library.drc", root / "no_boundary" / "cleat_inv_1.gds", arguments,
                             root / "no_boundary")
 
     def empty_deck():
@@ -186,7 +179,7 @@ def outcomes(library, tmp_path_factory):
         folder.mkdir()
         layout = db.Layout()
         layout.write(str(folder / "empty.gds"))
-        return _deck_direct(folder / "empty.gds", arguments, folder)
+        return deck_direct("library.drc", folder / "empty.gds", arguments, folder)
 
     def narrow_columns():
         # columns every half site: the pins of cleat_inv_1 sit on columns 2 and 4

@@ -11,7 +11,7 @@ import pytest
 
 from cleat import decks, qa, template as dense
 
-from conftest import CASES, TEMPLATE
+from conftest import CASES, TEMPLATE, deck_direct
 
 EDITS = CASES / "qa" / "gds"
 EDIT_HELPER = CASES / "library"
@@ -70,13 +70,6 @@ def _rows(found):
     return sorted((f.rule, f.cell, round(f.value, 6), round(f.limit, 6)) for f in found)
 
 
-def _deck_direct(gds, arguments, folder):
-    """decks/qa.drc run as the driver would, but with arguments of our choosing."""
-    report = folder / "qa.lyrdb"
-    done = subprocess.run(qa.deck_command(gds, report, arguments), capture_output=True, text=True)
-    return done.returncode, report.exists(), done.stdout + done.stderr
-
-
 @pytest.fixture(scope="session")
 def outcomes(library, tmp_path_factory):
     """Every case that starts KLayout, run at once on the cores this process may use."""
@@ -107,7 +100,7 @@ def outcomes(library, tmp_path_factory):
     def direct(name, changed):
         folder = root / name
         folder.mkdir()
-        return _deck_direct(library / "lib.gds", changed, folder)
+        return deck_direct("qa.drc", library / "lib.gds", changed, folder)
 
     def without_rail_width():
         keys = [key for key in qa.DECK_KEYS if key != "rail.width"]
@@ -139,7 +132,7 @@ def outcomes(library, tmp_path_factory):
             error = None
         except decks.DeckError as caught:
             error = caught
-        return error, _deck_direct(folder / "row.gds", ["-rd", "generic=1"], folder)
+        return error, deck_direct("qa.drc", folder / "row.gds", ["-rd", "generic=1"], folder)
 
     def garbled_gds():
         folder = root / "garbled_gds"
