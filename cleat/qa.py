@@ -57,7 +57,6 @@ class Views:
     tech: Path            # --tech-lef, or None
     liberty: tuple        # one file a corner
     verilog: tuple
-    name: str             # how reports name the library
 
 
 # what the LEF reader of KLayout leaves out: sites, macro sites and classes, pin uses,
@@ -297,7 +296,7 @@ def find_views(path, lef=None, liberty=None, verilog=None, tech_lef=None):
     if tech_lef is not None and not Path(tech_lef).is_file():
         raise DeckError(f"{tech_lef}: no such technology LEF")
     return Views(gds, tuple(found["LEF"]), Path(tech_lef) if tech_lef else None,
-                 tuple(found["Liberty"]), tuple(found["Verilog"]), str(path))
+                 tuple(found["Liberty"]), tuple(found["Verilog"]))
 
 
 # LEF: statements and geometry

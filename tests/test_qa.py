@@ -191,7 +191,7 @@ def lef_copy(library, tmp_path):
 
 
 def lef_rules(folder, tech=KIT_TECH, template=True):
-    views = qa.Views(None, tuple(sorted(folder.glob("*.lef"))), tech, (), (), str(folder))
+    views = qa.Views(None, tuple(sorted(folder.glob("*.lef"))), tech, (), ())
     tech_path, tech_lef, sites, macros = qa.read_macros(views)
     grid = qa.routing_grid(tech_lef, tech_path)
     found = qa.lef_findings(macros, sites, grid)
@@ -300,12 +300,12 @@ def test_tech_tracks_against_the_template(lef_copy, tmp_path):
 def test_technology_lef_is_found_or_refused(lef_copy, tmp_path):
     folder, _ = lef_copy
     shutil.copy(KIT_TECH, folder / "tech.lef")
-    views = qa.Views(None, tuple(sorted(folder.glob("*.lef"))), None, (), (), "")
+    views = qa.Views(None, tuple(sorted(folder.glob("*.lef"))), None, (), ())
     assert qa.read_macros(views)[0] == folder / "tech.lef"
     with pytest.raises(decks.DeckError, match="beside --tech-lef"):
-        qa.read_macros(qa.Views(None, views.lef, KIT_TECH, (), (), ""))
+        qa.read_macros(qa.Views(None, views.lef, KIT_TECH, (), ()))
     shutil.copy(KIT_TECH, folder / "tech2.lef")
-    views = qa.Views(None, tuple(sorted(folder.glob("*.lef"))), None, (), (), "")
+    views = qa.Views(None, tuple(sorted(folder.glob("*.lef"))), None, (), ())
     with pytest.raises(decks.DeckError, match="2 technology LEF files"):
         qa.read_macros(views)
 
@@ -395,7 +395,7 @@ def test_study_writes_its_report_and_passes(views_of, tmp_path, capsys, monkeypa
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     report = tmp_path / "study" / "findings.txt"
     with pytest.raises(decks.DeckError, match="holds no technology LEF, and the kit's"):
-        qa.read_macros(qa.Views(None, tuple(sorted((root / "lef").glob("*.lef"))), None, (), (), ""))
+        qa.read_macros(qa.Views(None, tuple(sorted((root / "lef").glob("*.lef"))), None, (), ()))
     shutil.copy(KIT_TECH, root / "lef" / "tech.lef")
     assert cli.main(["qa", str(root), "--generic-only", "--study", str(report), "--out", str(tmp_path / "qa")]) == 0
     text = report.read_text()
