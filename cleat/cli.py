@@ -3,7 +3,6 @@
 import argparse
 import json
 import os
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -246,12 +245,12 @@ def _qa(args, argv):
     if library.is_file():
         defaults = {"lef": "build/lef", "liberty": "build/liberty", "verilog": "build/verilog"}
         folders = {key: value or defaults[key] for key, value in folders.items()}
-    corners = None if args.generic_only else [corner.name for corner in char.load_corners(args.limits)]
-    run_dir = Path(args.out) / (library.stem if library.is_file() else library.name)
-    if run_dir.exists():
-        shutil.rmtree(run_dir)
+    if not library.exists():
+        raise decks.DeckError(f"{library}: no such GDS or library folder")
+    name = library.resolve().stem if library.is_file() else library.resolve().name
+    run_dir = decks.own_folder(Path(args.out) / name, "qa", library)
     result = qa.run(library, args.template, generic=args.generic_only, tech_lef=args.tech_lef,
-                    corners=corners, run_dir=run_dir, **folders)
+                    limits=args.limits, run_dir=run_dir, **folders)
     findings = result.findings
     rules = qa.GENERIC_RULES if args.generic_only else qa.RULES
     if args.study:

@@ -63,7 +63,7 @@ VIA1 = (19, 0)
 METAL2 = (10, 0)
 ACTIV = (1, 0)
 # each command marks the folders it made, and empties no other
-MARKS = {"drc": ".cleat-drc", "lvs": ".cleat-lvs"}
+MARKS = {"drc": ".cleat-drc", "lvs": ".cleat-lvs", "qa": ".cleat-qa"}
 
 
 class DeckError(Exception):
@@ -107,20 +107,22 @@ def batch(deck, gds, run_dir, arguments, klayout="klayout"):
     """Run a deck in KLayout's batch mode in run_dir; its report database, or DeckError."""
     stem = Path(deck).stem
     report = run_dir / f"{stem}.lyrdb"
-    log = run_dir / f"{stem}.log"
     if report.exists():
         report.unlink()
+    launch(command(gds, report, arguments, klayout, deck), run_dir / f"{stem}.log", f"decks/{deck}", gds)
+    return report
+
+
+def launch(line, log, deck, what):
+    """One KLayout batch run, its output kept in log; a start that fails or a non-zero exit is a DeckError."""
     try:
-        done = subprocess.run(command(gds, report, arguments, klayout, deck), capture_output=True,
-                              text=True)
+        done = subprocess.run(line, capture_output=True, text=True)
     except OSError as error:
-        raise DeckError(f"cannot start {klayout}: {error.strerror}") from None
+        raise DeckError(f"cannot start {line[0]}: {error.strerror}") from None
     log.write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         tail = "\n".join((done.stdout + done.stderr).strip().splitlines()[-6:])
-        raise DeckError(f"decks/{deck} stopped with exit {done.returncode} on {gds}; "
-                        f"see {log}\n{tail}")
-    return report
+        raise DeckError(f"{deck} stopped with exit {done.returncode} on {what}; see {log}\n{tail}")
 
 
 def signoff_name(gds, command="drc"):
@@ -369,6 +371,21 @@ def missing_schematics(folder, cells):
     return [cell for cell in cells if not (folder / f"{cell}.spice").is_file()]
 
 
+def own_folder(folder, command, source):
+    """A command's folder for `source`, emptied and marked; one that it did not make is refused."""
+    folder, source = Path(folder), Path(source)
+    mark = MARKS[command]
+    if folder.resolve() == source.resolve() or folder.resolve() in source.resolve().parents:
+        raise DeckError(f"{source} lies inside {folder}, which cleat {command} empties; move it or give --out")
+    if folder.exists():
+        if not (folder / mark).is_file():
+            raise DeckError(f"{folder} exists and was not made by cleat {command}; remove it or give --out")
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / mark).write_text(f"made by cleat {command} from {source.as_posix()}\n")
+    return folder
+
+
 def prepare(gds, template, out_root="build/drc", tap_fallback="build/gds", command="drc", schem=None):
     """Split GDS into one file per cell with LEF, and write signoff's configuration for it.
 
@@ -393,16 +410,7 @@ def prepare(gds, template, out_root="build/drc", tap_fallback="build/gds", comma
             raise DeckError(f"{Path(schem).as_posix()} holds no schematic for {', '.join(missing)} "
                             f"(CELL.spice for every cell that signoff compares)")
 
-    folder = Path(out_root) / name
-    mark = MARKS[command]
-    if folder.resolve() in gds.resolve().parents:
-        raise DeckError(f"{gds} lies inside {folder}, which cleat {command} empties; move it or give --out")
-    if folder.exists():
-        if not (folder / mark).is_file():
-            raise DeckError(f"{folder} exists and was not made by cleat {command}; remove it or give --out")
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / mark).write_text(f"made by cleat {command} from {gds.as_posix()}\n")
+    folder = own_folder(Path(out_root) / name, command, gds)
 
     for cell in library:
         single, top = _alone(cell, layout)
