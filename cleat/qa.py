@@ -10,7 +10,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import decks, template as dense
+from . import char, decks, template as dense
 from .decks import DeckError, Finding
 
 RULES = (
@@ -46,8 +46,10 @@ KIT_TECH_LEF = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
 POWER_USES = ("POWER", "GROUND")
 SLEW_VARIABLES = ("input_net_transition", "input_transition_time")
 LOAD_VARIABLES = ("total_output_net_capacitance",)
-# arcs whose delay does not drive the output into its load
+# timing groups whose delay does not drive the output into its load
 NOT_DRIVING = ("three_state_disable", "three_state_disable_rise", "three_state_disable_fall")
+CONSTRAINTS = ("setup", "hold", "recovery", "removal", "skew", "non_seq", "nochange", "min_pulse_width",
+               "minimum_period", "max_clock_tree_path", "min_clock_tree_path")
 
 
 @dataclass(frozen=True)
@@ -227,17 +229,23 @@ def read_lef(path):
 
 
 def _macro(reader, name):
-    macro = {"class": None, "size": None, "site": None, "pins": {}}
+    macro = {"class": None, "size": None, "site": None, "origin": (0, 0), "pins": {}}
     while not reader.at_end(name):
         word = (reader.peek() or "").upper()
         if word == "PIN":
             reader.take()
             pin = reader.take()
-            entry = {"use": None, "direction": None}
+            entry = {"use": None, "direction": None, "vias": []}
             while not reader.at_end(pin):
                 if (reader.peek() or "").upper() == "PORT":
                     reader.take()
-                    reader.until_end()
+                    for key, words in reader.until_end():
+                        if key == "VIA":
+                            # VIA [MASK n] x y name, which KLayout places with no pin name on it
+                            place = words[3:] if words[1:2] in (["MASK"], ["mask"]) else words[1:]
+                            if len(place) != 3:
+                                reader.fail(f"MACRO {name} PIN {pin}: cannot read {' '.join(words)!r}")
+                            entry["vias"].append((reader.number(place[0]), reader.number(place[1]), place[2]))
                     continue
                 words = reader.statement()
                 key = words[0].upper() if words else ""
@@ -259,6 +267,8 @@ def _macro(reader, name):
                 macro["size"] = reader.size(words, f"MACRO {name}")
             elif key == "SITE" and len(words) >= 2:
                 macro["site"] = words[1]
+            elif key == "ORIGIN" and len(words) == 3:
+                macro["origin"] = (reader.number(words[1]), reader.number(words[2]))
     reader.at += 2
     return macro
 
@@ -318,7 +328,8 @@ def _geometry(path, tech):
     config = options.lefdef_config
     config.produce_cell_outlines = True
     config.pin_property_name = "pin"
-    config.lef_files = [str(Path(tech).resolve())]
+    # a file that is the technology LEF too is read once, or KLayout sees its macros twice
+    config.lef_files = [] if Path(path).resolve() == Path(tech).resolve() else [str(Path(tech).resolve())]
     layout = db.Layout()
     try:
         layout.read(str(path), options)
@@ -347,8 +358,7 @@ def _geometry(path, tech):
                     region = shapes.setdefault(str(pin), {}).setdefault(layer, db.Region())
                     region.insert(shape.polygon.transformed(iterator.trans()).moved(-frame.left, -frame.bottom))
                 iterator.next()
-        found[cell.name] = {pin: {layer: region.merged() for layer, region in layers.items()}
-                            for pin, layers in shapes.items()}
+        found[cell.name] = (frame, shapes)
     return found
 
 
@@ -379,6 +389,9 @@ def read_macros(views):
     tech = statements[tech_path] if tech_path in statements else read_lef(tech_path)
 
     sites = dict(tech["sites"])
+    vias = dict(tech["vias"])
+    for found in statements.values():
+        vias.update(found["vias"])
     macros = {}
     for path, found in statements.items():
         for name, site in found["sites"].items():
@@ -393,8 +406,19 @@ def read_macros(views):
                 raise LefError(f"{path}: MACRO {name} is also defined in {macros[name].file}")
             if macro["size"] is not None and name not in geometry:
                 raise LefError(f"{path}: KLayout read no MACRO {name}")
+            frame, shapes = geometry.get(name, (db.Box(), {}))
+            for pin, entry in macro["pins"].items():
+                for x, y, via in entry["vias"]:
+                    if via not in vias:
+                        raise LefError(f"{path}: MACRO {name} PIN {pin} places VIA {via}, which no LEF defines")
+                    for layer, boxes in vias[via].items():
+                        region = shapes.setdefault(pin, {}).setdefault(layer, db.Region())
+                        for box in boxes:
+                            region.insert(box.moved(x - frame.left, y - frame.bottom))
+            shapes = {pin: {layer: region.merged() for layer, region in layers.items()}
+                      for pin, layers in shapes.items()}
             macros[name] = Macro(name, path, macro["class"] or "", macro["size"], macro["site"],
-                                 macro["pins"], geometry.get(name, {}))
+                                 macro["pins"], shapes)
     return tech_path, tech, sites, macros
 
 
@@ -435,28 +459,33 @@ def routing_grid(tech, path):
 def nearest_landing(metal, landings, crossings):
     """How far, in nm, the nearest landing that fits in `metal` lies from a crossing; 0 on one.
 
-    None when no landing fits anywhere. A fit is tested exactly. The distance is taken to the
-    places where a landing fits, grown by 1 nm so that an exact fit still leaves a region, and
-    that 1 nm is added back.
+    None when no landing fits anywhere. A fit is tested exactly. The places where a landing
+    fits are found grown by 1 nm, so that an exact fit still leaves a region, and each of their
+    pieces is shrunk back by that 1 nm before the distance is taken.
     """
     best = None
     for left, bottom, right, top in landings:
         centre_x, centre_y = (left + right) // 2, (bottom + top) // 2
         half_x, half_y = (right - left) // 2, (top - bottom) // 2
         places = metal.moved(-centre_x, -centre_y).sized(-(half_x - 1), -(half_y - 1), 2)
-        boxes = [polygon.bbox() for polygon in places.decompose_trapezoids_to_region(0).each()]
+        boxes = []
+        for polygon in places.decompose_trapezoids_to_region(0).each():
+            box = polygon.bbox()
+            low_x, high_x = sorted((box.left + 1, box.right - 1))
+            low_y, high_y = sorted((box.bottom + 1, box.top - 1))
+            boxes.append((low_x, low_y, high_x, high_y))
         for x, y in crossings:
             gaps = []
-            for box in boxes:
-                dx = max(box.left - x, 0, x - box.right)
-                dy = max(box.bottom - y, 0, y - box.top)
+            for low_x, low_y, high_x, high_y in boxes:
+                dx = max(low_x - x, 0, x - high_x)
+                dy = max(low_y - y, 0, y - high_y)
                 gaps.append((dx * dx + dy * dy) ** 0.5)
             if not gaps:
                 break
             gap = min(gaps)
             if gap == 0 and (db.Region(db.Box(x + left, y + bottom, x + right, y + top)) - metal).is_empty():
                 return 0
-            gap += 1
+            gap = max(gap, 1)
             best = gap if best is None or gap < best else best
     return best
 
@@ -478,7 +507,11 @@ def _um(value):
 
 
 def _commonest(values):
-    """For each key off the value that more keys hold than any other: (key, limit, count)."""
+    """For each key off the value that more keys hold than any other: (key, limit, count, tie).
+
+    The limit is the commonest other value, the lower where two tie; tie says that no value is
+    held by more keys than any other.
+    """
     counts = Counter(values.values())
     most = max(counts.values())
     leaders = [value for value, count in counts.items() if count == most]
@@ -488,7 +521,8 @@ def _commonest(values):
             continue
         others = {other: count for other, count in counts.items() if other != value}
         best = max(others.values())
-        odd.append((key, min(other for other, count in others.items() if count == best), counts[value]))
+        limit = min(other for other, count in others.items() if count == best)
+        odd.append((key, limit, counts[value], len(leaders) > 1))
     return odd
 
 
@@ -514,13 +548,26 @@ def lef_findings(macros, sites, grid):
                                             f"{name}: SIZE is {_um(size)} um {label}, not whole "
                                             f"{_um(step)} um sites of {macro.site}"))
     if named:
-        for name, limit, count in _commonest(named):
+        for name, limit, count, tie in _commonest(named):
             macro = macros[name]
             box = (0, 0, _um(macro.size[0]), _um(macro.size[1])) if macro.size else ()
             held = sum(1 for site in named.values() if site == limit)
+            common = "no site is named by more macros than any other, and the commonest other is" if tie \
+                else "the library's is"
             findings.append(Finding("lef.site", name, count, held, box,
                                     f"{name}: SITE {macro.site}, as in {count} of {len(named)} macros; "
-                                    f"the library's is {limit}, named by {held}"))
+                                    f"{common} {limit}, named by {held}"))
+
+    for site in sorted(set(named.values()) & set(sites)):
+        size = sites[site]["size"]
+        if not size:
+            continue
+        for axis, (pitch, offset), label in ((0, grid["tracks"]["x"], "wide"), (1, grid["tracks"]["y"], "high")):
+            if size[axis] % pitch or (2 * offset) % pitch:
+                findings.append(Finding("lef.pin_track", site, _um(size[axis]), _um(pitch), (),
+                                        f"{site}: SITE is {_um(size[axis])} um {label} with tracks every "
+                                        f"{_um(pitch)} um from {_um(offset)} um, so pins leave the tracks "
+                                        f"in other rows or when flipped"))
 
     for name, macro in sorted(macros.items()):
         if not macro.size:
@@ -562,11 +609,11 @@ def _text(value):
 
 
 def _array(group, key):
-    from numpy import asarray
+    """A Liberty array of numbers, None where the group has none, or "garbled"."""
     if group[key] is None:
         return None
     try:
-        return asarray(group.get_array(key), dtype=float)
+        return group.get_array(key).astype(float)
     except (TypeError, ValueError):
         return "garbled"
 
@@ -660,34 +707,44 @@ def read_liberty(path):
         if grouped:
             raise DeckError(f"{path}: {name} has a {grouped[0]}, whose pins QA does not read")
         for pin in cell.get_groups("pin"):
-            pin_name = _text(pin.args[0])
-            direction = _text(pin["direction"])
-            if direction == "input":
-                capacitance = pin["capacitance"]
-                if capacitance is None:
-                    sides = [pin[key] for key in ("rise_capacitance", "fall_capacitance") if pin[key] is not None]
-                    capacitance = max(sides) if sides else None
-                try:
-                    inputs[pin_name] = None if capacitance is None else float(capacitance) * ff
-                except (TypeError, ValueError):
-                    raise DeckError(f"{path}: {name} pin {pin_name}: capacitance {capacitance!r} "
-                                    f"is not a number") from None
-            for timing in pin.get_groups("timing"):
-                if _text(timing["timing_type"]) in NOT_DRIVING:
-                    continue
-                related = (_text(timing["related_pin"]) or "").split()
-                if not related:
-                    raise DeckError(f"{path}: {name} pin {pin_name}: a timing group with no related_pin")
-                for edge in ("cell_rise", "cell_fall"):
-                    for table in timing.get_groups(edge):
-                        slews, loads, values = _table(table, templates, path, f"{name} {pin_name} {edge}")
-                        scaled = (None if slews is None else [value * ps for value in slews],
-                                  None if loads is None else [value * ff for value in loads],
-                                  [[value * ps for value in row] for row in values])
-                        for source in related:
-                            arcs.setdefault((pin_name, source, edge), []).append(scaled)
+            for pin_name in (_text(argument) for argument in pin.args):
+                _pin(pin, pin_name, name, inputs, arcs, templates, path, ps, ff)
         cells[name] = {"inputs": inputs, "arcs": arcs}
     return cells
+
+
+def _pin(pin, pin_name, name, inputs, arcs, templates, path, ps, ff):
+    """One pin's capacitance (inputs and inouts) and its delay tables, keyed by output pin, related
+    pin and edge, each with its timing type and when condition."""
+    if _text(pin["direction"]) in ("input", "inout"):
+        capacitance = pin["capacitance"]
+        if capacitance is None:
+            sides = [pin[key] for key in ("rise_capacitance", "fall_capacitance") if pin[key] is not None]
+            capacitance = max(sides) if sides else None
+        try:
+            inputs[pin_name] = None if capacitance is None else float(capacitance) * ff
+        except (TypeError, ValueError):
+            raise DeckError(f"{path}: {name} pin {pin_name}: capacitance {capacitance!r} is not a number") from None
+    for timing in pin.get_groups("timing"):
+        kind = _text(timing["timing_type"]) or "combinational"
+        if kind in NOT_DRIVING or kind.startswith(CONSTRAINTS):
+            continue
+        related = (_text(timing["related_pin"]) or "").split()
+        if not related:
+            raise DeckError(f"{path}: {name} pin {pin_name}: a timing group with no related_pin")
+        condition = (kind, _text(timing["when"]) or "")
+        tables = {edge: timing.get_groups(edge) for edge in ("cell_rise", "cell_fall")}
+        if not any(tables.values()):
+            raise DeckError(f"{path}: {name} pin {pin_name}: a {kind} timing group from {' '.join(related)} "
+                            f"with no cell_rise or cell_fall table")
+        for edge, groups in tables.items():
+            for table in groups:
+                slews, loads, values = _table(table, templates, path, f"{name} {pin_name} {edge}")
+                scaled = (None if slews is None else [value * ps for value in slews],
+                          None if loads is None else [value * ff for value in loads],
+                          [[value * ps for value in row] for row in values])
+                for source in related:
+                    arcs.setdefault((pin_name, source, edge), []).append((condition, scaled))
 
 
 def _interpolate(index, values, point):
@@ -760,8 +817,15 @@ def families(names):
             if len(members) > 1}
 
 
-def _worst(tables, slew, load):
-    return max(lookup(table, slew, load) for table in tables)
+def _worst(entries, slew, load):
+    return max(lookup(table, slew, load) for _, table in entries)
+
+
+def _by_condition(entries):
+    grouped = {}
+    for condition, table in entries:
+        grouped.setdefault(condition, []).append((condition, table))
+    return grouped
 
 
 def _common_point(tables):
@@ -787,7 +851,7 @@ def ladder_findings(cells, corner):
     delay into the family's common greatest load, at its common least slew, falls."""
     findings = []
     for base, members in families(cells).items():
-        tables = [table for name in members for arc in cells[name]["arcs"].values() for table in arc]
+        tables = [table for name in members for arc in cells[name]["arcs"].values() for _, table in arc]
         point = _common_point(tables)
         if point is None:
             findings.append(Finding("drive.ladder", members[-1], 0, 0, (),
@@ -813,16 +877,37 @@ def ladder_findings(cells, corner):
                                         f"{weaker} and {stronger}"))
             if point is None:
                 continue
-            slew, load = point
             for key in sorted(set(first["arcs"]) & set(second["arcs"])):
-                pin, related, edge = key
-                low, high = _worst(first["arcs"][key], slew, load), _worst(second["arcs"][key], slew, load)
-                if not high < low:
-                    into = "" if load is None else f" into {load:.4g} fF"
-                    at = "" if slew is None else f" at {slew:.4g} ps"
-                    findings.append(Finding("drive.ladder", stronger, round(high, 3), round(low, 3), (),
-                                            f"{stronger}: {edge} from {related} to {pin} is {high:.4g} ps{into}"
-                                            f"{at} in {corner}, not below {weaker}'s {low:.4g} ps"))
+                findings += _arc_findings(key, weaker, stronger, first["arcs"][key], second["arcs"][key],
+                                          point, corner)
+    return findings
+
+
+def _arc_findings(key, weaker, stronger, low_entries, high_entries, point, corner):
+    """One arc of two drives, condition by condition where both have the same timing groups,
+    else slowest against slowest."""
+    pin, related, edge = key
+    slew, load = point
+    low_groups, high_groups = _by_condition(low_entries), _by_condition(high_entries)
+    findings = []
+    if set(low_groups) == set(high_groups):
+        pairs = [(condition, low_groups[condition], high_groups[condition]) for condition in sorted(low_groups)]
+    else:
+        findings.append(Finding("drive.ladder", stronger, 0, 0, (),
+                                f"{stronger}: {edge} from {related} to {pin} has other timing groups than "
+                                f"{weaker}'s, so the slowest of each is compared"))
+        pairs = [(None, low_entries, high_entries)]
+    for condition, lows, highs in pairs:
+        low, high = _worst(lows, slew, load), _worst(highs, slew, load)
+        if high < low:
+            continue
+        into = "" if load is None else f" into {load:.4g} fF"
+        at = "" if slew is None else f" at {slew:.4g} ps"
+        when = f" when {condition[1]}" if condition and condition[1] else ""
+        kind = f" ({condition[0]})" if condition and condition[0] != "combinational" else ""
+        findings.append(Finding("drive.ladder", stronger, round(high, 3), round(low, 3), (),
+                                f"{stronger}: {edge} from {related} to {pin}{when}{kind} is {high:.4g} ps{into}"
+                                f"{at} in {corner}, not below {weaker}'s {low:.4g} ps"))
     return findings
 
 
@@ -873,9 +958,12 @@ def template_findings(template, macros, sites, grid, tech_path):
         if height != nm["site.height"]:
             findings.append(Finding("template.match", macro_name, _um(height), template["site.height"], box,
                                     f"{macro_name}: {_um(height)} um high, the site {template['site.height']} um"))
-        for pin, entry in sorted(macro.pins.items()):
-            if entry["use"] in POWER_USES:
-                edge = 0 if entry["use"] == "GROUND" else height
+        for use, edge in (("POWER", height), ("GROUND", 0)):
+            pins = sorted(pin for pin, entry in macro.pins.items() if entry["use"] == use)
+            if len(pins) != 1:
+                findings.append(Finding("template.match", macro_name, len(pins), 1, box,
+                                        f"{macro_name}: {len(pins)} pins of USE {use}, not one"))
+            for pin in pins:
                 findings += _lef_rail(macro_name, pin, macro, edge, nm["rail.width"], grid["lower"])
         columns = [x for x in range(nm["columns.offset"], width, nm["columns.pitch"]) if 0 < x < width]
         crossings = [(x, y) for x in columns for y in tracks]
@@ -916,18 +1004,36 @@ def _lef_rail(name, pin, macro, edge, rail, layer):
 
 # the deck
 
-def run_deck(gds, template, run_dir, klayout="klayout"):
-    """decks/qa.drc on the GDS; with a template, its template.match rules too."""
+def _cell_names(gds):
+    layout, library = decks.cells_of(gds)
+    return [cell.name for cell in library]
+
+
+def run_decks(runs, template, run_dir, klayout="klayout"):
+    """decks/qa.drc on each (GDS, report database) of `runs` in one KLayout start, each as a
+    library of its own; with a template, its template.match rules too. Returns (cells, findings)
+    for each."""
     generic = template is None
     arguments = ["-rd", f"generic={1 if generic else 0}"]
     if not generic:
         arguments += decks.deck_arguments(template, DECK_KEYS)
-    _, library = decks.cells_of(gds)
+    libraries = [_cell_names(gds) for gds, _ in runs]
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
-    report = decks.batch("qa.drc", gds, run_dir, arguments, klayout)
-    cells = [cell.name for cell in library]
-    return cells, decks.read_report(report, DECK_RULES if generic else DECK_TEMPLATE_RULES, cells)
+    listing = run_dir / "qa.runs"
+    listing.write_text("".join(f"{Path(gds).resolve()}\t{Path(report).resolve()}\n" for gds, report in runs))
+    for _, report in runs:
+        if Path(report).exists():
+            Path(report).unlink()
+    line = [klayout, "-b", "-r", str(decks.DECKS / "qa.drc"), "-rd", f"runs={listing.resolve()}"] + arguments
+    decks.launch(line, run_dir / "qa.log", "decks/qa.drc", ", ".join(str(gds) for gds, _ in runs))
+    rules = DECK_RULES if generic else DECK_TEMPLATE_RULES
+    return [(cells, decks.read_report(report, rules, cells)) for cells, (_, report) in zip(libraries, runs)]
+
+
+def run_deck(gds, template, run_dir, klayout="klayout"):
+    """decks/qa.drc on one GDS; (cells, findings)."""
+    return run_decks([(gds, Path(run_dir) / "qa.lyrdb")], template, run_dir, klayout)[0]
 
 
 def _read_all(paths, reader, jobs):
@@ -946,8 +1052,12 @@ class Result:
 
 
 def run(path, template="tmpl/dense.toml", generic=False, lef=None, liberty=None, verilog=None,
-        tech_lef=None, corners=None, run_dir=None, klayout="klayout", jobs=None):
-    """Every QA rule on a library; generic leaves out the template and the corners."""
+        tech_lef=None, limits="signoff/cleat.limits.toml", corners=None, run_dir=None, klayout="klayout",
+        jobs=None):
+    """Every QA rule on a library; generic leaves out the template and the corners.
+
+    The corners that need a Liberty file are `corners`, else those of the limits file.
+    """
     if not generic:
         if not isinstance(template, dense.Template):
             try:
@@ -955,6 +1065,11 @@ def run(path, template="tmpl/dense.toml", generic=False, lef=None, liberty=None,
             except dense.TemplateError as error:
                 raise DeckError(str(error)) from None
         decks.deck_arguments(template, TEMPLATE_KEYS)
+        if corners is None:
+            try:
+                corners = [corner.name for corner in char.load_corners(limits)]
+            except char.CharError as error:
+                raise DeckError(str(error)) from None
     views = find_views(path, lef, liberty, verilog, tech_lef)
     tech_path, tech, sites, macros = read_macros(views)
     grid = routing_grid(tech, tech_path)

@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 from pathlib import Path
 
@@ -28,21 +29,30 @@ LADDER = [
     # cell, value, limit, what the note says
     ("capdn_2", 2.5, 3.0, "input A is 2.5 fF"),
     ("capeq_2", 2.0, 2.0, "input A is 2 fF"),
+    ("cond_2", 95.0, 50.0, "cell_rise from A to Y when !B is 95 ps"),
+    ("condr_2", 95.0, 50.0, "cell_rise from A to Y when !B is 95 ps"),
     ("deq_2", 80.0, 80.0, "cell_fall from A to Y is 80 ps into 10 fF at 10 ps"),
     ("flip_2", 110.0, 100.0, "cell_rise from A to Y is 110 ps"),
+    ("io_2", 2.0, 4.0, "input A is 2 fF"),
+    ("multi_2", 1.0, 2.0, "input B is 1 fF"),
     ("nar_2", 110.0, 100.0, "cell_rise from A to Y is 110 ps into 10 fF"),
     ("nocap_1", 0, 0, "input A has no capacitance"),
     ("one_2", 110.0, 100.0, "cell_rise from A to Y is 110 ps into 10 fF in ladder"),
     ("pins_2", 0, 0, "input B is not on both pins_1 and pins_2"),
     ("slow_2", 130.0, 102.222, "cell_rise from A to Y is 130 ps into 10 fF at 20 ps"),
+    # when_1 has one unconditional group, when_2 two conditional ones, so the slowest are compared
+    ("when_2", 0, 0, "cell_fall from A to Y has other timing groups than when_1's"),
+    ("when_2", 0, 0, "cell_rise from A to Y has other timing groups than when_1's"),
     ("when_2", 110.0, 100.0, "cell_rise from A to Y is 110 ps"),
+    ("whenr_2", 0, 0, "cell_fall from A to Y has other timing groups than whenr_1's"),
+    ("whenr_2", 0, 0, "cell_rise from A to Y has other timing groups than whenr_1's"),
     ("whenr_2", 110.0, 100.0, "cell_rise from A to Y is 110 ps"),
     ("wide_2", 110.0, 48.421, "cell_rise from A to Y is 110 ps into 10 fF"),
 ]
 
 
 def test_ladder_cases(ladder):
-    found = sorted(ladder, key=lambda f: f.cell)
+    found = sorted(ladder, key=lambda f: (f.cell, f.note))
     assert [f.cell for f in found] == [case[0] for case in LADDER]
     for finding, (cell, value, limit, text) in zip(found, LADDER):
         assert finding.value == pytest.approx(value, abs=1e-3), cell
@@ -102,6 +112,10 @@ GARBLED_LIBERTY = [
     ("library (ladder) {", "library (ladder)", "not Liberty"),
     ("cell (lone_4) {\n", "cell (lone_4) {\n    bus (D) { bus_type : d2; direction : input; }\n",
      "lone_4 has a bus"),
+    ('timing () { related_pin : "A";\n        cell_rise (delay) { values ("0.2, 1.0", "0.4, 1.2"); }\n'
+     '        cell_fall (delay) { values ("0.2, 1.0", "0.4, 1.2"); } } } }',
+     'timing () { related_pin : "A";\n        rise_transition (delay) { values ("0.2, 1.0", "0.4, 1.2"); } } } }',
+     "with no cell_rise or cell_fall table"),
 ]
 
 
@@ -274,7 +288,7 @@ def test_tied_sites_flag_both(lef_copy, odd):
             path.unlink()
     (folder / "other_site.lef").write_text(OTHER_SITE)
     edit(odd, "SITE cleat_dense_site ;", "SITE cleat_other_site ;")
-    found = sorted((f.cell, f.note.split("the library's is ")[1].split(",")[0])
+    found = sorted((f.cell, re.search(r"commonest other is (\S+), named by", f.note).group(1))
                    for f in lef_rules(folder, template=False))
     other = {"cleat_inv_1": "cleat_tap", "cleat_tap": "cleat_inv_1"}[odd]
     assert found == sorted([(odd, "cleat_dense_site"), (other, "cleat_other_site")])
@@ -330,11 +344,11 @@ def test_nearest_landing_in_either_order():
 
 
 def test_commonest_in_either_order():
-    assert qa._commonest({"a": 1, "b": 2, "c": 2}) == [("a", 2, 1)]
-    assert qa._commonest({"a": 2, "b": 2, "c": 1}) == [("c", 2, 1)]
-    assert qa._commonest({"a": 1, "b": 2}) == [("a", 2, 1), ("b", 1, 1)]
-    assert qa._commonest({"a": 2, "b": 1}) == [("a", 1, 1), ("b", 2, 1)]
-    assert qa._commonest({"a": 3, "b": 2, "c": 1}) == [("a", 1, 1), ("b", 1, 1), ("c", 2, 1)]
+    assert qa._commonest({"a": 1, "b": 2, "c": 2}) == [("a", 2, 1, False)]
+    assert qa._commonest({"a": 2, "b": 2, "c": 1}) == [("c", 2, 1, False)]
+    assert qa._commonest({"a": 1, "b": 2}) == [("a", 2, 1, True), ("b", 1, 1, True)]
+    assert qa._commonest({"a": 2, "b": 1}) == [("a", 1, 1, True), ("b", 2, 1, True)]
+    assert qa._commonest({"a": 3, "b": 2, "c": 1}) == [("a", 1, 1, True), ("b", 1, 1, True), ("c", 2, 1, True)]
 
 
 # views.present
@@ -434,3 +448,96 @@ def test_decks_run_gives_the_findings(views_of, tmp_path):
                       lef=views_of / "lef", liberty=views_of / "lib", verilog=views_of / "verilog",
                       corners=["tt", "ss", "ff", "fs"])
     assert notes(found) == [("views.present", "corner fs", "0 Liberty files named *_fs.lib")]
+
+
+def test_corners_come_from_the_limits(views_of, tmp_path):
+    root = tmp_path / "library"
+    shutil.copytree(views_of, root)
+    (root / "lib" / "cleat_dense_ff.lib").unlink()
+    found = decks.run("qa", root / "gds" / "lib.gds", TEMPLATE, run_dir=tmp_path / "qa",
+                      lef=root / "lef", liberty=root / "lib", verilog=root / "verilog")
+    assert notes(found) == [("views.present", "corner ff", "0 Liberty files named *_ff.lib")]
+
+
+# found in the review of QA (Q rows of doc/design_review.rst)
+
+def test_run_folder_is_never_a_stranger(views_of, tmp_path, monkeypatch):
+    out = tmp_path / "out"
+    (out / "keep").mkdir(parents=True)
+    (out / "keep" / "precious.txt").write_text("not ours\n")
+    monkeypatch.chdir(views_of / "gds")
+    with pytest.raises(decks.DeckError, match="was not made by cleat qa"):
+        decks.own_folder(out / "keep", "qa", views_of)
+    assert (out / "keep" / "precious.txt").is_file()
+    assert cli.main(["qa", "..", "--generic-only", "--out", str(tmp_path / "qa")]) == 0
+    assert (tmp_path / "qa" / "qa_library0" / ".cleat-qa").is_file()
+    with pytest.raises(decks.DeckError, match="lies inside"):
+        decks.own_folder(views_of, "qa", views_of / "gds")
+
+
+def test_one_lef_with_technology_and_cells(lef_copy, tmp_path):
+    folder, _ = lef_copy
+    text = KIT_TECH.read_text().replace("END LIBRARY", "")
+    for path in sorted(folder.glob("*.lef")):
+        body = path.read_text()
+        text += body[body.index("UNITS"):].split("END UNITS", 1)[1].replace("END LIBRARY", "")
+    text += "END LIBRARY\n"
+    single = tmp_path / "single"
+    single.mkdir()
+    (single / "all.lef").write_text(text)
+    views = qa.Views(None, (single / "all.lef",), None, (), ())
+    tech_path, tech, sites, macros = qa.read_macros(views)
+    assert tech_path == single / "all.lef" and len(macros) == 9
+    assert qa.lef_findings(macros, sites, qa.routing_grid(tech, tech_path)) == []
+
+
+@pytest.mark.parametrize("stub, fits", [("RECT 0.195 1.155 0.3 1.365 ;", True), ("", True),
+                                        ("RECT 0.195 1.155 0.3 1.365 ;", False)])
+def test_via_in_a_port_is_pin_metal(lef_copy, stub, fits):
+    folder, edit = lef_copy
+    where = "0.48 1.26" if fits else "0.485 1.26"
+    edit("cleat_inv_1", "LAYER Metal1 ;\n        " + PIN_A,
+         ("LAYER Metal1 ;\n        " + stub + "\n        " if stub else "") + f"VIA {where} Via1_XX ;")
+    found = [f for f in lef_rules(folder, template=False)]
+    if fits:
+        assert found == []
+    else:
+        assert [(f.rule, f.value) for f in found] == [("lef.pin_track", 0.005)]
+
+
+def test_via_defined_nowhere_fails(lef_copy):
+    folder, edit = lef_copy
+    edit("cleat_inv_1", "LAYER Metal1 ;\n        " + PIN_A, "VIA 0.48 1.26 Via1_none ;")
+    with pytest.raises(decks.DeckError, match="VIA Via1_none, which no LEF defines"):
+        lef_rules(folder)
+
+
+def test_diagonal_distance_is_measured_from_the_fit():
+    # a 0.29 x 0.29 um pad whose centre is 0.1 um right of and 0.1 um above the crossing
+    metal = db.Region(db.Box(435, 1215, 725, 1505))
+    assert qa.nearest_landing(metal, [(-145, -145, 145, 145)], [(480, 1260)]) == pytest.approx(100 * 2 ** 0.5)
+
+
+@pytest.mark.parametrize("pins", [["VDD"], ["VSS"], ["VDD", "VSS"]])
+def test_macro_without_its_supplies(lef_copy, pins):
+    folder, _ = lef_copy
+    path = folder / "cleat_inv_1.lef"
+    text = path.read_text()
+    for pin in pins:
+        start = text.index(f"  PIN {pin}\n")
+        end = text.index(f"  END {pin}\n") + len(f"  END {pin}\n")
+        text = text[:start] + text[end:]
+    path.write_text(text)
+    found = [f.note.split(": ", 1)[1] for f in lef_rules(folder)]
+    uses = {"VDD": "POWER", "VSS": "GROUND"}
+    assert sorted(found) == sorted(f"0 pins of USE {uses[pin]}, not one" for pin in pins)
+
+
+def test_site_of_no_whole_tracks(lef_copy):
+    folder, edit = lef_copy
+    (folder / "cleat_dense_site.lef").write_text(
+        (folder / "cleat_dense_site.lef").read_text().replace("SIZE 0.48 BY 2.94", "SIZE 0.48 BY 3.6"))
+    for path in folder.glob("cleat_*.lef"):
+        path.write_text(path.read_text().replace("BY 2.94 ;", "BY 3.6 ;"))
+    found = [f for f in lef_rules(folder, template=False) if f.cell == "cleat_dense_site"]
+    assert [(f.rule, f.value, f.limit) for f in found] == [("lef.pin_track", 3.6, 0.42)]

@@ -80,22 +80,32 @@ def outcomes(library, tmp_path_factory):
     helper = dict(os.environ, PYTHONPATH=os.pathsep.join(
         filter(None, [str(EDIT_HELPER), os.environ.get("PYTHONPATH")])))
 
-    def case(name, cells, edits, with_template):
+    def case(name, cells, edits):
         folder = root / name
         (folder / "deck").mkdir(parents=True)
-        merged = library / "lib.gds"
-        if cells is not None:
-            layout = db.Layout()
-            for cell in cells:
-                gds = folder / f"{cell}.gds"
-                shutil.copy(library / "gds" / f"{cell}.gds", gds)
-                if cell in edits:
-                    subprocess.run([sys.executable, str(EDITS / f"{edits[cell]}.py"), str(gds)],
-                                   env=helper, check=True)
-                layout.read(str(gds))
-            merged = folder / f"{name}.gds"
-            layout.write(str(merged))
-        return qa.run_deck(merged, template if with_template else None, folder / "deck")
+        if cells is None:
+            return library / "lib.gds"
+        layout = db.Layout()
+        for cell in cells:
+            gds = folder / f"{cell}.gds"
+            shutil.copy(library / "gds" / f"{cell}.gds", gds)
+            if cell in edits:
+                subprocess.run([sys.executable, str(EDITS / f"{edits[cell]}.py"), str(gds)],
+                               env=helper, check=True)
+            layout.read(str(gds))
+        merged = folder / f"{name}.gds"
+        layout.write(str(merged))
+        return merged
+
+    # the cases share one KLayout start for each mode, since a start costs more than the rules
+    def judged(with_template):
+        chosen = [run for run in RUNS if run[3] == with_template]
+        with ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool:
+            layouts = list(pool.map(lambda run: case(*run[:3]), chosen))
+        runs = [(gds, root / run[0] / "deck" / "qa.lyrdb") for gds, run in zip(layouts, chosen)]
+        folder = root / ("template" if with_template else "generic")
+        results = qa.run_decks(runs, template if with_template else None, folder)
+        return {run[0]: result for run, result in zip(chosen, results)}
 
     def direct(name, changed):
         folder = root / name
@@ -110,6 +120,15 @@ def outcomes(library, tmp_path_factory):
     def garbled_rail_width():
         return direct("garbled_rail_width",
                       ["rail_width=0,30" if a.startswith("rail_width=") else a for a in arguments])
+
+    def garbled_runs():
+        folder = root / "garbled_runs"
+        folder.mkdir()
+        (folder / "qa.runs").write_text(f"{library / 'lib.gds'} {folder / 'qa.lyrdb'}\n")
+        line = ["klayout", "-b", "-r", str(decks.DECKS / "qa.drc"), "-rd", f"runs={folder / 'qa.runs'}",
+                "-rd", "generic=1"]
+        done = subprocess.run(line, capture_output=True, text=True)
+        return done.returncode, (folder / "qa.lyrdb").exists(), done.stdout + done.stderr
 
     def generic_two():
         return direct("generic_two",
@@ -140,10 +159,10 @@ def outcomes(library, tmp_path_factory):
         (folder / "garbled.gds").write_text("not a layout\n")
         return qa.run_deck(folder / "garbled.gds", template, folder)
 
-    tasks = {name: (case, name, cells, edits, with_template)
-             for name, cells, edits, with_template, _ in RUNS}
+    tasks = {"generic": (judged, False), "template": (judged, True)}
     tasks.update({"without_rail_width": (without_rail_width,),
                   "garbled_rail_width": (garbled_rail_width,), "generic_two": (generic_two,),
+                  "garbled_runs": (garbled_runs,),
                   "row_on_top": (row_on_top,), "garbled_gds": (garbled_gds,)})
 
     def attempt(task):
@@ -154,6 +173,10 @@ def outcomes(library, tmp_path_factory):
 
     with ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool:
         results = dict(zip(tasks, pool.map(attempt, tasks.values())))
+    for mode in ("generic", "template"):
+        batch = results.pop(mode)
+        names = [run[0] for run in RUNS if run[3] == (mode == "template")]
+        results.update(batch if isinstance(batch, dict) else {name: batch for name in names})
     results["root"] = root
     return results
 
@@ -204,6 +227,12 @@ def test_well_findings_name_their_side(outcomes):
     assert all("no NWell meets" in f.note for f in found)
 
 
+def test_tie_names_no_library_value(outcomes):
+    found = outcomes["tie_inv_narrow"][1]
+    assert all("no value is held by more cells than any other" in f.note for f in found)
+    assert all("the library's is" in f.note for f in outcomes["first_narrow"][1])
+
+
 def test_gap_leaves_no_vss_rail(outcomes):
     [finding] = outcomes["vss_gap"][1]
     assert "no Metal1 rail spans the cell on the VSS edge" in finding.note
@@ -236,7 +265,8 @@ def test_generic_report_has_no_template_rule(outcomes):
 
 @pytest.mark.parametrize("name, text", [("without_rail_width", "Float"),
                                         ("garbled_rail_width", "0,30"),
-                                        ("generic_two", "generic must be 0 or 1")])
+                                        ("generic_two", "generic must be 0 or 1"),
+                                        ("garbled_runs", "is not a GDS and a report database")])
 def test_deck_stops(outcomes, name, text):
     status, wrote, log = outcomes[name]
     assert status != 0 and not wrote

@@ -111,6 +111,70 @@ library (ladder) {
         cell_rise (delay) { values ("0.02, 0.06", "0.04, 0.08"); }
         cell_fall (delay) { values ("0.015, 0.05", "0.03, 0.06"); } } } }
 
+  /* the same two conditions on both drives: !B slows down while B speeds up, so only the
+     condition-by-condition comparison finds it; cond_2 lists !B second, condr_2 first */
+  cell (cond_1) {
+    pin (A) { direction : input; capacitance : 0.002; }
+    pin (B) { direction : input; capacitance : 0.002; }
+    pin (Y) { direction : output; function : "!A";
+      timing () { related_pin : "A"; when : "B";
+        cell_rise (delay) { values ("0.02, 0.10", "0.04, 0.12"); }
+        cell_fall (delay) { values ("0.015, 0.08", "0.03, 0.10"); } }
+      timing () { related_pin : "A"; when : "!B";
+        cell_rise (delay) { values ("0.02, 0.05", "0.04, 0.07"); }
+        cell_fall (delay) { values ("0.015, 0.08", "0.03, 0.10"); } } } }
+  cell (cond_2) {
+    pin (A) { direction : input; capacitance : 0.004; }
+    pin (B) { direction : input; capacitance : 0.004; }
+    pin (Y) { direction : output; function : "!A";
+      timing () { related_pin : "A"; when : "B";
+        cell_rise (delay) { values ("0.02, 0.06", "0.04, 0.08"); }
+        cell_fall (delay) { values ("0.015, 0.05", "0.03, 0.06"); } }
+      timing () { related_pin : "A"; when : "!B";
+        cell_rise (delay) { values ("0.02, 0.095", "0.04, 0.11"); }
+        cell_fall (delay) { values ("0.015, 0.05", "0.03, 0.06"); } } } }
+  cell (condr_1) {
+    pin (A) { direction : input; capacitance : 0.002; }
+    pin (B) { direction : input; capacitance : 0.002; }
+    pin (Y) { direction : output; function : "!A";
+      timing () { related_pin : "A"; when : "B";
+        cell_rise (delay) { values ("0.02, 0.10", "0.04, 0.12"); }
+        cell_fall (delay) { values ("0.015, 0.08", "0.03, 0.10"); } }
+      timing () { related_pin : "A"; when : "!B";
+        cell_rise (delay) { values ("0.02, 0.05", "0.04, 0.07"); }
+        cell_fall (delay) { values ("0.015, 0.08", "0.03, 0.10"); } } } }
+  cell (condr_2) {
+    pin (A) { direction : input; capacitance : 0.004; }
+    pin (B) { direction : input; capacitance : 0.004; }
+    pin (Y) { direction : output; function : "!A";
+      timing () { related_pin : "A"; when : "!B";
+        cell_rise (delay) { values ("0.02, 0.095", "0.04, 0.11"); }
+        cell_fall (delay) { values ("0.015, 0.05", "0.03, 0.06"); } }
+      timing () { related_pin : "A"; when : "B";
+        cell_rise (delay) { values ("0.02, 0.06", "0.04, 0.08"); }
+        cell_fall (delay) { values ("0.015, 0.05", "0.03, 0.06"); } } } }
+
+  /* two inputs in one pin group (multi), and an inout (io): each capacitance must rise */
+  cell (multi_1) {
+    pin (A, B) { direction : input; capacitance : 0.002; }
+    pin (Y) { direction : output; function : "!(A&B)";
+      timing () { related_pin : "A B";
+        cell_rise (delay) { values ("0.02, 0.10", "0.04, 0.12"); }
+        cell_fall (delay) { values ("0.015, 0.08", "0.03, 0.10"); } } } }
+  cell (multi_2) {
+    pin (A) { direction : input; capacitance : 0.004; }
+    pin (B) { direction : input; capacitance : 0.001; }
+    pin (Y) { direction : output; function : "!(A&B)";
+      timing () { related_pin : "A B";
+        cell_rise (delay) { values ("0.02, 0.06", "0.04, 0.08"); }
+        cell_fall (delay) { values ("0.015, 0.05", "0.03, 0.06"); } } } }
+  cell (io_1) {
+    pin (A) { direction : inout; capacitance : 0.004; }
+  }
+  cell (io_2) {
+    pin (A) { direction : inout; capacitance : 0.002; }
+  }
+
   /* capacitance equal (capeq), 1 aF above (capup, passes), and falling (capdn) */
   cell (capeq_1) {
     pin (A) { direction : input; capacitance : 0.002; }
