@@ -1329,3 +1329,149 @@ reading. The helper did not review the fixes.
      - None. The plan asks for B behind A through a delay stage and fails
        every other arrangement, and the message says what was found.
      - ``tests/test_pairing_structure.py`` (separate_paths).
+
+Review of the QA deck
+---------------------
+
+``decks/qa.drc``, ``cleat/qa.py``, ``cleat qa``, ``make qa`` and
+``make qa-kit`` were reviewed on 417dc15 by one reviewer with no part in them,
+who worked in a clone, ran ``cleat qa`` on our library and on the kit's, read
+every LEF of the kit's ``sg13g2_stdcell``, ``sg13g2_io`` and ``sg13g2_sram``
+with the statement reader, compared ``lef.pin_track`` with a 5 nm brute-force
+search over the kit's 283 signal pins, and checked the kit's inverter family
+by hand. It found Q1 to Q14. It did not run ``signoff run`` or ``.ci/run``.
+Each row says whether it was shown by a run, a calculation or by reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 9 28 30
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - Q1
+     - ``cleat qa ..`` emptied ``build/qa/..``, the whole of ``build/`` with
+       its virtual environments, before it read the library, and
+       ``cleat qa .`` emptied ``build/qa`` with the kit's study. Shown by runs
+       in scratch folders.
+     - blocks
+     - Fixed. The run folder is named from the resolved path, and
+       ``decks.own_folder`` (now shared with ``cleat drc`` and ``cleat lvs``)
+       empties only a folder marked ``.cleat-qa`` and refuses one that holds
+       the library.
+     - ``tests/test_qa.py::test_run_folder_is_never_a_stranger``.
+   * - Q2
+     - A LEF file holding both the routing layers and the macros could not be
+       read, because KLayout was given it twice. Shown by a run.
+     - blocks
+     - Fixed. Such a file is read once as both.
+     - ``test_one_lef_with_technology_and_cells``.
+   * - Q3
+     - A ``VIA`` placed in a pin's PORT was lost, so a pin given by a via on a
+       crossing had no landing. Shown by a run.
+     - wrong result
+     - Fixed. The via's shapes are added to the pin's, and a via that no LEF
+       defines stops the run.
+     - ``test_via_in_a_port_is_pin_metal`` (a stub and a via, the via alone,
+       the via 5 nm off), ``test_via_defined_nowhere_fails``.
+   * - Q4
+     - ``pin (A, B)`` in Liberty was read as A alone. Shown by a run.
+     - wrong result
+     - Fixed. Every name of the group is read.
+     - ``multi_2`` in ``tests/cases/qa/ladder.lib``.
+   * - Q5
+     - Comparing the slowest timing group of each drive hid one condition
+       that slowed down while another sped up. Shown by a run.
+     - wrong result
+     - Fixed. Groups with the same timing type and ``when`` are compared one
+       by one. Where the drives have different groups, that is a finding and
+       the slowest are compared.
+     - ``cond_2`` and ``condr_2`` (the slow condition second and first),
+       ``when_2`` and ``whenr_2``.
+   * - Q6
+     - A driving timing group with no ``cell_rise`` or ``cell_fall`` was
+       skipped, and inout pins were left out of the capacitance rule. Shown
+       by runs.
+     - wrong result
+     - Fixed. Such a group stops the run, and inout pins are judged.
+     - ``test_garbled_liberty_fails`` (no cell_rise or cell_fall), ``io_2``.
+   * - Q7
+     - Distances off a diagonal were up to 0.4 nm short, because the 1 nm
+       grown onto the places where a landing fits was added back as a length.
+       Two values in ``doc/kit_findings.txt`` changed (0.05274 to 0.053151 and
+       0.060682 to 0.060828 um). Shown by a run against a brute-force search.
+     - minor
+     - Fixed. Each piece of those places is shrunk back by 1 nm before the
+       distance is taken.
+     - ``test_diagonal_distance_is_measured_from_the_fit`` (0.1414 um by
+       hand), the refreshed ``doc/kit_findings.txt``.
+   * - Q8
+     - ``template.match`` passed a macro with its VDD or VSS pin removed.
+       Shown by a run.
+     - wrong result
+     - Fixed. Each macro needs exactly one pin of USE POWER with its rail on
+       the top edge and one of USE GROUND on the bottom edge.
+     - ``test_macro_without_its_supplies`` (VDD, VSS, both).
+   * - Q9
+     - The plan has ``template.match`` judge the GDS's pins against the
+       template's tracks, and doc/qa.rst claimed it did, but the deck reads no
+       pin layer. Found by reading.
+     - wrong result
+     - None in the deck. The library deck's ``pin.track`` is that check on
+       every cell, and signoff's ``lef`` check ties each LEF pin to its net's
+       metal in the GDS, so QA judges the LEF's pins. doc/qa.rst now says so.
+     - ``pin.track`` cases in tests/test_library_deck.py; ``pin_a_left`` and
+       ``pin_a_track6`` for the LEF.
+   * - Q10
+     - doc/qa.rst placed GDS findings from the cell's lower-left corner (they
+       are in the cell's own coordinates) and put the kit's capacitance gaps at
+       "a few aF" (up to 70 aF), and a tie's note named a library value that
+       does not exist. Shown by runs and by reading the kit's findings.
+     - minor
+     - Fixed. The document says what is reported, and a tie's note says that
+       no value is held by more cells than any other.
+     - ``test_tie_names_no_library_value``, ``test_tied_sites_flag_both``.
+   * - Q11
+     - ``decks.run("qa", ...)`` without ``corners`` left the corners out, so a
+       Liberty folder without its ff file passed. Shown by a run.
+     - wrong result
+     - Fixed. The corners come from the limits file unless given.
+     - ``test_corners_come_from_the_limits``.
+   * - Q12
+     - Crossings were counted in R0 from the macro's corner alone, so a
+       0.48 x 3.60 um site put every pin of the second row 0.24 um off the
+       0.42 um tracks while the rule passed. Shown by calculation.
+     - wrong result
+     - Fixed. Every site that a macro names must be a whole number of track
+       pitches, with twice each offset a whole pitch.
+     - ``test_site_of_no_whole_tracks``.
+   * - Q13
+     - ``doc/kit_findings.txt`` is compared byte for byte, while
+       ``pyproject.toml`` allowed any later KLayout or liberty-parser. Found by
+       reading.
+     - blocks
+     - Fixed. Both are pinned to the versions that made the file (klayout
+       0.30.12, liberty-parser 0.0.29). The deck runs in the machine's
+       KLayout, which CI installs as it is.
+     - signoff ``rebuilt`` on ``doc/kit_findings.txt`` in every CI run.
+   * - Q14
+     - The deck's test cases started KLayout 20 times at about 3.6 s each,
+       for 0.005 s of work. Shown by timed runs.
+     - costly
+     - Fixed. The deck takes a list of GDS files and report databases, and
+       the cases run in two starts (generic and with the template).
+       tests/test_qa_deck.py went from 12.8 to 5.4 s on 8 cores.
+     - tests/test_qa_deck.py, timed in ``make check``'s pytest step.
+
+The reviewer found sound: the statement reader on PROPERTY strings holding
+``END`` and ``#``, several PORTs, POLYGON, ``RECT MASK``, a SITE with a step
+pattern, double-height macros, a non-zero ORIGIN and FOREIGN offsets; exact
+landing fits and pins of several rectangles; table orientation, units and the
+common point of ``drive.ladder``; the same tie handling in the Ruby deck and
+the Python; the study's bytes through a linked ``PDK_ROOT``; and the exit
+codes. A cleat family is not judged yet, because our library holds one
+inverter. If ``cleat_buf_2`` keeps the input stage of ``cleat_buf_4``, as 141
+of the kit's findings show its ``_2`` cells do, ``drive.ladder`` will fail
+``make qa``.

@@ -40,7 +40,12 @@ whose Metal1 and Metal2 tracks and Via1 definitions are the same as in the
 copy that the block's platform uses.
 
 The command prints one line per finding, per rule and cell, then the count of
-each rule, and exits with 0 only when nothing was found. A file or folder that
+each rule, and exits with 0 only when nothing was found. The deck's report
+database and log go to ``build/qa/NAME/`` (``--out``), where NAME is the
+GDS's or the folder's own name once the path is resolved, so ``cleat qa ..``
+works in the folder above. The command empties that folder only when an
+earlier run marked it as its own (``.cleat-qa``), and refuses one that holds
+the library. A file or folder that
 is missing, a LEF, Liberty or Verilog file that cannot be read, a template
 key that is missing or garbled, and a deck that stops are errors. They print
 the reason, no count, and exit with 1. ``make qa`` runs the command on the
@@ -61,9 +66,13 @@ From Python, ``decks.run`` returns the findings::
    findings = decks.run("qa", "build/lib.gds", template="tmpl/dense.toml",
                         lef="build/lef", liberty="build/liberty", verilog="build/verilog")
 
-Each is ``Finding(rule, cell, value, limit, where, note)`` as for the library
-deck. Findings on the GDS and LEF carry their place in um from the cell's
-lower-left corner. Findings on Liberty and Verilog carry none.
+The corners that need a Liberty file come from ``signoff/cleat.limits.toml``
+(``limits=``) unless ``corners=`` names them, and ``generic=True`` leaves out
+both the corners and the template. Each finding is ``Finding(rule, cell,
+value, limit, where, note)`` as for the library deck. Findings on the GDS
+carry their place in um in the cell's own coordinates, findings on the LEF
+from the macro's lower-left corner, and findings on Liberty and Verilog carry
+none.
 
 Rules
 -----
@@ -97,9 +106,11 @@ Rules
      - yes
      - each signal pin holds the Metal1 or Metal2 shape of a single-cut Via1
        of the technology LEF, centred on a crossing of the Metal1 and Metal2
-       tracks
+       tracks, and every site that a macro names is a whole number of track
+       pitches, so the crossings hold in every row and flip
      - ``pin_a_left``, ``pin_a_right`` (passes), ``pin_a_thin``,
-       ``pin_a_metal2`` (passes), ``pin_a_metal2_off``
+       ``pin_a_metal2`` (passes), ``pin_a_metal2_off``,
+       ``test_via_in_a_port_is_pin_metal``, ``test_site_of_no_whole_tracks``
    * - ``rail.uniform``
      - yes
      - every cell's VSS and VDD rails have the library's width and centre
@@ -113,13 +124,15 @@ Rules
      - yes
      - from each drive of a family to the next, every input's capacitance
        rises and every arc's delay into the family's common load falls
-     - the families of ``tests/cases/qa/ladder.lib``
+     - the families of ``tests/cases/qa/ladder.lib`` (``test_ladder_cases``)
    * - ``template.match``
      - no
-     - the GDS and LEF put the site, rails, NWell and pins where the template
-       does, and the technology LEF's tracks are the template's
+     - the GDS puts the cell outline, rails and NWell where the template does,
+       the LEF its site, rails, supply pins and signal pins, and the
+       technology LEF's tracks are the template's
      - ``vss_narrow``, ``nwell_low``, ``tall_and_wide``, ``rail_narrow``,
        ``rail_up``, ``pin_a_track6``, ``site_symmetry``,
+       ``test_macro_without_its_supplies``,
        ``test_tech_tracks_against_the_template``
 
 The GDS cases are in ``tests/test_qa_deck.py`` (edit scripts in
@@ -141,8 +154,9 @@ is the kit's DRC's business.
 The library's value is the one that more cells (or sides) hold than any other.
 A cell off it is a finding, and the finding's limit is the commonest of the
 other values. Where two values tie for the most cells, every cell is a
-finding, since QA cannot tell which one the library meant. Where two of the
-other values tie, the limit is the lower one. The deck prints the library's
+finding, since QA cannot tell which one the library meant, and the note says
+so rather than naming a library value. Where two of the other values tie, the
+limit is the lower one. ``lef.site`` picks the library's site the same way. The deck prints the library's
 values in its log (``build/qa/NAME/qa.log``), for example on our library::
 
    qa.drc: VSS rail width 0.28 um (9 of 9), centre offset 0.0 um (9 of 9)
@@ -157,8 +171,11 @@ name as a shape property and moves to the macro's lower-left corner. It drops
 the statements that QA needs besides, so ``cleat/qa.py`` reads those itself:
 sites with their size and symmetry, each macro's SITE, SIZE and CLASS, each
 pin's USE, the routing layers with their direction, pitch and offset, and the
-via definitions. Keywords are read in any case, because the kit's technology
-LEF writes ``Via`` and ``ViaRULE``. Any statement it does not know stops the
+via definitions. A ``VIA`` that a pin's PORT places is added to the pin's
+shapes on each of its layers, because KLayout places it as a cell with no pin
+name on it. Keywords are read in any case, because the kit's technology LEF
+writes ``Via`` and ``ViaRULE``. A LEF file that holds both the routing layers
+and the macros is read once as both. Any statement it does not know stops the
 run, so a file that is not LEF is never read as an empty library (KLayout's
 reader takes a file holding "hello world" without an error).
 
@@ -173,6 +190,13 @@ on its layer. Otherwise the finding's value is the distance from the nearest
 crossing to the nearest place where a landing fits, or zero with the note
 "holds no Via1 landing anywhere" when it fits nowhere.
 
+Crossings are counted from the macro's lower-left corner, which holds in
+every row only when the site is a whole number of pitches in both directions
+and twice each offset is a whole pitch, so that a flipped row lands on the
+same tracks. A site that breaks this is a ``lef.pin_track`` finding of its
+own. The kit's 0.48 x 3.78 um ``CoreSite`` and our 0.48 x 2.94 um site are
+both whole pitches from offset 0.
+
 Drive ladders
 ~~~~~~~~~~~~~
 
@@ -181,22 +205,26 @@ where two or more exist. ``cleat_inv_1`` and ``cleat_inv_2`` form one, and
 ``cleat_clkbuf_2`` is not in the family of ``cleat_buf_4``. From each member to
 the next, at each corner:
 
-* every input pin's ``capacitance`` (or the larger of ``rise_capacitance``
-  and ``fall_capacitance``) must be strictly larger;
+* every input and inout pin's ``capacitance`` (or the larger of
+  ``rise_capacitance`` and ``fall_capacitance``) must be strictly larger;
 * every arc's ``cell_rise`` and ``cell_fall``, keyed by output pin, related pin
-  and edge, must be strictly smaller at the family's common point. Where a pin
-  has several timing groups for one arc (``when`` conditions), the slowest is
-  taken.
+  and edge, must be strictly smaller at the family's common point. Where both
+  drives have the same timing groups for an arc (their timing type and
+  ``when`` condition), each group is compared with its own. Where they have
+  different groups, that is a finding, and the slowest of each is compared.
 
 The common point is the least input slew and the greatest load that lie
 inside every delay table of the family, so no value is taken from outside a
 table. Our tables scale their load axis by drive (0.3 pF at drive 1, 0.6 pF
 at drive 2), so ``cleat_inv_1`` and ``cleat_inv_2`` will be compared into
 0.3 pF at 18.6 ps. Between grid points the table is interpolated linearly along load,
-then along slew. Three-state disable arcs do not drive the load and are not
+then along slew. Three-state disable arcs do not drive the load and constraint groups (setup,
+hold, recovery, removal, pulse width) are timing checks, so neither is
 compared. An input or arc on one member only, an input with no capacitance and
-a family whose tables share no point are findings too. Tables over other
-variables, and bus pins, stop the run.
+a family whose tables share no point are findings too. A pin group that names
+several pins (``pin (A, B)``) gives each of them. A driving timing group
+without ``cell_rise`` or ``cell_fall``, tables over other variables, and bus
+pins stop the run.
 
 The template
 ~~~~~~~~~~~~
@@ -207,8 +235,9 @@ Without ``--generic-only``, ``template.match`` compares:
   width with whole ``site.width`` sites, each rail with ``rail.width`` and a
   centre on its edge, and the NWell height at each side with ``well.line``;
 * in the LEF, the site that ``site.name`` names with ``site.width``,
-  ``site.height`` and ``site.symmetry``, each macro's SITE and height, each
-  power pin's rail band as in the GDS, and each signal pin against the
+  ``site.height`` and ``site.symmetry``, each macro's SITE and height, one
+  pin of USE POWER with its rail band on the top edge and one of USE GROUND
+  on the bottom edge, as in the GDS, and each signal pin against the
   template's landing (``landing.long`` by ``landing.short`` either way round)
   at the pin tracks ``tracks.pin_first`` to ``tracks.pin_last`` and the
   columns strictly inside the macro;
@@ -217,8 +246,10 @@ Without ``--generic-only``, ``template.match`` compares:
 
 The library deck (``cleat drc``) judges each cell's GDS against the same
 template with more rules. ``template.match`` repeats the GDS comparisons only
-for the quantities that QA measures anyway, so that ``cleat qa`` alone says
-whether all the views were built to the template.
+for the quantities that QA measures anyway. The plan has it judge the GDS's
+pins too, but that is the library deck's ``pin.track`` exactly, and signoff's
+``lef`` check ties each LEF pin to its own net's metal in the GDS, so QA
+judges the pins of the LEF and leaves those of the GDS to ``cleat drc``.
 
 Measured values
 ---------------
@@ -248,6 +279,12 @@ Measured values
        0.475 um, so 0.48 − 0.475 = 0.005 um; the 0.29 um tall landing does
        not fit in 0.21 um
      - ``lef.pin_track`` 0.005, limit 0
+   * - ``test_diagonal_distance_is_measured_from_the_fit``
+     - a 0.29 x 0.29 um pad from x = 0.435 to 0.725 um and y = 1.215 to
+       1.505 um, crossing (0.48, 1.26) um, Via1_s landing of 0.29 x 0.29 um
+     - the landing fits only with its centre at (0.58, 1.36) um, so
+       (0.1² + 0.1²)^½ = 0.1414 um
+     - 141.42 nm from ``nearest_landing``
    * - ``slow_2``
      - ``slow_1`` ``cell_rise`` rows 0.02, 0.10 and 0.04, 0.12 ns over slews
        0.01 and 0.1 ns and loads 0.001 and 0.01 pF; ``slow_2`` rows 0.05,
@@ -265,7 +302,7 @@ The kit's library
 -----------------
 
 ``doc/kit_findings.txt`` is the generic run on ``sg13g2_stdcell``, made by
-``make qa-kit`` on a04776f. It read the kit's GDS (84 cells), both LEF files,
+``make qa-kit`` on 3b4fca7. It read the kit's GDS (84 cells), both LEF files,
 the six Liberty files and the Verilog models, and left 178 findings:
 
 .. list-table::
@@ -297,8 +334,9 @@ the six Liberty files and the Verilog models, and left 178 findings:
      - all on input capacitance, none on delay. The ``_2`` cells of
        ``and2``, ``and3``, ``and4``, ``or2``, ``or3``, ``or4``, ``mux2``,
        ``nand2b``, ``sdfrbp`` and ``sdfrbpq`` keep the input stage of their
-       ``_1``, so their inputs are equal to or a few aF under those of the
-       ``_1`` at one corner or more
+       ``_1``, so their inputs are no larger than those of the ``_1`` at one
+       corner or more: 14 equal to the printed 0.1 aF and none more than
+       70 aF under
 
 The pin findings are the ones that matter for routing: the router must reach
 those pins off its grid or with a Metal1 patch. The capacitance findings are
@@ -309,10 +347,15 @@ for them.
 Time
 ----
 
-On a04776f with 8 cores, ``cleat qa build/lib.gds`` took 4.6 to 5.9 s and the
-kit's study 7.8 to 10.5 s, of which about 3 s is KLayout's start and most of
-the rest the reading of six Liberty files of 1.7 MB. Under
-``taskset -c 0,1`` they took 4.5 s and 9.6 s.
+On 3b4fca7 with 8 cores, ``cleat qa build/lib.gds`` took 5.8 and 6.0 s in two
+runs, and ``make qa-kit`` 18.9 s the first time and 9.9 s the second. About
+3.6 s of each is KLayout's start, which an empty Ruby script takes on this
+machine, and most of the rest in the kit's study is the reading of six
+Liberty files of 1.7 MB, one process each. Under ``taskset -c 0,1`` they took
+6.0 s and 12.2 s. The deck's own work is 0.004 s on our library and 0.1 s on
+the kit's, so the deck's test cases are judged in two KLayout starts, one
+generic and one with the template, from a list of GDS files and report
+databases (``-rd runs=FILE``).
 
 What QA does not judge
 ----------------------
