@@ -1471,7 +1471,7 @@ pattern, double-height macros, a non-zero ORIGIN and FOREIGN offsets; exact
 landing fits and pins of several rectangles; table orientation, units and the
 common point of ``drive.ladder``; the same tie handling in the Ruby deck and
 the Python; the study's bytes through a linked ``PDK_ROOT``; and the exit
-codes. No cleat family is judged yet, because our library holds one drive of
-each cell. If ``cleat_buf_4`` keeps the input stage of ``cleat_buf_2``, as the
+codes. No cleat family with pins is judged yet, because our library holds one
+drive of each cell but the fill cells, which have no pins. If ``cleat_buf_4`` keeps the input stage of ``cleat_buf_2``, as the
 kit's ``_2`` cells keep their ``_1``'s in 141 findings, ``drive.ladder`` will
 fail ``make qa``.
