@@ -1,6 +1,8 @@
 # shared fixtures for the cleat tests
 
+import os
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -64,3 +66,17 @@ def deck_direct(deck, gds, arguments, folder):
     report = folder / f"{Path(deck).stem}.lyrdb"
     done = subprocess.run(decks.command(gds, report, arguments, deck=deck), capture_output=True, text=True)
     return done.returncode, report.exists(), done.stdout + done.stderr
+
+
+def attempt(task):
+    """A task (function, arguments...) run, its error kept so that each test can say what went wrong."""
+    try:
+        return task[0](*task[1:])
+    except Exception as error:
+        return error
+
+
+def run_all(tasks):
+    """Every task of a name -> task dict, at once on the cores this process may use."""
+    with ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool:
+        return dict(zip(tasks, pool.map(attempt, tasks.values())))

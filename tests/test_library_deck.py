@@ -3,7 +3,6 @@ import re
 import shutil
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import klayout.db as db
@@ -12,7 +11,7 @@ import pytest
 
 from cleat import build as builder, decks, template as dense
 
-from conftest import CASES, CELLS, ROOT, TEMPLATE, deck_direct
+from conftest import CASES, CELLS, ROOT, TEMPLATE, attempt, deck_direct, run_all
 
 LIBRARY = CASES / "library"
 
@@ -194,14 +193,7 @@ def outcomes(library, tmp_path_factory):
                   "no_boundary": (no_boundary,), "empty_deck": (empty_deck,),
                   "narrow_columns": (narrow_columns,)})
 
-    def attempt(task):
-        try:
-            return task[0](*task[1:])
-        except Exception as error:       # kept, so each test can say what went wrong
-            return error
-
-    with ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool:
-        results = dict(zip(tasks, pool.map(attempt, tasks.values())))
+    results = run_all(tasks)
     results["browser"] = attempt((browser,))
     results["no_boundary_deck"] = attempt((no_boundary_deck,))
     return results

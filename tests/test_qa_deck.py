@@ -11,7 +11,7 @@ import pytest
 
 from cleat import decks, qa, template as dense
 
-from conftest import CASES, TEMPLATE, deck_direct
+from conftest import CASES, TEMPLATE, deck_direct, run_all
 
 EDITS = CASES / "qa" / "gds"
 EDIT_HELPER = CASES / "library"
@@ -165,14 +165,7 @@ def outcomes(library, tmp_path_factory):
                   "garbled_runs": (garbled_runs,),
                   "row_on_top": (row_on_top,), "garbled_gds": (garbled_gds,)})
 
-    def attempt(task):
-        try:
-            return task[0](*task[1:])
-        except Exception as error:       # kept, so each test can say what went wrong
-            return error
-
-    with ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool:
-        results = dict(zip(tasks, pool.map(attempt, tasks.values())))
+    results = run_all(tasks)
     for mode in ("generic", "template"):
         batch = results.pop(mode)
         names = [run[0] for run in RUNS if run[3] == (mode == "template")]
