@@ -61,8 +61,8 @@ class Views:
     verilog: tuple
 
 
-# what the LEF reader of KLayout leaves out: sites, macro sites and classes, pin uses,
-# routing directions and pitches, via definitions
+# what the LEF reader of KLayout leaves out: sites, macro sites and sizes, pin uses and
+# placed vias, routing directions and pitches, via definitions
 
 class LefError(DeckError):
     pass
@@ -229,13 +229,13 @@ def read_lef(path):
 
 
 def _macro(reader, name):
-    macro = {"class": None, "size": None, "site": None, "origin": (0, 0), "pins": {}}
+    macro = {"size": None, "site": None, "pins": {}}
     while not reader.at_end(name):
         word = (reader.peek() or "").upper()
         if word == "PIN":
             reader.take()
             pin = reader.take()
-            entry = {"use": None, "direction": None, "vias": []}
+            entry = {"use": None, "vias": []}
             while not reader.at_end(pin):
                 if (reader.peek() or "").upper() == "PORT":
                     reader.take()
@@ -249,8 +249,8 @@ def _macro(reader, name):
                     continue
                 words = reader.statement()
                 key = words[0].upper() if words else ""
-                if key in ("USE", "DIRECTION") and len(words) >= 2:
-                    entry[key.lower()] = words[1].upper()
+                if key == "USE" and len(words) >= 2:
+                    entry["use"] = words[1].upper()
             reader.at += 2
             if pin in macro["pins"]:
                 reader.fail(f"MACRO {name} defines PIN {pin} twice")
@@ -261,14 +261,10 @@ def _macro(reader, name):
         else:
             words = reader.statement()
             key = words[0].upper() if words else ""
-            if key == "CLASS":
-                macro["class"] = " ".join(words[1:]).upper()
-            elif key == "SIZE":
+            if key == "SIZE":
                 macro["size"] = reader.size(words, f"MACRO {name}")
             elif key == "SITE" and len(words) >= 2:
                 macro["site"] = words[1]
-            elif key == "ORIGIN" and len(words) == 3:
-                macro["origin"] = (reader.number(words[1]), reader.number(words[2]))
     reader.at += 2
     return macro
 
@@ -315,10 +311,9 @@ def find_views(path, lef=None, liberty=None, verilog=None, tech_lef=None):
 class Macro:
     name: str
     file: Path
-    cell_class: str
     size: tuple           # (width, height) in nm, or None
     site: str
-    pins: dict            # name -> {"use", "direction"}
+    pins: dict            # name -> {"use", "vias"}
     shapes: dict          # pin -> layer -> Region, from the lower left of the outline
 
 
@@ -417,7 +412,7 @@ def read_macros(views):
                             region.insert(box.moved(x - frame.left, y - frame.bottom))
             shapes = {pin: {layer: region.merged() for layer, region in layers.items()}
                       for pin, layers in shapes.items()}
-            macros[name] = Macro(name, path, macro["class"] or "", macro["size"], macro["site"],
+            macros[name] = Macro(name, path, macro["size"], macro["site"],
                                  macro["pins"], shapes)
     return tech_path, tech, sites, macros
 

@@ -169,8 +169,8 @@ Pins and tracks
 KLayout's LEF reader gives each pin's shapes, which QA takes with the pin's
 name as a shape property and moves to the macro's lower-left corner. It drops
 the statements that QA needs besides, so ``cleat/qa.py`` reads those itself:
-sites with their size and symmetry, each macro's SITE, SIZE and CLASS, each
-pin's USE, the routing layers with their direction, pitch and offset, and the
+sites with their size and symmetry, each macro's SITE and SIZE, each pin's
+USE, the routing layers with their direction, pitch and offset, and the
 via definitions. A ``VIA`` that a pin's PORT places is added to the pin's
 shapes on each of its layers, because KLayout places it as a cell with no pin
 name on it. Keywords are read in any case, because the kit's technology LEF
