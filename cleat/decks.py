@@ -1,5 +1,6 @@
 """Drivers for the library's KLayout decks, and the files that `cleat drc` and `cleat lvs` hand to signoff."""
 
+import re
 import shutil
 import subprocess
 import tempfile
@@ -252,7 +253,8 @@ def table(findings, rules=LIBRARY_RULES):
     lines = [f"{'rule':<14} {'cell':<24} {'value':>9} {'limit':>9}  where (um)  note"]
     for f in rows:
         where = ",".join(f"{v:g}" for v in f.where) or "-"
-        note = f.note.split(": ", 1)[-1].rsplit(" (", 1)[0]
+        # the library deck ends each note with its value and limit, which the table shows already
+        note = re.sub(r" \([^()]*, limit [^()]*\)$", "", f.note.split(": ", 1)[-1])
         lines.append(f"{f.rule:<14} {f.cell:<24} {f.value:>9.4g} {f.limit:>9.4g}  {where}  {note}")
     return lines
 

@@ -541,3 +541,12 @@ def test_site_of_no_whole_tracks(lef_copy):
         path.write_text(path.read_text().replace("BY 2.94 ;", "BY 3.6 ;"))
     found = [f for f in lef_rules(folder, template=False) if f.cell == "cleat_dense_site"]
     assert [(f.rule, f.value, f.limit) for f in found] == [("lef.pin_track", 3.6, 0.42)]
+
+
+def test_table_keeps_a_note_in_parentheses():
+    found = [decks.Finding("drive.ladder", "x_2", 95.0, 50.0, (),
+                           "x_2: cell_rise from CLK to Q (rising_edge) is 95 ps in tt, not below x_1's 50 ps")]
+    assert qa.table(found)[1].endswith("cell_rise from CLK to Q (rising_edge) is 95 ps in tt, not below x_1's 50 ps")
+    found = [decks.Finding("rail.width", "a", 0.27, 0.28, (0, -0.135, 1.44, 0.135),
+                           "a: VSS rail is 0.27 um wide (0.27 um, limit 0.28 um)")]
+    assert decks.table(found)[1].endswith("VSS rail is 0.27 um wide")
