@@ -43,13 +43,13 @@ The command prints one line per finding, per rule and cell, then the count of
 each rule, and exits with 0 only when nothing was found. The deck's report
 database and log go to ``build/qa/NAME/`` (``--out``), where NAME is the
 GDS's or the folder's own name once the path is resolved, so ``cleat qa ..``
-works in the folder above. The command empties that folder only when an
+is named for the folder above. The command empties that folder only when an
 earlier run marked it as its own (``.cleat-qa``), and refuses one that holds
-the library. A file or folder that
-is missing, a LEF, Liberty or Verilog file that cannot be read, a template
-key that is missing or garbled, and a deck that stops are errors. They print
-the reason, no count, and exit with 1. ``make qa`` runs the command on the
-built library as a step of ``make check``.
+the library. A file or folder that is missing, a LEF, Liberty or Verilog file
+that cannot be read, a template key that is missing or garbled, and a deck
+that stops are errors. They print the reason, no count, and exit with 1.
+``make qa`` runs the command on the built library as a step of
+``make check``.
 
 ``--study FILE`` is for a library whose findings are recorded rather than
 required to be none. It writes the findings and counts to FILE, with a first
@@ -156,8 +156,9 @@ A cell off it is a finding, and the finding's limit is the commonest of the
 other values. Where two values tie for the most cells, every cell is a
 finding, since QA cannot tell which one the library meant, and the note says
 so rather than naming a library value. Where two of the other values tie, the
-limit is the lower one. ``lef.site`` picks the library's site the same way. The deck prints the library's
-values in its log (``build/qa/NAME/qa.log``), for example on our library::
+limit is the lower one. ``lef.site`` picks the library's site the same way.
+The deck prints the library's values in its log (``build/qa/NAME/qa.log``),
+for example on our library::
 
    qa.drc: VSS rail width 0.28 um (9 of 9), centre offset 0.0 um (9 of 9)
    qa.drc: VDD rail width 0.28 um (9 of 9), centre offset 0.0 um (9 of 9)
