@@ -218,10 +218,10 @@ The common point is the least input slew and the greatest load that lie
 inside every delay table of the family, so no value is taken from outside a
 table. Our tables scale their load axis by drive (0.3 pF at drive 1, 0.6 pF
 at drive 2), so ``cleat_inv_1`` and ``cleat_inv_2`` will be compared into
-0.3 pF at 18.6 ps. Between grid points the table is interpolated linearly along load,
-then along slew. Three-state disable arcs do not drive the load and constraint groups (setup,
-hold, recovery, removal, pulse width) are timing checks, so neither is
-compared. An input or arc on one member only, an input with no capacitance and
+0.3 pF at 18.6 ps. Between grid points the table is interpolated linearly
+along load, then along slew. Three-state disable arcs do not drive the load,
+and constraint groups (setup, hold, recovery, removal, pulse width) are timing
+checks, so neither is compared. An input or arc on one member only, an input with no capacitance and
 a family whose tables share no point are findings too. A pin group that names
 several pins (``pin (A, B)``) gives each of them. A driving timing group
 without ``cell_rise`` or ``cell_fall``, tables over other variables, and bus
@@ -248,7 +248,7 @@ Without ``--generic-only``, ``template.match`` compares:
 The library deck (``cleat drc``) judges each cell's GDS against the same
 template with more rules. ``template.match`` repeats the GDS comparisons only
 for the quantities that QA measures anyway. The plan has it judge the GDS's
-pins too, but that is the library deck's ``pin.track`` exactly, and signoff's
+pins too, but that is what the library deck's ``pin.track`` does, and signoff's
 ``lef`` check ties each LEF pin to its own net's metal in the GDS, so QA
 judges the pins of the LEF and leaves those of the GDS to ``cleat drc``.
 
