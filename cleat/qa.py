@@ -1004,6 +1004,11 @@ def _cell_names(gds):
     return [cell.name for cell in library]
 
 
+def runs_command(listing, arguments, klayout="klayout"):
+    """The KLayout command line of decks/qa.drc on a list of GDS files and report databases."""
+    return [klayout, "-b", "-r", str(decks.DECKS / "qa.drc"), "-rd", f"runs={Path(listing).resolve()}"] + arguments
+
+
 def run_decks(runs, template, run_dir, klayout="klayout"):
     """decks/qa.drc on each (GDS, report database) of `runs` in one KLayout start, each as a
     library of its own; with a template, its template.match rules too. Returns (cells, findings)
@@ -1020,8 +1025,8 @@ def run_decks(runs, template, run_dir, klayout="klayout"):
     for _, report in runs:
         if Path(report).exists():
             Path(report).unlink()
-    line = [klayout, "-b", "-r", str(decks.DECKS / "qa.drc"), "-rd", f"runs={listing.resolve()}"] + arguments
-    decks.launch(line, run_dir / "qa.log", "decks/qa.drc", ", ".join(str(gds) for gds, _ in runs))
+    decks.launch(runs_command(listing, arguments, klayout), run_dir / "qa.log", "decks/qa.drc",
+                 ", ".join(str(gds) for gds, _ in runs))
     rules = DECK_RULES if generic else DECK_TEMPLATE_RULES
     return [(cells, decks.read_report(report, rules, cells)) for cells, (_, report) in zip(libraries, runs)]
 

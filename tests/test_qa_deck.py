@@ -125,9 +125,8 @@ def outcomes(library, tmp_path_factory):
         folder = root / "garbled_runs"
         folder.mkdir()
         (folder / "qa.runs").write_text(f"{library / 'lib.gds'} {folder / 'qa.lyrdb'}\n")
-        line = ["klayout", "-b", "-r", str(decks.DECKS / "qa.drc"), "-rd", f"runs={folder / 'qa.runs'}",
-                "-rd", "generic=1"]
-        done = subprocess.run(line, capture_output=True, text=True)
+        done = subprocess.run(qa.runs_command(folder / "qa.runs", ["-rd", "generic=1"]),
+                              capture_output=True, text=True)
         return done.returncode, (folder / "qa.lyrdb").exists(), done.stdout + done.stderr
 
     def generic_two():
