@@ -149,9 +149,14 @@ library.each do |cell|
   frame = RBA::Region.new(cell.shapes(boundary_index)).bbox
   x0 = frame.left
   y0 = frame.bottom
-  width = frame.width
-  height = dbu(HEIGHT)
   site = dbu(SITE)
+  # every rule but cell.height and cell.width judges the cell as the placer sets it: the
+  # template's height from the bottom edge and the nearest whole-site width from the left
+  # edge, so a prBoundary a few nm off reads as one finding and not as rails, wells and
+  # implant that stop short of its sides
+  sites = [(frame.width.to_f / site).round, 1].max
+  width = sites * site
+  height = dbu(HEIGHT)
   x1 = x0 + width
   top = y0 + height
   line = y0 + dbu(WELL_LINE)
@@ -167,10 +172,9 @@ library.each do |cell|
   if frame.height != height
     report.call("cell.height", frame, um(frame.height), HEIGHT, "prBoundary is #{um(frame.height)} um high")
   end
-  if width % site != 0 || width == 0
-    sites = [(width.to_f / site).round, 1].max
-    report.call("cell.width", frame, um(width), um(sites * site),
-                "prBoundary is #{um(width)} um wide, not a whole number of #{SITE} um sites")
+  if frame.width != width
+    report.call("cell.width", frame, um(frame.width), um(width),
+                "prBoundary is #{um(frame.width)} um wide, not a whole number of #{SITE} um sites")
   end
 
   # rail.width, rail.centre
@@ -183,6 +187,10 @@ library.each do |cell|
     if band.nil?
       report.call("rail.width", RBA::Box.new(x0, edge - 1, x1, edge + 1), 0, RAIL,
                   "no Metal1 rail spans the cell on the #{name} edge")
+      # the Metal1 in the template's rail band is still that rail for the other rules, so
+      # a rail that stops short of a side is not judged again as signal metal
+      rails += metal & RBA::Region.new(RBA::Box.new(everywhere.left, edge - dbu(RAIL) / 2,
+                                                    everywhere.right, edge + dbu(RAIL) / 2))
       next
     end
     lo, hi = band

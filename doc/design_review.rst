@@ -940,6 +940,25 @@ tests/test_library_deck.py or tests/test_drc_command.py.
      - Columns are counted from their pitch and offset across the cell's
        width.
      - ``test_columns_follow_their_pitch`` (columns every 0.24 um).
+   * - D14
+     - A copy of ``cleat_inv_1`` whose prBoundary alone was 5 nm too wide was
+       reported under seven rules (``cell.width``, ``rail.width``,
+       ``well.edge``, ``implant.edge``, ``pin.track``, ``edge.keepout`` and
+       ``flip.keepout``), since rails, NWell and pSD no longer spanned the
+       frame and the rail metal was then judged as signal metal; a cell 5 nm
+       too tall read as ``cell.height`` alone. Found by a random damage draw
+       outside this review (the QA issue), shown again here by a run of the
+       earlier deck on ``frame_wide``.
+     - costly
+     - The other rules judge the nearest whole-site width from the left edge,
+       as they judge the template's height from the bottom edge. Rail metal
+       in the template's rail band stays the rail for the keep-outs and pins
+       where no rail spans the cell.
+     - ``frame_wide``, ``frame_narrow`` (``cell.width`` alone), ``width_over``
+       (``cell.width`` alone) and
+       ``test_cell_narrower_throughout_leaves_gaps_at_its_placed_edge``
+       (``cell.width``, ``rail.width`` twice, ``well.edge``,
+       ``implant.edge``).
 
 
 Review of the stick compiler and the filter

@@ -62,9 +62,21 @@ Rules
 Coordinates are measured from the prBoundary's lower-left corner, wherever
 the cell's origin is (``origin_centred`` passes). The top edge is taken as the
 bottom edge plus the template's height, so a cell of the wrong height fails
-``cell.height`` alone and not every rule above it. Pin columns are counted
-from ``columns.pitch`` and ``columns.offset`` across the cell's width, so
-the columns strictly inside the cell are used. Exact rules
+``cell.height`` alone and not every rule above it. In the same way the right
+edge is taken as the left edge plus the nearest whole number of sites (at
+least one), which is where the placer puts the next cell: a prBoundary 5 nm
+too wide or too narrow fails ``cell.width`` alone (``frame_wide``,
+``frame_narrow``), where rails, wells and pSD that span the site frame
+would otherwise all read as short of the side. A cell drawn 5 nm narrower
+throughout (``width_under``) leaves real gaps at its placed right edge, so
+it fails ``cell.width``, ``rail.width`` on both rails, ``well.edge`` and
+``implant.edge``; rail metal in the template's rail band is still the rail
+for the keep-outs and pins, so a rail that stops short is not judged again
+as signal metal. A cell drawn 5 nm wider throughout (``width_over``) laps
+onto its neighbour's edge, as the rails may, and fails ``cell.width``
+alone. Pin columns are counted from ``columns.pitch`` and
+``columns.offset`` across that width, so the columns strictly inside the
+cell are used. Exact rules
 fail one 5 nm step past the limit on either side. One-sided rules pass at the
 limit and fail one step past it.
 
@@ -83,7 +95,7 @@ limit and fail one step past it.
    * - ``cell.width``
      - the prBoundary width is a whole number of sites
      - ``site.width``
-     - ``width_under``, ``width_over``
+     - ``frame_narrow``, ``frame_wide``, ``width_under``, ``width_over``
    * - ``rail.width``
      - Metal1 covers the full cell width over a band that holds the edge,
        exactly the rail width high, on the bottom (VSS) and top (VDD) edges

@@ -20,7 +20,10 @@ LIBRARY = CASES / "library"
 EDITS = [
     ("height_short", "cleat_inv_1", "cell.height", 2.935, 2.94),
     ("height_tall", "cleat_inv_1", "cell.height", 2.945, 2.94),
-    ("width_under", "cleat_inv_1", "cell.width", 1.435, 1.44),
+    # the prBoundary alone 5 nm off: the other rules judge the nearest whole-site width
+    ("frame_narrow", "cleat_inv_1", "cell.width", 1.435, 1.44),
+    ("frame_wide", "cleat_inv_1", "cell.width", 1.445, 1.44),
+    # the cell drawn 5 nm wider throughout laps onto its neighbour's edge, as rails may
     ("width_over", "cleat_inv_1", "cell.width", 1.445, 1.44),
     ("rail_vss_027", "cleat_inv_1", "rail.width", 0.27, 0.28),
     ("rail_vss_029", "cleat_inv_1", "rail.width", 0.29, 0.28),
@@ -188,6 +191,7 @@ def outcomes(library, tmp_path_factory):
 
     tasks = {name: (edit, name, cell) for name, cell, *_ in EDITS}
     tasks.update({name: (patched, name, cell) for name, cell, *_ in PATCHES})
+    tasks["width_under"] = (edit, "width_under", "cleat_inv_1")
     tasks.update({"clean": (clean,), "without_rail_width": (without_rail_width,),
                   "garbled_rail_width": (garbled_rail_width,), "garbled_gds": (garbled_gds,),
                   "no_boundary": (no_boundary,), "empty_deck": (empty_deck,),
@@ -222,8 +226,25 @@ def test_case(outcomes, name, cell, rule, value, limit, count):
     assert all(f.limit == pytest.approx(limit, abs=1e-9) for f in found)
 
 
+def test_cell_narrower_throughout_leaves_gaps_at_its_placed_edge(outcomes):
+    # placed on three sites, its rails, NWell and pSD stop 5 nm short of the right neighbour;
+    # the rail metal that stops short is still the rail for the keep-outs and pins
+    found = outcomes["width_under"]
+    if isinstance(found, Exception):
+        raise found
+    assert [(f.rule, f.value, f.limit) for f in found] == [
+        ("cell.width", pytest.approx(1.435), pytest.approx(1.44)),
+        ("rail.width", 0.0, pytest.approx(0.28)),
+        ("rail.width", 0.0, pytest.approx(0.28)),
+        ("well.edge", 0.0, pytest.approx(1.32)),
+        ("implant.edge", 0.0, pytest.approx(1.32)),
+    ]
+    assert all(f.cell == "cleat_inv_1" for f in found)
+
+
 def test_every_case_file_is_listed():
-    listed = {case[0] for case in EDITS + PATCHES} | {"drop_rail_width", "garbled_rail_width"}
+    listed = {case[0] for case in EDITS + PATCHES} | {"drop_rail_width", "garbled_rail_width",
+                                                       "width_under"}
     files = {path.stem for path in LIBRARY.iterdir() if path.suffix in (".py", ".patch")}
     assert files - {"edit", "s1_metal1_space"} == listed
 
