@@ -5,22 +5,28 @@
 //   CLK   -> clock tree of cleat_clkbuf_2, a root, two branches and four leaves -> CKO[3:0];
 //            the second branch reaches its leaves through the SET filter cleat_clkfilt_2
 //   A[i]  -> three cleat_inv_1 -> cleat_buf_4 -> four cleat_inv_1 -> Y[4i+3:4i], i = 0..3
-//   B     -> chain of four cleat_buf_4 across the block -> two cleat_inv_1 -> Z[1:0]
+//   B     -> chain of four cleat_buf_4 across the block -> two cleat_inv_1 -> Z[1:0],
+//            and cleat_buf_2 -> four cleat_inv_1 -> V[3:0]
+//   D     -> tapered driver cleat_inv_1, _2, _4, _8 -> eight cleat_inv_2 -> W[7:0]
 //   cleat_tie -> HI[1:0], LO[1:0]
 
-module cleat_block (CLK, A, B, CKO, Y, Z, HI, LO);
+module cleat_block (CLK, A, B, D, CKO, Y, Z, V, W, HI, LO);
   input CLK;
   input [3:0] A;
   input B;
+  input D;
   output [3:0] CKO;
   output [15:0] Y;
   output [1:0] Z;
+  output [3:0] V;
+  output [7:0] W;
   output [1:0] HI;
   output [1:0] LO;
 
   wire ck_root, ck_b0, ck_b1, ck_b1f;
   wire [3:0] a1, a2, a3, af;
-  wire b1, b2, b3, b4;
+  wire b1, b2, b3, b4, bv;
+  wire d1, d2, d4, d8;
 
   // clock tree
   cleat_clkbuf_2 ck0 (.A(CLK), .X(ck_root));
@@ -76,6 +82,27 @@ module cleat_block (CLK, A, B, CKO, Y, Z, HI, LO);
   cleat_buf_4 b_4 (.A(b3), .X(b4));
   cleat_inv_1 b_z0 (.A(b4), .Y(Z[0]));
   cleat_inv_1 b_z1 (.A(b4), .Y(Z[1]));
+
+  // a drive-2 buffer on a net of four loads
+  cleat_buf_2 b_v (.A(b4), .X(bv));
+  cleat_inv_1 b_v0 (.A(bv), .Y(V[0]));
+  cleat_inv_1 b_v1 (.A(bv), .Y(V[1]));
+  cleat_inv_1 b_v2 (.A(bv), .Y(V[2]));
+  cleat_inv_1 b_v3 (.A(bv), .Y(V[3]));
+
+  // a tapered driver, each stage twice the one before, into eight drive-2 loads
+  cleat_inv_1 d_1 (.A(D), .Y(d1));
+  cleat_inv_2 d_2 (.A(d1), .Y(d2));
+  cleat_inv_4 d_4 (.A(d2), .Y(d4));
+  cleat_inv_8 d_8 (.A(d4), .Y(d8));
+  cleat_inv_2 d_w0 (.A(d8), .Y(W[0]));
+  cleat_inv_2 d_w1 (.A(d8), .Y(W[1]));
+  cleat_inv_2 d_w2 (.A(d8), .Y(W[2]));
+  cleat_inv_2 d_w3 (.A(d8), .Y(W[3]));
+  cleat_inv_2 d_w4 (.A(d8), .Y(W[4]));
+  cleat_inv_2 d_w5 (.A(d8), .Y(W[5]));
+  cleat_inv_2 d_w6 (.A(d8), .Y(W[6]));
+  cleat_inv_2 d_w7 (.A(d8), .Y(W[7]));
 
   // constant outputs
   cleat_tie tie_0 (.HI(HI[0]), .LO(LO[0]));

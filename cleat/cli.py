@@ -1,6 +1,7 @@
 """The cleat command."""
 
 import argparse
+import dataclasses
 import json
 import os
 import subprocess
@@ -34,7 +35,10 @@ def main(argv=None):
     characterise.add_argument("--runs", default="build/char", help="one folder a run")
     characterise.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)),
                               help="ngspice runs at once (default: the cores this process may use)")
-    characterise.add_argument("-o", "--output", default="build/liberty", help="folder for the Liberty files")
+    characterise.add_argument("--slew-index", default="char/slew_index.toml",
+                              help="the tables' input-slew points: the kit's and those the sweep asked for")
+    characterise.add_argument("-o", "--output", default="build/liberty",
+                              help="folder for the Liberty files and the slew sweep's report")
     characterise.add_argument("--prefix", default="cleat_dense")
 
     views = commands.add_parser("views", help="Verilog models from the typical Liberty")
@@ -157,20 +161,48 @@ def _kit_for_ngspice(jobs):
 
 def _char(args):
     pdk_root = _kit_for_ngspice(args.jobs)
-    grid = liberty.kit_grid(pdk_root)
+    kit = liberty.kit_grid(pdk_root)
+    grid = dataclasses.replace(kit, slews=char.slew_index(args.slew_index, kit.slews))
     corners = char.load_corners(args.limits)
     cells = char.load_cells(args.cells, args.extracted)
+    swept = [cell for group in char.swept_cells(cells).values() for cell in group]
+    slow = [corner for corner in corners if corner.name == char.SWEEP_CORNER]
+    if not slow:
+        raise char.CharError(f"{args.limits}: no corner {char.SWEEP_CORNER} for the slew sweep")
+    sweeps = {cell.name: char.sweep_plan(cell, slow[0], grid, pdk_root, args.extracted, args.runs) for cell in swept}
     searches = glitch.char_searches(cells, corners, pdk_root, args.extracted, args.runs)
-    results, found, runs, seconds = char.characterise(cells, corners, grid, pdk_root, args.extracted,
-                                                      args.lef, args.runs, args.jobs, searches)
+    results, found, tally = char.characterise(cells, corners, grid, pdk_root, args.extracted, args.lef,
+                                              args.runs, args.jobs, searches,
+                                              [run for made in sweeps.values() for run in made.values()])
     for line in glitch.attach(results, found, args.runs):
         print(f"cleat char: {line}")
+
+    points = []
+    for cell in swept:
+        [result] = [result for result in results[char.SWEEP_CORNER] if result.cell.name == cell.name]
+        [arc] = result.arcs
+        points += char.sweep_judged(cell, slow[0], grid, sweeps[cell.name], arc.tables)
+    output = Path(args.output)
+    output.mkdir(parents=True, exist_ok=True)
+    report = output / "slew_sweep.txt"
+    report.write_text(char.sweep_report(points, f"{Path(args.slew_index).as_posix()} and {Path(args.cells).as_posix()}"))
+    for line in char.sweep_lines(points):
+        print(f"cleat char: {line}")
+    failed = [point for point in points if not point.verdict[2]]
+
+    print(f"cleat char: {tally.runs} ngspice runs ({tally.retried} run again in a longer window,"
+          f" {len(searches)} glitch searches), {len(cells)} cells, {len(corners)} corners, {len(grid.slews)}"
+          f" slew points, {tally.ngspice_seconds:.1f} ngspice-seconds, {tally.seconds:.1f} s on {args.jobs} workers")
+    if failed:
+        print(f"cleat char: the slew sweep left {len(failed)} of {len(points)} points outside"
+              f" {char.SWEEP_SHARE * 100:g}% or {char.SWEEP_FLOOR_NS * 1000:g} ps ({report}), so no Liberty is"
+              f" written; add the failing intervals' midpoints to {args.slew_index}", file=sys.stderr)
+        return 1
     written = liberty.write_corners(results, corners, grid, args.output, args.prefix,
                                     f"{Path(args.cells).as_posix()} and {Path(args.extracted).as_posix()}")
     for path in written:
         print(f"cleat: wrote {path}")
-    print(f"cleat char: {runs} ngspice runs and {len(searches)} glitch searches, {len(cells)} cells,"
-          f" {len(corners)} corners, {seconds:.1f} s on {args.jobs} workers")
+    print(f"cleat: wrote {report}")
     return 0
 
 
@@ -266,6 +298,10 @@ def _qa(args, argv):
             print(line)
     for line in qa.summary(findings, rules):
         print(f"cleat qa: {line}")
+    if result.families:
+        print("cleat qa: drive.ladder judged " + ", ".join(
+            f"{base} ({', '.join(name.rsplit('_', 1)[1] for name in members)})"
+            for base, members in result.families.items()))
     print(f"cleat qa: {len(findings)} findings on {len(result.cells)} cells of {args.library}"
           f"{' (generic rules only)' if args.generic_only else ''}"
           f"{f', written to {args.study}' if args.study else ''}")

@@ -37,6 +37,7 @@ class Compiler:
         self.width = stick.sites * self.d.site
         self.tie_boxes = {}
         self.pads = {}
+        self.split_columns = set()
 
     def fail(self, message, line=None):
         where = f"{self.stick.path}:{line}" if line else str(self.stick.path)
@@ -164,6 +165,17 @@ class Compiler:
                 if not stack:
                     self.fail(f"no contact fits the {row} strip at column {column}")
                 self.stacks[(row, column)] = stack
+
+    def check_splits(self):
+        """A split column holds its net's contacts in both strips; wires join the two straps."""
+        self.split_columns = set()
+        for split in self.stick.splits:
+            if split.column >= len(self.kinds) or any(
+                    self.stick.token(row, split.column).kind != "contact"
+                    or self.stick.token(row, split.column).net != split.net for row in ("n", "p")):
+                self.fail(f"split {split.net} at column {split.column} is not a {split.net} "
+                          "contact column in both strips", split.line)
+            self.split_columns.add(split.column)
 
     def contact_nets(self, column):
         return {self.stick.token(row, column).net for row in self.stick.strips
@@ -343,6 +355,8 @@ class Compiler:
         if net == RAILS[row]:
             return (0, y1) if row == "n" else (y0, d.height)
         other = "p" if row == "n" else "n"
+        if column in self.split_columns:
+            return y0, y1
         if (other, column) in self.stacks and self.stick.token(other, column).net == net:
             other_stack = self.stacks[(other, column)]
             y0 = min(y0, other_stack[0] - d.metal_endcap)
@@ -456,6 +470,7 @@ def compile_stick(stick, template, rules, layout=None):
     compiler = Compiler(stick, template, rules)
     compiler.classify()
     compiler.make_stacks()
+    compiler.check_splits()
     compiler.place_polys()
     compiler.check_columns()
     compiler.pair_groups()

@@ -136,7 +136,7 @@ def config(out, template, kit_dir, lef_path, liberty, gds, fills, dont_use):
         f"export FILL_CELLS = {' '.join(fills)}",
         "export TIEHI_CELL_AND_PORT = cleat_tie HI",
         "export TIELO_CELL_AND_PORT = cleat_tie LO",
-        "export MIN_BUF_CELL_AND_PORTS = cleat_buf_4 A X",
+        "export MIN_BUF_CELL_AND_PORTS = cleat_buf_2 A X",
         "export ABC_DRIVER_CELL = cleat_buf_4",
         "export ABC_LOAD_IN_FF = 6.0",
         f"export PLACE_SITE = {site}",

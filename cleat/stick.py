@@ -84,6 +84,13 @@ class Tie:
 
 
 @dataclass
+class Split:
+    net: str
+    column: int              # a contact column whose two straps are drawn apart
+    line: int
+
+
+@dataclass
 class Pair:
     first: str               # the net driven straight from the input
     second: str              # its delayed copy
@@ -102,6 +109,7 @@ class Stick:
     pins: list = field(default_factory=list)
     ties: list = field(default_factory=list)
     pairs: list = field(default_factory=list)
+    splits: list = field(default_factory=list)
 
     @property
     def columns(self):
@@ -312,6 +320,16 @@ def parse_text(text, path="<stick>"):
             options = _options(rest[2:], where, {"y"})
             bottom = _length(options["y"], where, "y") if "y" in options else None
             stick.ties.append(Tie(rest[0], rest[1], bottom, number))
+        elif keyword == "split":
+            if not rest or not re.fullmatch(NAME, rest[0]):
+                raise StickError(f"{where}: expected 'split NET col=C'")
+            options = _options(rest[1:], where, {"col"})
+            if "col" not in options:
+                raise StickError(f"{where}: split needs col=")
+            column = _integer(options["col"], where, "col")
+            if any(split.column == column for split in stick.splits):
+                raise StickError(f"{where}: column {column} is split twice")
+            stick.splits.append(Split(rest[0], column, number))
         elif keyword == "pair":
             if len(rest) != 2 or not all(re.fullmatch(NAME, word) for word in rest) \
                     or rest[0] == rest[1]:

@@ -28,9 +28,20 @@ The design
      - between the second branch and its two leaves, so CKO[3:2] pass the SET
        filter
    * - ``cleat_inv_1``
-     - 30
+     - 35
      - four chains A[i] of three inverters, each ending in a fanout of four
-       (Y[15:0]), and the two loads of the buffer chain (Z[1:0])
+       (Y[15:0]), the two loads of the buffer chain (Z[1:0]), the four loads
+       of ``cleat_buf_2`` (V[3:0]) and the first stage of the driver from D
+   * - ``cleat_inv_2``, ``cleat_inv_4``, ``cleat_inv_8``
+     - 1, 1, 1
+     - the rest of the driver from D, each stage twice the one before, so
+       each drives a fanout of two
+   * - ``cleat_inv_2``
+     - 8
+     - the loads of ``cleat_inv_8``, driving W[7:0]
+   * - ``cleat_buf_2``
+     - 1
+     - at the end of the buffer chain, driving four ``cleat_inv_1`` (V[3:0])
    * - ``cleat_buf_4``
      - 8
      - one at the end of each inverter chain, and a chain of four from B
@@ -91,7 +102,7 @@ own views and template, and copies nothing of either into the repository.
    * - fill
      - ``cleat_fill_4``, ``cleat_fill_2``, ``cleat_fill_1``
    * - ties and smallest buffer
-     - ``cleat_tie`` (HI, LO) and ``cleat_buf_4``
+     - ``cleat_tie`` (HI, LO) and ``cleat_buf_2``
 
 The kit's TopMetal stripes (2.2 um at a 75.6 um pitch) do not fit this core,
 whose eight rows are only 23.52 um high (pdngen stops with ``PDN-0185``), so the
@@ -151,20 +162,23 @@ violation.
 The run
 -------
 
-The figures here are from ``make block`` on commit 16560b2, on 8 cores, which
-printed ``cleat block: 288 instances, flow 101 s on 8 cores`` while other
-simulations shared the machine. Signoff's routed check passed on that block:
-every row cell used as now drawn, LVS matched and the kit's DRC found no
-violation. The flow's timing report gives a worst slack of 1.21 ns against the
-3 ns virtual clock.
+The figures here are from ``make block`` on the sources of the commit that
+brought ``cleat_inv_2`` to ``_8`` and ``cleat_buf_2`` into the block (its
+parent is f67ff89), on 8 cores, which printed ``cleat block: 287 instances,
+flow 64 s on 8 cores`` while other simulations shared the machine.
+``signoff run signoff/cleat.toml --only routed`` passed on that block, with
+every row cell used as now drawn, LVS matched and no violation from the kit's
+DRC. The
+flow's timing report gives a worst slack of 1.22 ns against the 3 ns virtual
+clock.
 
-The instance count can be worked by hand. The netlist has 48 instances and the
+The instance count can be worked by hand. The netlist has 65 instances and the
 flow adds 36 taps (above). The core has 8 × 126 = 1008 sites, of which the
-logic takes 225 (30 × 3, 8 × 8, 7 × 6, 21 and 2 × 4 sites) and the taps 72,
-which leaves 711 for fill. The run placed 161 ``cleat_fill_4``, 24
-``cleat_fill_2`` and 19 ``cleat_fill_1``, which is 644 + 48 + 19 = 711 sites in
-204 instances. So 48 + 36 + 204 = 288, which is the count that ``make block``
-and signoff's ``routed_instances`` report.
+logic takes 297 (35 × 3, 9 × 4, 6, 10, 5, 8 × 8, 7 × 6, 21 and 2 × 4 sites)
+and the taps 72, which leaves 639 for fill. The run placed 142
+``cleat_fill_4``, 27 ``cleat_fill_2`` and 17 ``cleat_fill_1``, which is
+568 + 54 + 17 = 639 sites in 186 instances. So 65 + 36 + 186 = 287, which is
+the count that ``make block`` and signoff's ``routed_instances`` report.
 
 Probes of the design review's faults
 ------------------------------------

@@ -202,8 +202,9 @@ Drive ladders
 ~~~~~~~~~~~~~
 
 A family is every Liberty cell named ``BASE_N`` for one BASE, in rising N,
-where two or more exist. ``cleat_inv_1`` and ``cleat_inv_2`` form one, and
-``cleat_clkbuf_2`` is not in the family of ``cleat_buf_4``. From each member to
+where two or more exist. In our library ``cleat_inv_1`` to ``_8`` form one
+and ``cleat_buf_2`` and ``_4`` another, while ``cleat_clkbuf_2`` is not in the
+family of ``cleat_buf_4``. ``cleat qa`` prints the families it judged. From each member to
 the next, at each corner:
 
 * every input and inout pin's ``capacitance`` (or the larger of
@@ -217,8 +218,7 @@ the next, at each corner:
 The common point is the least input slew and the greatest load that lie
 inside every delay table of the family, so no value is taken from outside a
 table. Our tables scale their load axis by drive (0.3 pF at drive 1, 0.6 pF
-at drive 2), so ``cleat_inv_1`` and ``cleat_inv_2`` will be compared into
-0.3 pF at 18.6 ps. Between grid points the table is interpolated linearly
+at drive 2), so the inverters are compared into 0.3 pF at 18.6 ps. Between grid points the table is interpolated linearly
 along load, then along slew. Three-state disable arcs do not drive the load,
 and constraint groups (setup, hold, recovery, removal, pulse width) are timing
 checks, so neither is compared. An input or arc on one member only, an input with no capacitance and

@@ -61,6 +61,10 @@ Statements
      - a pin on pin column J; ``on=`` holds column C (a strap or a pad of the
        net) on that pin column. Without it a pin is held on the one half-step
        pad of its net on its tracks, if there is one.
+   * - ``split NET col=C``
+     - the P and N contacts of NET at column C keep a strap each, from its own
+       strip, and wires join them. The gap between the straps leaves track 3
+       free at that column, as ``cleat_buf_2`` needs for A's pin.
    * - ``tie n|p NET [y=Y]``
      - a well or substrate tie across the cell (taps only)
    * - ``pair A B``

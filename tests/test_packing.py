@@ -202,10 +202,36 @@ def test_net_check_keeps_apart_what_no_cut_joins():
 
 # L6: the one-contact rail column and a wire that changes track
 
-@pytest.mark.xfail(strict=True, raises=compiler.CompileError,
-                   reason="miss:buf_2_five_sites in signoff/pending: pin A cannot reach a pin column")
 def test_buf_2_in_five_sites(compile_case):
-    compile_case("buf_2_five_sites.stick")
+    layout, cell, result = compile_case("buf_2_five_sites.stick")
+    assert result.width == 2400
+    assert result.position_x(0.5) == 480 and result.x[4] == 1440
+
+
+def test_buf_2_with_a_on_its_gate_refused(compile_case):
+    refused(compile_case, "buf_2_pad_on_gate.stick",
+            "slot 1.0 cannot reach its pin column at x = 0.480 um (needs 0.720) in 5 sites")
+
+
+# a split column: two straps of one net, joined by wires
+
+def test_split_straps_leave_track_3_to_the_pin(compile_case):
+    layout, cell, result = compile_case("buf_2_five_sites.stick")
+    x = result.x[0]
+    track_3 = db.Region(db.Box(x - 105, 1260 - 105 - 180, x + 105, 1260 + 105 + 180))
+    assert (result.metal["n1"] & track_3).is_empty()
+    a = [polygon.bbox() for polygon in result.metal["A"].merged().each()]
+    assert any(box.left <= 480 - 145 and box.right >= 480 + 145 and box.bottom <= 1155
+               for box in a), a
+
+
+def test_split_without_a_wire_is_open(compile_case):
+    refused(compile_case, "split_no_wire.stick", "Y is drawn in 2 pieces that nothing joins")
+
+
+def test_split_on_a_gate_column_refused(compile_case):
+    refused(compile_case, "split_not_contact.stick",
+            "split A at column 1 is not a A contact column in both strips")
 
 
 def test_every_new_case_on_the_grid(compile_case):

@@ -4,6 +4,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import pytest
+
 from conftest import CASES, ROOT
 
 PROTECT = ROOT / "block" / "protect_filter.tcl"
@@ -157,13 +159,32 @@ def test_probe_fails_without_protection(tmp_path):
     assert "FAIL: with the script a filter instance was removed or replaced" in result.stdout
 
 
-def test_probe_fails_when_repair_may_use_the_filter(tmp_path):
+def without_filter_dont_use():
     text = (ROOT / "build" / "liberty" / "cleat_dense_tt.lib").read_text()
     stripped = re.sub(r"(cell \(cleat_clkfilt_2\) \{[^}]*?)\n +dont_use : true;", r"\1", text,
                       count=1, flags=re.S)
     assert stripped != text
+    return stripped
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="miss:probe_repair_takes_buf_2 in signoff/pending: repair buffers the probe's "
+                          "nets with cleat_buf_2, so a filter without dont_use is not drawn in")
+def test_probe_fails_when_repair_may_use_the_filter(tmp_path):
     liberty = tmp_path / "no_dont_use.lib"
-    liberty.write_text(stripped)
+    liberty.write_text(without_filter_dont_use())
+    result = probe(tmp_path, "--liberty", str(liberty))
+    assert result.returncode == 1, result.stdout + result.stderr
+    assert "FAIL: with the script a new cleat_clkfilt_2 was inserted" in result.stdout
+
+
+def test_probe_fails_when_repair_may_use_the_filter_and_not_buf_2(tmp_path):
+    # a user's flow that keeps repair off cleat_buf_2 leaves the filter as its first buffer
+    text = without_filter_dont_use()
+    planted = re.sub(r"(cell \(cleat_buf_2\) \{)", r"\1\n    dont_use : true;", text, count=1)
+    assert planted != text
+    liberty = tmp_path / "no_dont_use.lib"
+    liberty.write_text(planted)
     result = probe(tmp_path, "--liberty", str(liberty))
     assert result.returncode == 1, result.stdout + result.stderr
     assert "FAIL: with the script a new cleat_clkfilt_2 was inserted" in result.stdout

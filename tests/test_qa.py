@@ -11,6 +11,8 @@ from cleat import cli, decks, qa, template as dense
 from conftest import CASES, ROOT, TEMPLATE
 
 QA = CASES / "qa"
+# cells of the library as built from cells/
+BUILT = sorted(path.stem for path in (ROOT / "cells").glob("*.stick"))
 KIT_TECH = Path(os.environ.get("PDK_ROOT", "")) / qa.KIT_TECH_LEF
 
 
@@ -276,7 +278,7 @@ def test_odd_site_in_either_order(lef_copy, odd):
     (folder / "other_site.lef").write_text(OTHER_SITE)
     edit(odd, "SITE cleat_dense_site ;", "SITE cleat_other_site ;")
     found = [f for f in lef_rules(folder, template=False)]
-    assert [(f.rule, f.cell, f.value, f.limit) for f in found] == [("lef.site", odd, 1, 8)]
+    assert [(f.rule, f.cell, f.value, f.limit) for f in found] == [("lef.site", odd, 1, len(BUILT) - 1)]
     assert "the library's is cleat_dense_site" in found[0].note
 
 
@@ -388,7 +390,7 @@ def qa_command(root, *extra, out):
 def test_clean_library_passes_every_rule(views_of, tmp_path, capsys):
     assert cli.main(qa_command(views_of, out=tmp_path)) == 0
     out = capsys.readouterr().out
-    assert "cleat qa: 0 findings on 9 cells" in out
+    assert f"cleat qa: 0 findings on {len(BUILT)} cells" in out
     assert all(f"cleat qa: {rule}: 0 findings" in out for rule in qa.RULES)
 
 
@@ -399,7 +401,7 @@ def test_missing_verilog_is_a_finding(views_of, tmp_path, capsys):
     assert cli.main(qa_command(root, out=tmp_path / "qa")) == 1
     out = capsys.readouterr().out
     assert "views.present  cleat_tie" in out and "no Verilog view" in out
-    assert "cleat qa: 1 findings on 9 cells" in out
+    assert f"cleat qa: 1 findings on {len(BUILT)} cells" in out
 
 
 def test_study_writes_its_report_and_passes(views_of, tmp_path, capsys, monkeypatch):
@@ -487,7 +489,7 @@ def test_one_lef_with_technology_and_cells(lef_copy, tmp_path):
     (single / "all.lef").write_text(text)
     views = qa.Views(None, (single / "all.lef",), None, (), ())
     tech_path, tech, sites, macros = qa.read_macros(views)
-    assert tech_path == single / "all.lef" and len(macros) == 9
+    assert tech_path == single / "all.lef" and len(macros) == len(BUILT)
     assert qa.lef_findings(macros, sites, qa.routing_grid(tech, tech_path)) == []
 
 
@@ -550,3 +552,16 @@ def test_table_keeps_a_note_in_parentheses():
     found = [decks.Finding("rail.width", "a", 0.27, 0.28, (0, -0.135, 1.44, 0.135),
                            "a: VSS rail is 0.27 um wide (0.27 um, limit 0.28 um)")]
     assert decks.table(found)[1].endswith("VSS rail is 0.27 um wide")
+
+
+# the built library's drive families
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_built_families_judged_and_clean(corner):
+    path = ROOT / "build" / "liberty" / f"cleat_dense_{corner}.lib"
+    assert path.is_file(), f"{path} is missing; make liberty first"
+    cells = qa.read_liberty(path)
+    found = qa.families(cells)
+    assert found["cleat_inv"] == ["cleat_inv_1", "cleat_inv_2", "cleat_inv_4", "cleat_inv_8"]
+    assert found["cleat_buf"] == ["cleat_buf_2", "cleat_buf_4"]
+    assert qa.ladder_findings(cells, corner) == []

@@ -11,7 +11,7 @@ import pytest
 
 from cleat import decks, qa, template as dense
 
-from conftest import CASES, TEMPLATE, deck_direct, run_all
+from conftest import CASES, ROOT, TEMPLATE, deck_direct, run_all
 
 EDITS = CASES / "qa" / "gds"
 EDIT_HELPER = CASES / "library"
@@ -186,7 +186,7 @@ def test_case(outcomes, name, expected):
 
 
 def test_every_cell_is_judged(outcomes):
-    assert outcomes["clean"][0] == list(LIBRARY)
+    assert outcomes["clean"][0] == sorted(path.stem for path in (ROOT / "cells").glob("*.stick"))
     assert outcomes["tie_inv_narrow"][0] == list(PAIR)
 
 

@@ -27,6 +27,8 @@ FAULTS = [
     ("wire_both_forms.stick", 6, "path= or track= and cols=, not both"),
     ("jumper_one_column.stick", 6, "two columns or more"),
     ("jumper_backwards.stick", 6, "must rise from left to right"),
+    ("split_twice.stick", 7, "column 2 is split twice"),
+    ("split_no_column.stick", 6, "split needs col="),
     ("pair_one_net.stick", 6, "expected 'pair NET NET'"),
     ("pair_second.stick", 7, "second pair"),
     ("poly_pad_garbled.stick", 6, "pad must be 'tall', got 'wide'"),

@@ -9,6 +9,22 @@ number that two cells must share from the template, `tmpl/dense.toml`. The schem
 apart from the layouts, as Hdl21 modules in `schematics/`, so LVS compares two independent
 descriptions.
 
+## Cells
+
+| cell | function | sites | area (um²) |
+| --- | --- | --- | --- |
+| `cleat_inv_1`, `_2`, `_4`, `_8` | Y = !A | 3, 4, 6, 10 | 4.23, 5.64, 8.47, 14.11 |
+| `cleat_buf_2`, `_4` | X = A | 5, 8 | 7.06, 11.29 |
+| `cleat_clkbuf_2` | X = A, rise and fall balanced | 6 | 8.47 |
+| `cleat_clkfilt_2` | X = CLK, a SET filter on the clock | 21 | 29.64 |
+| `cleat_tie` | HI = 1, LO = 0 | 4 | 5.64 |
+| `cleat_tap` | well and substrate ties | 2 | 2.82 |
+| `cleat_fill_1`, `_2`, `_4` | none | 1, 2, 4 | 1.41, 2.82, 5.64 |
+
+The inverters' fingers share their drains from drive 2 up, and each drive's input capacitance and
+delay into four of its own inputs follow `cleat_inv_1`'s (`tests/test_ladder.py`). The clock
+cells `cleat_clkbuf_8` and `cleat_clkinv_2` are not drawn yet (`signoff/pending`).
+
 ## Commands
 
 | command | what it does |
