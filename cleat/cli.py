@@ -37,6 +37,8 @@ def main(argv=None):
                               help="ngspice runs at once (default: the cores this process may use)")
     characterise.add_argument("--slew-index", default="char/slew_index.toml",
                               help="the tables' input-slew points: the kit's and those the sweep asked for")
+    characterise.add_argument("--load-index", default="char/load_index.toml",
+                              help="the tables' load points at drive 1: the kit's and those added")
     characterise.add_argument("-o", "--output", default="build/liberty",
                               help="folder for the Liberty files and the slew sweep's report")
     characterise.add_argument("--prefix", default="cleat_dense")
@@ -162,14 +164,16 @@ def _kit_for_ngspice(jobs):
 def _char(args):
     pdk_root = _kit_for_ngspice(args.jobs)
     kit = liberty.kit_grid(pdk_root)
-    grid = dataclasses.replace(kit, slews=char.slew_index(args.slew_index, kit.slews))
+    grid = dataclasses.replace(kit, slews=char.slew_index(args.slew_index, kit.slews),
+                               loads=char.load_index(args.load_index, kit.loads))
     corners = char.load_corners(args.limits)
     cells = char.load_cells(args.cells, args.extracted)
     swept = [cell for group in char.swept_cells(cells).values() for cell in group]
     slow = [corner for corner in corners if corner.name == char.SWEEP_CORNER]
     if not slow:
         raise char.CharError(f"{args.limits}: no corner {char.SWEEP_CORNER} for the slew sweep")
-    sweeps = {cell.name: char.sweep_plan(cell, slow[0], grid, pdk_root, args.extracted, args.runs) for cell in swept}
+    sweeps = {cell.name: char.sweep_plan(cell, slow[0], grid, pdk_root, args.extracted, args.runs)
+              for cell in swept}
     searches = glitch.char_searches(cells, corners, pdk_root, args.extracted, args.runs)
     results, found, tally = char.characterise(cells, corners, grid, pdk_root, args.extracted, args.lef,
                                               args.runs, args.jobs, searches,
@@ -185,7 +189,8 @@ def _char(args):
     output = Path(args.output)
     output.mkdir(parents=True, exist_ok=True)
     report = output / "slew_sweep.txt"
-    report.write_text(char.sweep_report(points, f"{Path(args.slew_index).as_posix()} and {Path(args.cells).as_posix()}"))
+    source = f"{Path(args.slew_index).as_posix()} and {Path(args.cells).as_posix()}"
+    report.write_text(char.sweep_report(points, source))
     for line in char.sweep_lines(points):
         print(f"cleat char: {line}")
     failed = [point for point in points if not point.verdict[2]]

@@ -173,8 +173,8 @@ class Compiler:
             if split.column >= len(self.kinds) or any(
                     self.stick.token(row, split.column).kind != "contact"
                     or self.stick.token(row, split.column).net != split.net for row in ("n", "p")):
-                self.fail(f"split {split.net} at column {split.column} is not a {split.net} "
-                          "contact column in both strips", split.line)
+                self.fail(f"split {split.net}: column {split.column} does not hold a contact of "
+                          f"{split.net} in both the n and the p strip", split.line)
             self.split_columns.add(split.column)
 
     def contact_nets(self, column):

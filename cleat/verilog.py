@@ -8,7 +8,7 @@ from .char import CharError
 from .function import Function, FunctionError
 
 # The specify delay is the table entry at the second slew and the second load of the
-# cell's axes (0.0966 ns into 0.0234 pF per unit of drive), a short wire and a few gates.
+# cell's axes (0.0966 ns into 0.012 pF per unit of drive, about four drive-1 inputs).
 SLEW_INDEX = 1
 LOAD_INDEX = 1
 

@@ -900,8 +900,10 @@ on the extracted cell at ss (0.6 pF on X, run from the project's root after
 ``make extracted``) gives 4.57 ns from CLK rising to X rising and 3.73 ns for
 the falling edge (s2 took 4.69 and 3.68 ns). Y is still at 0.25 V 3 ns after
 the rising edge, and X gets within 2% of VDD only 7.8 ns after it. ``cleat
-char`` therefore gives this cell a 16 ns settle window (``hold_ns`` in
-``char/cells.toml``) where every other cell has 8 ns.
+char`` once gave this cell a fixed 16 ns settle window where every other cell
+had 8 ns. Each run's window now follows its load and slew, and most of the
+filter's ss runs settle in their second, longer window
+(doc/characterisation.rst, Runs).
 
 A keeper fed by an inverter of its own from Y would not wait for X, but it
 needs two more devices, about 1 um in a new segment, and the cell has only

@@ -273,11 +273,11 @@ second simulation does that.
 Cost in CI
 ----------
 
-The filter is the slowest cell to characterise, because its tables need a
-16 ns settle window (doc/clkfilt.rst, Heavy loads) and its glitch search is a
-chain of dependent runs. In ``make liberty`` on the build of 335f016 with 8
-workers and nothing else running, the ngspice logs give these times, summed
-over the runs of each part:
+The filter is the slowest cell to characterise, because its glitch search is
+a chain of dependent runs and its tables once needed a 16 ns settle window
+(doc/clkfilt.rst, Heavy loads). In ``make liberty`` on the build of 335f016
+with 8 workers and nothing else running, with that window, the ngspice logs
+give these times, summed over the runs of each part:
 
 .. list-table:: ngspice time in ``cleat char`` (s)
    :header-rows: 1
@@ -307,3 +307,10 @@ that figure is high by some amount). The other cells' tables are unchanged.
 Signoff's glitch bench runs the search again on its own extraction, once per
 corner. ``.ci/run``'s times on 8 and 2 cores are in the closing note of the
 issue that added the search.
+
+Each table run's window now follows its load and slew (doc/characterisation.rst,
+Runs). ``cleat char --jobs 2`` under ``taskset -c 0,1``, on the sources of the
+commit that added ``cleat_inv_2`` to ``_8`` and ``cleat_buf_2`` with the load
+index's point (13 cells), took 1265 ngspice-seconds and 634 s. The filter's
+tables and leakage took 285 s of them over the three corners, its glitch search
+275 s and the other cells 705 s, the slew sweep included.

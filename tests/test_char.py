@@ -31,17 +31,16 @@ def finished_runs(cell, grid, corner=TT):
         if key[2] == "leakage":
             run.values = {name: 20e-12 for name in run.expected}
             continue
-        _, _, _, pin, output, number, _ = key
-        high = char.sensitising(cell, pin, output)[number][1]
         for name in run.expected:
             kind, tag = name[0], name[1]
-            output_rises = (tag == "r") == bool(high)
+            output_rises = char.output_edge(run.high, tag) == "rise"
             run.values[name] = {
                 "d": 50e-12,
                 "t": 40e-12,
                 "e": -20e-15,
                 "q": -2e-15 if tag == "r" else 2e-15,
                 "s": corner.vdd if output_rises else 0.0,
+                "v": corner.vdd if output_rises else 0.0,
             }[kind]
     return runs
 
@@ -117,24 +116,11 @@ def test_garbled_function_in_spec(tmp_path):
         char.load_cells(spec, CHAR)
 
 
-def test_hold_of_a_slow_cell(tmp_path):
-    spec = tmp_path / "cells.toml"
-    spec.write_text('[char_nand2]\noutputs = { Y = "!(A&B)" }\nhold_ns = 16\n')
-    [nand2] = char.load_cells(spec, CHAR)
-    assert nand2.hold_ns == 16.0
-    assert char.edge_window(ONE_POINT, 0.01, nand2.hold_ns) == \
-        pytest.approx(char.edge_window(ONE_POINT, 0.01) + 8.0)
-    deck, _ = char.arc_deck(nand2, char.Corner("tt", "tt", 1.2, 25), ONE_POINT, "A", "Y",
-                            {"B": 1}, 0.01, ROOT, CHAR / "char_nand2.spice")
-    stop = 2 * char.edge_window(ONE_POINT, 0.01, 16.0) + char.START_NS
-    assert f" {stop:.6g}n 0 " in deck
-
-
-@pytest.mark.parametrize("hold", ["7.99", '"16"', "true"])
-def test_hold_shorter_or_garbled(tmp_path, hold):
+@pytest.mark.parametrize("hold", ["16.0", "8"])
+def test_hold_is_retired(tmp_path, hold):
     spec = tmp_path / "cells.toml"
     spec.write_text(f'[char_nand2]\noutputs = {{ Y = "!(A&B)" }}\nhold_ns = {hold}\n')
-    with pytest.raises(CharError, match="char_nand2: hold_ns must be a number of ns from 8"):
+    with pytest.raises(CharError, match="char_nand2: hold_ns is retired"):
         char.load_cells(spec, CHAR)
 
 
@@ -217,11 +203,47 @@ def test_leakage_deck_sums_vdd_and_high_inputs():
 
 
 def test_arc_deck_measures_every_expected_name_once():
-    deck, expected = char.arc_deck(NAND2, TT, SMALL_GRID, "A", "Y", {"B": 1}, 0.1, "/pdk", "nand2.spice")
+    deck, expected = char.arc_deck(NAND2, TT, SMALL_GRID, "A", "Y", {"B": 1}, 0.1, [1], 2.0, "/pdk",
+                                   "nand2.spice")
     measured = [line.split()[2] for line in deck.splitlines() if line.startswith(".meas ")]
     assert sorted(measured) == sorted(expected)
-    assert len(expected) == 10 * len(SMALL_GRID.loads)
-    assert "vside_b_0 b_0 0 1.2" in deck.splitlines()
+    assert sorted(expected) == sorted(f"{kind}{tag}_1" for kind in char.MEASURES for tag in "rf")
+    assert "vside_b_1 b_1 0 1.2" in deck.splitlines()
+    assert "cload_1 y_1 0 0.05p" in deck.splitlines()
+
+
+# the output starts high and falls first, whichever way the input has to move for it
+@pytest.mark.parametrize("cell, output, source", [
+    (INVERTER, "Y", "vin_0 a_0 0 pwl(0 0 0.1n 0 0.266667n 1.2 2.26667n 1.2 2.43333n 0)"),
+    (BUFFER, "X", "vin_0 a_0 0 pwl(0 1.2 0.1n 1.2 0.266667n 0 2.26667n 0 2.43333n 1.2)"),
+], ids=["inverter", "buffer"])
+def test_arc_deck_output_falls_first(cell, output, source):
+    deck, _ = char.arc_deck(cell, TT, SMALL_GRID, "A", output, {}, 0.1, [0], 2.0, "/pdk", "cell.spice")
+    lines = deck.splitlines()
+    assert source in lines
+    first = "r" if cell is INVERTER else "f"
+    edge = "rise" if cell is INVERTER else "fall"
+    assert f".meas tran d{first}_0 trig v(a_0) val=0.6 {edge}=1 targ v({output.lower()}_0) val=0.6 fall=1" in lines
+
+
+# a window is the input ramp and the settling estimate of its load; the transient runs 10 ps past two
+@pytest.mark.parametrize("slew, load_index, hold", [(0.1, 0, 1.2), (0.4, 1, 2.0)])
+def test_window_follows_slew_and_load(slew, load_index, hold):
+    cell = logic("inv_2", ["A"], Y="!A")
+    cell.drive = 2
+    loads = SMALL_GRID.loads_for(2)
+    assert char.first_hold(cell, loads, loads[load_index]) == pytest.approx(
+        char.SETTLE_FLOOR_NS + char.SETTLE_NS_PER_PF * loads[load_index] / 2)
+    window = slew / 0.6 + hold
+    assert char.edge_window(SMALL_GRID, slew, hold) == pytest.approx(window)
+    deck, _ = char.arc_deck(cell, TT, SMALL_GRID, "A", "Y", {}, slew, [load_index], hold, "/pdk", "inv_2.spice")
+    assert deck.splitlines()[-2] == f".tran 0.001n {char.START_NS + 2 * window + 0.01:.6g}n 0 0.005n"
+
+
+def test_side_output_waits_for_its_load():
+    loads = SMALL_GRID.loads_for(1)
+    assert char.first_hold(DUAL, loads, loads[0]) == char.first_hold(DUAL, loads, loads[1])
+    assert char.first_hold(INVERTER, loads, loads[0]) < char.first_hold(INVERTER, loads, loads[1])
 
 
 # ngspice output
@@ -357,13 +379,12 @@ def test_collect_inverter():
     for (_, _, kind, *arc), run in runs.items():
         if kind != "arc":
             continue
-        slew_index = arc[-1]
-        for load_index in range(len(SMALL_GRID.loads)):
-            code = slew_index / 10 + load_index / 100
-            run.values[f"dr_{load_index}"] = (1 + code) * 1e-10
-            run.values[f"df_{load_index}"] = (2 + code) * 1e-10
-            run.values[f"tr_{load_index}"] = (3 + code) * 1e-10
-            run.values[f"tf_{load_index}"] = (4 + code) * 1e-10
+        slew_index, load_index = arc[-2:]
+        code = slew_index / 10 + load_index / 100
+        run.values[f"dr_{load_index}"] = (1 + code) * 1e-10
+        run.values[f"df_{load_index}"] = (2 + code) * 1e-10
+        run.values[f"tr_{load_index}"] = (3 + code) * 1e-10
+        run.values[f"tf_{load_index}"] = (4 + code) * 1e-10
     result = collect_one(INVERTER, SMALL_GRID, runs)
 
     # a rising A gives the falling Y
@@ -386,7 +407,7 @@ def test_collect_inverter():
 ], ids=["falling_output", "rising_output"])
 def test_settle_at_limit_passes(name, settled):
     runs = finished_runs(INVERTER, ONE_POINT)
-    runs[("tt", "inv", "arc", "A", "Y", 0, 0)].values[name] = float(settled)
+    runs[("tt", "inv", "arc", "A", "Y", 0, 0, 0)].values[name] = float(settled)
     assert collect_one(INVERTER, ONE_POINT, runs).arcs
 
 
@@ -396,9 +417,116 @@ def test_settle_at_limit_passes(name, settled):
 ], ids=["falling_output", "rising_output"])
 def test_settle_past_limit_fails(name, settled):
     runs = finished_runs(INVERTER, ONE_POINT)
-    runs[("tt", "inv", "arc", "A", "Y", 0, 0)].values[name] = float(settled)
+    runs[("tt", "inv", "arc", "A", "Y", 0, 0, 0)].values[name] = float(settled)
     with pytest.raises(CharError, match="Y did not settle"):
         collect_one(INVERTER, ONE_POINT, runs)
+
+
+# the rising output's load charge is what the output gained over its window, so a window that
+# closes 1% short of the rail takes no load charge for the cell's own energy
+def test_rising_energy_from_the_output_levels():
+    runs = finished_runs(INVERTER, ONE_POINT)
+    run = runs[("tt", "inv", "arc", "A", "Y", 0, 0, 0)]
+    run.values.update({"sf_0": 1.188, "vf_0": 1.188, "sr_0": 0.01, "vr_0": 0.01})
+    [arc] = collect_one(INVERTER, ONE_POINT, runs).arcs
+    leaked = 20e-12 * run.window_of(0) * 1e-9
+    expected = (20e-15 * 1.2 - leaked - 0.01e-12 * 1.2 * (1.188 - 0.01)) * 1e12
+    assert arc.tables["rise_power"] == [[pytest.approx(expected)]]
+    assert arc.tables["fall_power"] == [[pytest.approx((20e-15 * 1.2 - leaked) * 1e12)]]
+
+
+def stand_in(levels, measured=True):
+    """A simulator for ArcRun.execute that answers the inverter's runs with the next of `levels`
+    (output at the close of the falling and of the rising window)."""
+    answers = iter(levels)
+
+    def run_one(run):
+        falling, rising = next(answers)
+        lines = [f"sr_0 = {falling}", f"sf_0 = {rising}", f"vr_0 = {falling}", f"vf_0 = {rising}"]
+        if measured:
+            lines += [f"{kind}{tag}_0 = 1e-11" for kind in "dteq" for tag in "rf"]
+        run.log = "\n".join(lines) + "\n"
+        run.values = char.parse_output(run.log, run.expected, run.folder)
+        return run
+    return run_one
+
+
+def inverter_run(tmp_path):
+    return char.ArcRun(INVERTER, TT, ONE_POINT, "A", "Y", {}, 0.1, (0,), tmp_path / "A_Y_side0_slew0_load0",
+                       "/pdk", "inv.spice")
+
+
+def test_unsettled_run_goes_again_in_a_longer_window(tmp_path):
+    run = inverter_run(tmp_path)
+    first = run.hold
+    run.execute(stand_in([(0.3, 1.2), (0.0, 1.2)]))
+    assert run.hold == 2 * first
+    assert [item.folder.name for item in run.runs] == ["A_Y_side0_slew0_load0", "A_Y_side0_slew0_load0_try2"]
+    assert f"window {run.window:.6g} ns" in run.runs[1].deck.splitlines()[0]
+    assert run.values["dr_0"] == 1e-11
+
+
+def test_unsettled_run_needs_no_other_measure(tmp_path):
+    run = inverter_run(tmp_path)
+    unmeasured = stand_in([(0.0, 0.5)], measured=False)
+    measured = stand_in([(0.0, 1.2)])
+    answers = iter([unmeasured, measured])
+    run.execute(lambda item: next(answers)(item))
+    assert len(run.runs) == 2
+
+
+def test_settled_run_with_a_missing_measure_fails(tmp_path):
+    with pytest.raises(CharError, match="dr_0 missing"):
+        inverter_run(tmp_path).execute(stand_in([(0.0, 1.2)], measured=False))
+
+
+def test_run_that_never_settles_fails(tmp_path):
+    run = inverter_run(tmp_path)
+    first = run.hold
+    with pytest.raises(CharError, match=r"inv A to Y at tt, slew 0.1 ns, load 0.01 pF: Y did not settle"
+                                        r" \(1.1 V\) on its rise in a window of .* the longest of 4 runs"):
+        run.execute(stand_in([(0.0, 1.1)] * char.SETTLE_TRIES))
+    assert len(run.runs) == char.SETTLE_TRIES
+    assert run.hold == first * 2 ** (char.SETTLE_TRIES - 1)
+
+
+# loads of similar windows share a run; of a group, only the loads that missed their rail go again
+def test_load_groups_within_their_spread():
+    grid = Grid((0.0186, 2.5074), (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3), THRESHOLDS)
+    loads = grid.loads_for(1)
+    for slew in grid.slews:
+        groups = char.load_groups(INVERTER, grid, slew)
+        assert [index for group in groups for index in group] == list(range(len(loads)))
+        for group in groups:
+            holds = [char.first_hold(INVERTER, loads, loads[index]) for index in group]
+            windows = [char.edge_window(grid, slew, hold) for hold in holds]
+            assert max(windows) <= char.GROUP_SPREAD * min(windows)
+    fast, slow = (char.load_groups(INVERTER, grid, slew) for slew in grid.slews)
+    assert len(fast) > len(slow)
+
+
+def test_group_runs_again_only_the_missed_load(tmp_path):
+    run = char.ArcRun(INVERTER, TT, SMALL_GRID, "A", "Y", {}, 0.1, (0, 1), tmp_path / "A_Y_side0_slew0_load0-1",
+                      "/pdk", "inv.spice")
+    first = run.hold
+    decks = []
+
+    def run_one(item):
+        decks.append(item.deck)
+        rising = {"0": 1.2, "1": 1.0} if len(decks) == 1 else {"1": 1.2}
+        lines = []
+        for index, level in rising.items():
+            lines += [f"sr_{index} = 0", f"sf_{index} = {level}", f"vr_{index} = 0", f"vf_{index} = {level}"]
+            lines += [f"{kind}{tag}_{index} = 1e-11" for kind in "dteq" for tag in "rf"]
+        item.log = "\n".join(lines) + "\n"
+        item.values = char.parse_output(item.log, item.expected, item.folder)
+
+    run.execute(run_one)
+    assert "xdut0 " in decks[0] and "xdut1 " in decks[0]
+    assert "xdut0 " not in decks[1] and "xdut1 " in decks[1]
+    assert run.holds == {0: first, 1: 2 * first}
+    assert run.window_of(1) - run.window_of(0) == pytest.approx(first)
+    assert sorted(run.values) == sorted(run.expected)
 
 
 @pytest.mark.parametrize("cell", [NAND2, XOR2], ids=["nand2", "xor2"])
@@ -410,8 +538,8 @@ def test_collect_two_input_cell(cell):
 # two outputs: each input edge's energy is booked once, on the first output it drives,
 # less the CV2 of the other output's nominal load where that one rises
 def test_two_outputs_book_energy_once():
-    deck, _ = char.arc_deck(DUAL, TT, SMALL_GRID, "A", "X", {}, 0.1, "/pdk", "dual.spice")
-    assert "cside_xn_1 xn_1 0 0.05p" in deck.splitlines()
+    deck, _ = char.arc_deck(DUAL, TT, SMALL_GRID, "A", "X", {}, 0.1, [0], 2.0, "/pdk", "dual.spice")
+    assert "cside_xn_0 xn_0 0 0.05p" in deck.splitlines()
 
     result = collect_one(DUAL, SMALL_GRID, finished_runs(DUAL, SMALL_GRID))
     arcs = {arc.output: arc for arc in result.arcs}
@@ -419,9 +547,11 @@ def test_two_outputs_book_energy_once():
     assert "rise_power" not in arcs["XN"].tables
 
     supplied = 20e-15 * 1.2
+    loads = SMALL_GRID.loads_for(1)
     for slew_index, slew in enumerate(SMALL_GRID.slews):
-        leaked = 20e-12 * char.edge_window(SMALL_GRID, slew) * 1e-9
         for load_index, load in enumerate(SMALL_GRID.loads):
+            hold = char.first_hold(DUAL, loads, load)
+            leaked = 20e-12 * char.edge_window(SMALL_GRID, slew, hold) * 1e-9
             rise = (supplied - leaked - load * 1e-12 * 1.44) * 1e12
             fall = (supplied - leaked - 0.05e-12 * 1.44) * 1e12
             assert arcs["X"].tables["rise_power"][slew_index][load_index] == pytest.approx(rise)
@@ -496,6 +626,14 @@ def test_gate_serves_the_lower_priority_number_first(first, second):
     for thread in threads:
         thread.join()
     assert order == (["late", "early"] if second < first else ["early", "late"])
+
+
+def test_gate_counts_runs_and_seconds(tmp_path):
+    gate = char.Gate(1)
+    run_one = char.gated("", gate, ngspice=str(CHAR / "ngspice_ok"))
+    for name in ("one", "two"):
+        run_one(leakage_run(tmp_path / name))
+    assert gate.runs == 2 and gate.seconds > 0
 
 
 def test_gate_without_slots_is_refused():

@@ -125,35 +125,43 @@ def test_missing_table(tmp_path):
 
 # the table's figures against a direct ngspice run of cleat_inv_8 at tt
 
-def direct(tmp_path, load):
-    """Delays of cleat_inv_8 into `load` fF at the ladder's slew, by edge of Y, in ps."""
+def direct(tmp_path, load, corner_name="tt", slew=ladder.SLEW_PS):
+    """Delays of cleat_inv_8 into `load` fF at `slew` ps, by edge of Y, in ps."""
     import os
 
     from cleat import char
 
     pdk_root = os.environ["PDK_ROOT"]
     netlist = ROOT / "build" / "extracted" / "cleat_inv_8.spice"
-    assert netlist.is_file(), f"{netlist} is missing; make extracted first"
-    assert char.subckt_ports(netlist, "cleat_inv_8") == ["A", "Y", "VDD", "VSS"]
-    corner = next(c for c in char.load_corners(ROOT / "signoff" / "cleat.limits.toml") if c.name == "tt")
-    ramp = ladder.SLEW_PS / 0.6 / 1000
+    # inputs are checked with pytest.fail, so that a missing one never reads as the listed miss
+    if not netlist.is_file():
+        pytest.fail(f"{netlist} is missing; make extracted first")
+    if char.subckt_ports(netlist, "cleat_inv_8") != ["A", "Y", "VDD", "VSS"]:
+        pytest.fail(f"{netlist}: the ports are not A Y VDD VSS")
+    corner = next(c for c in char.load_corners(ROOT / "signoff" / "cleat.limits.toml") if c.name == corner_name)
+    ramp = slew / 0.6 / 1000
+    second = ramp + 12
     vdd, half = corner.vdd, corner.vdd / 2
-    deck = [f"* cleat_inv_8 into {load:.4g} fF at tt", *char.header(corner, pdk_root, netlist),
-            f"vdd vdd 0 {vdd}", f"vin a 0 pwl(0 0 0.1n 0 {0.1 + ramp:.6g}n {vdd} 3n {vdd} {3 + ramp:.6g}n 0)",
+    deck = [f"* cleat_inv_8 into {load:.4g} fF at {corner_name}", *char.header(corner, pdk_root, netlist),
+            f"vdd vdd 0 {vdd}",
+            f"vin a 0 pwl(0 0 0.1n 0 {0.1 + ramp:.6g}n {vdd} {second:.6g}n {vdd} {second + ramp:.6g}n 0)",
             "xdut a y vdd 0 cleat_inv_8", f"cload y 0 {load:.6g}f",
             f".meas tran fall trig v(a) val={half} rise=1 targ v(y) val={half} fall=1",
             f".meas tran rise trig v(a) val={half} fall=1 targ v(y) val={half} rise=1",
-            ".tran 0.001n 6n 0 0.005n", ".end"]
+            f".tran 0.001n {2 * second + ramp:.6g}n 0 0.005n", ".end"]
     run = char.simulate(char.Run(tmp_path, "\n".join(deck) + "\n", ["rise", "fall"]),
                         char.spiceinit(pdk_root), pdk_root=pdk_root)
     return {"cell_rise": run.values["rise"] * 1e12, "cell_fall": run.values["fall"] * 1e12}
 
 
-def table(load):
+def table(load, corner_name="tt", slew=ladder.SLEW_PS):
     from cleat.qa import lookup, read_liberty
 
-    arcs = read_liberty(TT)["cleat_inv_8"]["arcs"]
-    return {edge: lookup(arcs[("Y", "A", edge)][0][1], ladder.SLEW_PS, load) for edge in ladder.EDGES}
+    path = ROOT / "build" / "liberty" / f"cleat_dense_{corner_name}.lib"
+    if not path.is_file():
+        pytest.fail(f"{path} is missing; make liberty first")
+    arcs = read_liberty(path)["cleat_inv_8"]["arcs"]
+    return {edge: lookup(arcs[("Y", "A", edge)][0][1], slew, load) for edge in ladder.EDGES}
 
 
 def agree(read, measured, share):
@@ -168,9 +176,19 @@ def test_table_point_against_ngspice(tmp_path):
     agree(table(187.2), direct(tmp_path, 187.2), 0.01)
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="miss:fo4_load_interpolation in signoff/pending: no load point between 1 fF and "
-                          "23.4 fF times the drive, so the table reads FO4 about 12% under ngspice")
 def test_fo4_lookup_against_ngspice(tmp_path):
+    # 12.8% (rise) and 14.7% (fall) under ngspice before the load index gained 0.012 pF
     load = ladder.FANOUT * ladder.read(TT, FAMILY)[-1].capacitance
     agree(table(load), direct(tmp_path, load), 0.05)
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="miss:first_load_interval in signoff/pending: at slow input slews the delay "
+                          "bends between 1 fF and 0.012 pF times the drive, so the table reads 13% under")
+def test_first_load_interval_at_a_slow_slew(tmp_path):
+    # midway between the first two loads of cleat_inv_8 (1 and 96 fF), at the midpoint of the last
+    # slew interval at ss, where the kit's own inverters failed between grid points
+    slew, load = (1263.0 + 2507.4) / 2, (1.0 + 96.0) / 2
+    read, measured = table(load, "ss", slew), direct(tmp_path, load, "ss", slew)
+    for edge in ladder.EDGES:
+        assert abs(read[edge] / measured[edge] - 1) < 0.05, (edge, read, measured)

@@ -207,3 +207,23 @@ def test_plain_cell_has_no_filter_attributes():
 def test_filter_without_its_widths_is_refused(widths, words):
     with pytest.raises(CharError, match=f"lib_filter: no min_pulse_width {words} on CLK"):
         writer.library("lib_tt", TT, SMALL_GRID, [pulse_filter(widths)], "test")
+
+
+# the templates are named by the index's length, which the slew sweep may have grown
+@pytest.mark.parametrize("slews", [(0.1, 0.5), (0.1, 0.3, 0.5), (0.02, 0.06, 0.1, 0.3, 0.5, 0.95, 1.3, 1.9, 2.5)],
+                         ids=["two", "three", "nine"])
+def test_templates_follow_the_index(slews):
+    grid = Grid(slews, (0.01, 0.04), THRESHOLDS)
+    text = writer.library("lib_tt", TT, grid, [inverter(grid, drive=2)], "test")
+    shape = f"{len(slews)}x2"
+    library = parse_liberty(text)
+    [delay] = library.get_groups("lu_table_template")
+    [energy] = library.get_groups("power_lut_template")
+    assert (str(delay.args[0]), str(energy.args[0])) == (f"delay_{shape}_x2", f"energy_{shape}_x2")
+    assert [float(value) for value in delay.get_array("index_1").reshape(-1)] == list(slews)
+    [timing] = read_cell(text, "lib_inv").get_group("pin", "Y").get_groups("timing")
+    for key in writer.TABLES:
+        table = timing.get_group(key)
+        assert str(table.args[0]) == f"delay_{shape}_x2"
+        assert len(table.get_array("values").tolist()) == len(slews)
+    assert "7x7" not in text

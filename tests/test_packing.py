@@ -231,7 +231,7 @@ def test_split_without_a_wire_is_open(compile_case):
 
 def test_split_on_a_gate_column_refused(compile_case):
     refused(compile_case, "split_not_contact.stick",
-            "split A at column 1 is not a A contact column in both strips")
+            "split A: column 1 does not hold a contact of A in both the n and the p strip")
 
 
 def test_every_new_case_on_the_grid(compile_case):

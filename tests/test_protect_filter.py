@@ -160,10 +160,15 @@ def test_probe_fails_without_protection(tmp_path):
 
 
 def without_filter_dont_use():
-    text = (ROOT / "build" / "liberty" / "cleat_dense_tt.lib").read_text()
+    # pytest.fail rather than assert, so that a missing input never reads as the listed miss
+    liberty = ROOT / "build" / "liberty" / "cleat_dense_tt.lib"
+    if not liberty.is_file():
+        pytest.fail(f"{liberty} is missing; make liberty first")
+    text = liberty.read_text()
     stripped = re.sub(r"(cell \(cleat_clkfilt_2\) \{[^}]*?)\n +dont_use : true;", r"\1", text,
                       count=1, flags=re.S)
-    assert stripped != text
+    if stripped == text:
+        pytest.fail(f"{liberty}: cleat_clkfilt_2 has no dont_use to strip")
     return stripped
 
 
@@ -174,6 +179,8 @@ def test_probe_fails_when_repair_may_use_the_filter(tmp_path):
     liberty = tmp_path / "no_dont_use.lib"
     liberty.write_text(without_filter_dont_use())
     result = probe(tmp_path, "--liberty", str(liberty))
+    if result.returncode not in (0, 1):
+        pytest.fail(f"the probe could not run: {result.stdout + result.stderr}")
     assert result.returncode == 1, result.stdout + result.stderr
     assert "FAIL: with the script a new cleat_clkfilt_2 was inserted" in result.stdout
 

@@ -8,7 +8,7 @@ module cleat_buf_2 (A, X);
   assign X = A;
 
   specify
-    (A => X) = (0.162, 0.153);
+    (A => X) = (0.123, 0.123);
   endspecify
 endmodule
 `endcelldefine

@@ -8,7 +8,7 @@ module cleat_buf_4 (A, X);
   assign X = A;
 
   specify
-    (A => X) = (0.167, 0.167);
+    (A => X) = (0.133, 0.140);
   endspecify
 endmodule
 `endcelldefine

@@ -8,7 +8,7 @@ module cleat_clkbuf_2 (A, X);
   assign X = A;
 
   specify
-    (A => X) = (0.152, 0.151);
+    (A => X) = (0.118, 0.119);
   endspecify
 endmodule
 `endcelldefine

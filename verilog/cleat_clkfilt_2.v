@@ -8,7 +8,7 @@ module cleat_clkfilt_2 (CLK, X);
   assign X = CLK;
 
   specify
-    (CLK => X) = (1.231, 1.275);
+    (CLK => X) = (1.157, 1.215);
   endspecify
 endmodule
 `endcelldefine

@@ -8,7 +8,7 @@ module cleat_inv_1 (A, Y);
   assign Y = ~A;
 
   specify
-    (A => Y) = (0.121, 0.103);
+    (A => Y) = (0.087, 0.077);
   endspecify
 endmodule
 `endcelldefine

@@ -8,7 +8,7 @@ module cleat_inv_4 (A, Y);
   assign Y = ~A;
 
   specify
-    (A => Y) = (0.119, 0.102);
+    (A => Y) = (0.085, 0.076);
   endspecify
 endmodule
 `endcelldefine

@@ -1,0 +1,1 @@
+kit = [0.1, 0.5, 2.5]

@@ -22,7 +22,9 @@ descriptions.
 | `cleat_fill_1`, `_2`, `_4` | none | 1, 2, 4 | 1.41, 2.82, 5.64 |
 
 The inverters' fingers share their drains from drive 2 up, and each drive's input capacitance and
-delay into four of its own inputs follow `cleat_inv_1`'s (`tests/test_ladder.py`). The clock
+delay into four of its own inputs follow `cleat_inv_1`'s (`tests/test_ladder.py`). Both stages of
+`cleat_buf_2` use 0.87 of the drive-1 widths, so that its input stays lighter than `cleat_buf_4`'s,
+and its output is that much weaker than a true drive 2. The clock
 cells `cleat_clkbuf_8` and `cleat_clkinv_2` are not drawn yet (`signoff/pending`).
 
 ## Commands
