@@ -14,6 +14,12 @@ BLOCK_REPORTS := $(BLOCK_WORK)/reports/ihp-sg13g2/cleat_block/base
 
 DECK_FAULT := build/deck-fault
 LVS_FAULT := build/lvs-fault
+# the faults of one kind may leave out FAULT, so that their commands read alike and signoff runs
+# that command once on the clean copy for all of them
+FAULT ?= fault
+# what a fault's GDS and netlists are made from
+CELL_SOURCES = $(wildcard cells/*.stick tmpl/*.toml cleat/*.py)
+SCHEMATIC_SOURCES = $(wildcard schematics/*.py)
 
 .PHONY: all cells netlists extracted liberty verilog views venvs block test signoff check clean \
 	drc-one-cell deck-fault-gds deck-fault lvs-one-cell lvs-fault-gds lvs-fault bench-deck bench-pairing pulse-check \
@@ -80,32 +86,49 @@ drc-one-cell: $(VENV)/.installed
 	$(CLEAT) drc build/gds/cleat_inv_1.gds
 
 # a deck fault: the faulty cell, one neighbour and the tap, built alone and judged by cleat drc;
-# no venv prerequisite, because signoff runs this in copies whose timestamps may differ
+# no venv prerequisite, because signoff runs this in copies whose timestamps may differ.
+# deck-fault-gds builds afresh, and deck-fault builds only what is missing or older than its
+# sources, so that a planted fault's command judges the GDS that its build step has just made.
+DECK_FAULT_GDS = $(DECK_FAULT)/$(FAULT)/$(FAULT).gds
+
 deck-fault-gds:
-	$(if $(FAULT),,$(error FAULT must name the fault))
 	$(if $(CELLS),,$(error CELLS must name the faulty cell and its neighbour))
 	rm -rf $(DECK_FAULT)/$(FAULT)
-	$(CLEAT) build cells --template tmpl/dense.toml --only $(CELLS) cleat_tap \
-		-o $(DECK_FAULT)/$(FAULT)/$(FAULT).gds
+	$(MAKE) --no-print-directory $(DECK_FAULT_GDS)
 
-deck-fault: deck-fault-gds
-	$(CLEAT) drc $(DECK_FAULT)/$(FAULT)/$(FAULT).gds
+deck-fault: $(DECK_FAULT_GDS)
+	$(CLEAT) drc $(DECK_FAULT_GDS)
+
+$(DECK_FAULT_GDS): $(CELL_SOURCES) $(DECK_FAULT)/$(FAULT)/cells
+	$(if $(CELLS),,$(error CELLS must name the faulty cell and its neighbour))
+	$(CLEAT) build cells --template tmpl/dense.toml --only $(CELLS) cleat_tap -o $@
+
+# the cells of a deck fault's GDS, rewritten only when CELLS changes
+$(DECK_FAULT)/$(FAULT)/cells: FORCE
+	@mkdir -p $(@D)
+	@echo '$(CELLS)' | cmp -s - $@ || echo '$(CELLS)' > $@
 
 # cleat lvs on the filter with no tap of its own: signoff's lvs, then the pairing deck
 lvs-one-cell: $(VENV)/.installed
 	$(CLEAT) lvs build/gds/cleat_clkfilt_2.gds --schem build/netlists
 
 # a pairing fault: the filter and the tap with their netlists, built alone and judged by cleat lvs;
-# no venv prerequisite, for the same reason as deck-fault-gds
-lvs-fault-gds:
-	$(if $(FAULT),,$(error FAULT must name the fault))
-	rm -rf $(LVS_FAULT)/$(FAULT)
-	$(CLEAT) build cells --template tmpl/dense.toml --only cleat_clkfilt_2 cleat_tap \
-		-o $(LVS_FAULT)/$(FAULT)/$(FAULT).gds
-	$(HDL21)/bin/python schematics/netlist.py -o $(LVS_FAULT)/$(FAULT)/netlists cleat_clkfilt_2 cleat_tap
+# no venv prerequisite, and built afresh or when out of date, as for deck-fault-gds and deck-fault
+LVS_FAULT_GDS = $(LVS_FAULT)/$(FAULT)/$(FAULT).gds
+LVS_FAULT_NETLISTS = $(LVS_FAULT)/$(FAULT)/netlists/cleat_clkfilt_2.spice $(LVS_FAULT)/$(FAULT)/netlists/cleat_tap.spice
 
-lvs-fault: lvs-fault-gds
-	$(CLEAT) lvs $(LVS_FAULT)/$(FAULT)/$(FAULT).gds --schem $(LVS_FAULT)/$(FAULT)/netlists
+lvs-fault-gds:
+	rm -rf $(LVS_FAULT)/$(FAULT)
+	$(MAKE) --no-print-directory $(LVS_FAULT_GDS) $(firstword $(LVS_FAULT_NETLISTS))
+
+lvs-fault: $(LVS_FAULT_GDS) $(LVS_FAULT_NETLISTS)
+	$(CLEAT) lvs $(LVS_FAULT_GDS) --schem $(LVS_FAULT)/$(FAULT)/netlists
+
+$(LVS_FAULT_GDS): $(CELL_SOURCES)
+	$(CLEAT) build cells --template tmpl/dense.toml --only cleat_clkfilt_2 cleat_tap -o $@
+
+$(LVS_FAULT_NETLISTS) &: $(SCHEMATIC_SOURCES)
+	$(HDL21)/bin/python schematics/netlist.py -o $(LVS_FAULT)/$(FAULT)/netlists cleat_clkfilt_2 cleat_tap
 
 # QA on the library just built: its views against each other, the routing grid and the template
 qa: $(VENV)/.installed
@@ -135,8 +158,9 @@ views: cells netlists extracted liberty verilog qa-kit
 	cp build/verilog/*.v verilog/
 	cp build/qa/kit_findings.txt doc/kit_findings.txt
 
+# one worker a core; each test file stays on one worker (see tests/conftest.py)
 test: $(VENV)/.installed
-	$(VENV)/bin/pytest -q
+	$(VENV)/bin/pytest -q -n auto --dist loadgroup
 
 signoff:
 	signoff run signoff/cleat.toml
@@ -165,3 +189,5 @@ check:
 
 clean:
 	rm -rf build
+
+FORCE:

@@ -162,14 +162,14 @@ violation.
 The run
 -------
 
-The figures here are from ``make block`` on the sources of the commit that
-brought ``cleat_inv_2`` to ``_8`` and ``cleat_buf_2`` into the block (its
-parent is f67ff89), on 8 cores, which printed ``cleat block: 287 instances,
-flow 64 s on 8 cores`` while other simulations shared the machine.
+The figures here are from ``make block`` on commit bc40f63, which brought
+the load index after ``cleat_inv_2`` to ``_8`` and ``cleat_buf_2`` had joined
+the block, on 8 cores. It printed ``cleat block: 287 instances, flow 85 s on
+8 cores`` while other simulations shared the machine.
 ``signoff run signoff/cleat.toml --only routed`` passed on that block, with
 every row cell used as now drawn, LVS matched and no violation from the kit's
 DRC. The
-flow's timing report gives a worst slack of 1.22 ns against the 3 ns virtual
+flow's timing report gives a worst slack of 1.21 ns against the 3 ns virtual
 clock.
 
 The instance count can be worked by hand. The netlist has 65 instances and the

@@ -378,11 +378,12 @@ calculation or found by reading.
        ``path=`` changes track). ``tests/test_packing.py::test_one_contact_rail_column``
        puts the strap top at 0.58 um, and ``cleat_clkfilt_2`` runs X past two
        such columns on track 2 (signoff drc and lvs on the cell). The five-site
-       ``cleat_buf_2`` (``tests/cases/buf_2_five_sites.stick``) is still
-       refused, listed as ``miss:buf_2_five_sites``: A's pad must stand 0.39 um
-       from n1's strap, so the A gate lands at 0.72 um, between the 0.48 and
-       0.96 um pin columns, and held on 0.96 um the cell needs 2.58 um of the
-       2.40. Signoff ``goals`` once a five-site cell exists.
+       ``cleat_buf_2`` of that form (now
+       ``tests/cases/buf_2_pad_on_gate.stick``) is refused: A's pad must
+       stand 0.39 um from n1's strap, so the A gate lands at 0.72 um, between
+       the 0.48 and 0.96 um pin columns. The language then gained ``split``
+       (row F3), and ``cleat_buf_2`` is drawn in five sites. Signoff
+       ``goals`` (7.06 um²).
    * - L7
      - ``cleat_inv_8`` with A's pad beside the first rail column (pin A on
        column 1, Y with ``on=2``) needs 11 sites (15.52 um², goal 14.51).
@@ -392,8 +393,11 @@ calculation or found by reading.
      - ``cleat_inv_8`` puts A's pad beside an inner VDD column
        (``poly A col=4.5``, pin A on column 3), which packs into 10 sites
        (14.11 um²).
-     - None yet. Shown by compiling both forms. The 10-site form passed kit
-       DRC in rows with taps in both flips.
+     - ``cells/cleat_inv_8.stick`` as drawn stands A's tall pad beside the
+       middle VDD column (``poly A col=8.5``, pin A on column 5, Y held on
+       column 6), because a pad 0.03 um off its VDD column has no room to
+       grow to M1.d along track 3 between the Y straps. Signoff ``goals``
+       (10 sites, 14.11 um²), ``drc``, ``lvs`` and ``abutment`` on the cell.
    * - L8
      - Neighbouring gate columns of one net (``[D] [D]``, the stack for a long
        or weak device) are packed at the same x, because the packer has no
@@ -525,7 +529,7 @@ pending rows.
        built Liberty and of a case Liberty, a width 1.01 ps off, and every
        missing or garbled input. ``tests/test_glitch_second.py`` checks the
        widths with a second simulation at every corner (doc/glitch.rst), which
-       is what catches a search that is itself wrong (H2).
+       is what catches a search that is itself wrong (J2).
    * - A2
      - A filter whose A or B crosses a block on a Metal2 jumper looks, to a
        pairing deck that stops at Metal1, like an undriven delay stage with no
@@ -1088,8 +1092,15 @@ Every case below is in ``tests/cases/`` and every test in
      - ``cleat_buf_2`` in five sites with a one-contact VSS column cannot hold
        pin A on a pin column (row L6).
      - costly
-     - None yet.
-     - ``miss:buf_2_five_sites``.
+     - Fixed by the stick statement ``split n1 col=0``: n1's drains at the
+       left edge keep a strap each, joined by wires on tracks 2 and 5 that
+       meet n1's pad at half step 2.5, so track 3 is free at the edge and A's
+       pad sits at half step 0.5 on the 0.48 um pin column, as in
+       ``cleat_inv_1``.
+     - ``tests/test_packing.py::test_buf_2_in_five_sites`` (was the listed
+       miss ``miss:buf_2_five_sites``), ``test_buf_2_with_a_on_its_gate_refused``
+       and the ``split`` tests beside them; signoff ``goals``, ``drc`` and
+       ``lvs`` on ``cleat_buf_2``.
 
 Review of the glitch bench plan
 -------------------------------
@@ -1173,7 +1184,7 @@ bench, and G1, G2 and G4 to the pairing deck.
        extracted filter at tt, ss and ff. Besides the plan's two pulses it
        puts one at 0.97 times each ``min_pulse_width``, which must not swing
        X fully, because at tt the two full-swing widths differ by only 8.6%
-       and 1.1 times the other polarity's width still passes (H2). The same
+       and 1.1 times the other polarity's width still passes (J2). The same
        deck with the polarities' figures swapped fails at all three corners
        (doc/glitch.rst, Second simulation).
 
@@ -1184,7 +1195,8 @@ A helper that had no part in the glitch search, the pulse check, the gate,
 the filter's Liberty and ``protect_filter.tcl`` reviewed the three commits
 that brought them (97271c2 to 9819b5c), in a clone of its own. Each row says
 whether it was shown by a run or found by reading. The helper did not review
-the fixes.
+the fixes. Its rows were numbered H1 to H6 when they were written, and were
+renamed J1 to J6 when the plan's fourth revision took H1 to H5.
 
 .. list-table::
    :header-rows: 1
@@ -1195,7 +1207,7 @@ the fixes.
      - severity
      - fix or reason for none
      - test or run that covers it
-   * - H1
+   * - J1
      - ``*.log`` in ``.gitignore`` kept the pulse check's case logs out of
        the commit, so 21 of its tests failed on a clean clone. Shown by a run
        in a fresh clone, and by ``.ci/run`` on 9819b5c.
@@ -1203,7 +1215,7 @@ the fixes.
      - Fixed. ``.gitignore`` lets ``tests/cases/**/*.log`` through and the
        logs are committed.
      - ``.ci/run`` on a clean clone of 4f4d5f7.
-   * - H2
+   * - J2
      - A swap of high and low inside the search itself passes every check:
        ``cleat char`` and the bench run one function on one netlist, so the
        pulse check agrees with it, and at tt 1.1 times the other polarity's
@@ -1215,7 +1227,7 @@ the fixes.
        says which check finds what.
      - ``tests/test_glitch_second.py::test_second_simulation_agrees`` and
        ``test_swapped_polarities_fail`` at tt, ss and ff.
-   * - H3
+   * - J3
      - The search cost 459 CPU-seconds in ``cleat char`` and as much again in
        signoff, with a 5 ns settle after every pulse, about 7.7 minutes on two
        cores. Shown by summing the ngspice logs.
@@ -1228,7 +1240,7 @@ the fixes.
      - ``tests/test_glitch.py::test_search_finds_both_edges_of_each_polarity``
        (runs shared) and ``test_steps_settle_for_three_edge_delays``; the
        cost table in doc/glitch.rst.
-   * - H4
+   * - J4
      - doc/glitch.rst said the window by hand would show a window off by a
        factor of two, but the hand models spread from 0.47 to 1.15 of the
        measured windows. Found by reading and arithmetic.
@@ -1237,14 +1249,14 @@ the fixes.
        of magnitude and the shorter polarity at ff, and that the second
        simulation is what would show a factor of two.
      - doc/glitch.rst, Second simulation.
-   * - H5
+   * - J5
      - The pulse check took every Liberty value as ns, whatever its
        ``time_unit``. Found by reading.
      - wrong result
      - Fixed. It reads ``time_unit`` and refuses any unit but 1ns and 1ps.
      - ``tests/test_pulse_check.py::test_liberty_in_ps_is_read_in_ps`` and
        the cases with ``1us`` and no ``time_unit``.
-   * - H6
+   * - J6
      - ``tests/test_platform.py`` ran ``make -n block``, and make runs the
        recursive flow line even under ``-n``, so the test wrote into the
        real ``build/block/flow.log``. Shown by the file's contents.
@@ -1494,3 +1506,204 @@ codes. No cleat family with pins is judged yet, because our library holds one
 drive of each cell but the fill cells, which have no pins. If ``cleat_buf_4`` keeps the input stage of ``cleat_buf_2``, as the
 kit's ``_2`` cells keep their ``_1``'s in 141 findings, ``drive.ladder`` will
 fail ``make qa``.
+
+Review of the fourth revision
+-----------------------------
+
+The fourth revision of the plan moved the comparison with the kit into a
+second signoff configuration, added slew points where interpolation fails,
+defined the datasheets, set the block's clock against the filter's pulse
+widths and restated the CI budget from measured runs. One reviewer with no
+part in the plan read the requirements and the plan and showed H1 to H5
+(Design review of the architecture, Review of the fourth revision). The
+rows below carry them into this table with the test or run that covers each
+in this project. Rows whose part belongs to a later issue name that issue.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 9 28 30
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - H1
+     - The kit's 1.50 V corners double every per-corner step, at least
+       67.7 min on 2 cores in all, and a filter stage sized for 500 ps at ff
+       gives about 410 ps at fast 1.65 V, under the locked window row.
+     - blocks
+     - The 1.50 V corners are outside this release. They come later in a
+       configuration of their own, with the filter's rows and sizing at those
+       corners decided first, and only with a measured 2-core run inside 60
+       minutes.
+     - Not built. A measured 2-core run when that step is filed.
+   * - H2
+     - A kit cell that our flow cannot reproduce must be left out and listed
+       as ``kit:liberty:CELL/CORNER/present``, but a locked pending list
+       without such rows refuses that row, so both configurations fail
+       ``lock``.
+     - blocks
+     - The shared lock allows ``kit:liberty:*`` (our ``signoff/pending`` is
+       checked against it by ``lock`` in every run). The kit's configuration
+       has no other pending rows and lands only when it passes whole.
+     - The comparison issue (``signoff/kit.toml``, ``make kit``) names the
+       run that shows such a row accepted, or the whole passing run of the
+       kit's configuration.
+   * - H3
+     - Signoff's between-point item is one interval per arc and edge, drawn
+       with a fixed seed, so added slew points move the sample rather than
+       prove the table, and kind cells (our configuration) has no such item
+       at all, so our own inverters are never sampled between points.
+     - wrong result
+     - ``cleat char`` sweeps the midpoint of every slew interval at ss for the
+       library's widest inverter and buffer, both edges, at three loads,
+       against the table's interpolation, within 5% or 2 ps, and fails the
+       build otherwise. The index gains points where the sweep fails
+       (doc/characterisation.rst, The slew index). Signoff's item stays a
+       spot check.
+     - ``tests/test_slew_sweep.py`` (the sweep of the widest inverter at ss,
+       and the judge's limits, orders and garbled inputs); the sweep inside
+       every ``make liberty``, whose report ``build/liberty/slew_sweep.txt``
+       gave 144 points within 1.73% (doc/characterisation.rst, The slew
+       index); signoff's ``arcs`` on our configuration.
+   * - H4
+     - The filter's datasheet needs its window, but Liberty holds only
+       ``min_pulse_width``, and the window is printed only in signoff's
+       report, which every run empties.
+     - wrong result
+     - ``cleat char`` is to write the glitch search's figures per corner and
+       polarity to a built file beside the Liberty, which the datasheet reads
+       and the pulse check compares with the bench.
+     - Not built. The datasheet issue brings that file, its tests and the
+       pulse check on it.
+   * - H5
+     - At the plan's own rates the 2-core total reaches about 55 min once
+       every cell and the kit's comparison are in, 5 min from the limit.
+     - costly
+     - The savings start with the ladder issue: the filter's table runs settle
+       for a time that follows their load and slew, then pytest and the
+       faults, never by dropping a check or a case. The target for this
+       issue is 38 min on 2 cores.
+     - ``.ci/run`` under ``taskset -c 0,1`` on a clean clone of this issue's
+       last commit, whose step times are in the issue's closing note. The
+       savings of this issue are the windows that follow the load
+       (doc/characterisation.rst, Runs), pytest on one worker a core
+       (pytest-xdist, each test file on one worker) and deck faults whose
+       commands read alike, so that signoff runs their clean copy once.
+
+Review of the inverter ladder and cleat_buf_2
+---------------------------------------------
+
+One reviewer with no part in them read commit 84cbed2 (``cleat_inv_2``,
+``_4``, ``_8``, ``cleat_buf_2``, the stick statement ``split``, the ladder
+check, the QA family report and the block's new instances) in a clone of its
+own, ran ngspice on the extracted inverters, ``signoff run --only drc,lvs`` on
+the 13 cells and the ``split`` cases, and read the LEF, the GDS and the kit's
+netlists. It did not run the whole signoff configuration, ``make block``, the
+protection probe or the slew sweep. Each row says how it was shown.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 9 28 30
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - N1
+     - The commit's ``cleat/cli.py`` called functions of the slew sweep that
+       its ``cleat/char.py`` did not have yet, so ``cleat char`` stopped with
+       an ``AttributeError``, and its Liberty files were made by a run with
+       absolute paths, not by ``make liberty``. Shown by a run.
+     - blocks
+     - Fixed. The sweep and its index landed in the next commit with the
+       rest of ``cleat char``, and the Liberty files were made again by
+       ``make views``.
+     - ``.ci/run`` on a clean clone of this issue's last commit.
+   * - N2
+     - The kit's load axis has no point between 1 fF and 23.4 fF times the
+       drive, so a table read at four times the cell's own input reads the
+       delay 7.8% (rise) and 9.9% (fall) under ngspice for ``cleat_inv_1``
+       and 12.7% and 14.7% under for ``cleat_inv_8``. The ladder's ratios
+       (0.914 to 0.940) then differ from those of direct runs (0.965 to
+       0.973). Shown by ngspice runs of all four inverters.
+     - wrong result
+     - Fixed. The load index (``char/load_index.toml``) adds 0.012 pF times
+       the drive, about four ``cleat_inv_1`` inputs, so the FO4 load lies next
+       to a point at every drive, and the tt ladder now reads 0.953 to 0.966
+       (doc/characterisation.rst, The load index). The first interval stays
+       too wide at slow input slews (13.6% under at 1.885 ns and 48.5 fF at
+       ss on ``cleat_inv_8``), listed as ``miss:first_load_interval``.
+     - ``tests/test_ladder.py::test_fo4_lookup_against_ngspice`` (was the
+       listed miss ``miss:fo4_load_interpolation``) and
+       ``test_first_load_interval_at_a_slow_slew`` (a listed miss).
+   * - N3
+     - ``test_fo4_lookup_against_ngspice`` and the probe test behind
+       ``miss:probe_repair_takes_buf_2`` were strict expected failures on
+       ``AssertionError``, and checked their inputs with ``assert``, so a
+       missing netlist or Liberty read as the listed miss. Shown by a run.
+     - wrong result
+     - Fixed. Their inputs are checked with ``pytest.fail``, and the probe
+       test fails when the probe itself cannot run.
+     - The two tests, in ``tests/test_ladder.py`` and
+       ``tests/test_protect_filter.py``.
+   * - N4
+     - ``cleat_buf_2`` draws both stages at 0.87 of the drive-1 widths, so
+       its output is 15% (rise) and 17% (fall) weaker than ``cleat_inv_2``'s,
+       while the kit's ``sg13g2_buf_2`` trims its input stage only. The trim
+       keeps A's capacitance (2.78 fF at tt) under ``cleat_buf_4``'s
+       (2.97 fF), which ``drive.ladder`` asks. Shown by Liberty slopes, the
+       extracted netlists and compiled variants.
+     - costly
+     - None in this issue. One strip has one width per segment, so the two
+       stages of a five-site buffer share it, and ``cleat_buf_4``'s eight
+       sites hold no larger input stage. The README states the 0.87. A
+       notched strip in the stick language would let the output stage keep
+       the drive-2 widths.
+     - ``cleat qa`` on our library (``drive.ladder`` on ``cleat_buf_2`` and
+       ``_4``) in ``make check``.
+   * - N5
+     - At 0.64 um the N strip holds one contact a column, so ``cleat_buf_2``
+       carries 1.28 um of NMOS on one contact at X and at VSS, and the middle
+       VSS column of ``cleat_inv_8`` (``VSS:1``, for A's pad) carries two
+       fingers on one contact, about 0.16 mA at the Liberty's largest load at
+       200 MHz and ff. Shown by reading the GDS and by calculation.
+     - costly
+     - None yet. The kit's documents read here give no per-contact current
+       limit, so no check of ours judges it, and the cells stay as drawn.
+     - Not covered.
+   * - N6
+     - ``cleat_inv_8``'s Y wire on track 4 was 0.16 um wide along its whole
+       length, which holds no Via1 landing, so Y could be reached from Metal2
+       at one column only (x = 2.88 um). Shown by reading the LEF.
+     - costly
+     - Fixed. The wire is 0.21 um wide except between columns 6 and 10,
+       where A's tall pad needs the narrow wire to grow to M1.d, so Y offers
+       landings at x = 0.96, 1.44, 3.36 and 3.84 um on track 4 as well.
+     - Signoff ``drc``, ``lvs`` and ``lef`` on the cell; QA ``lef.pin_track``.
+   * - N7
+     - ``miss:probe_repair_takes_buf_2`` keeps an expected failure whose
+       premise the commit removed on purpose (repair now buffers with
+       ``cleat_buf_2``), while the new probe test with ``cleat_buf_2``
+       dont_use covers the hazard. Found by reading.
+     - costly
+     - None. A written case that fails stays in as a listed miss.
+     - ``tests/test_protect_filter.py``.
+   * - N8
+     - The ``split`` error read "is not a A contact column in both strips".
+       Shown by a run.
+     - costly
+     - Fixed. It reads "column C does not hold a contact of NET in both the
+       n and the p strip".
+     - ``tests/test_packing.py::test_split_on_a_gate_column_refused``.
+
+The reviewer found sound: ``split`` against an open split, a pin on a split
+strap, columns out of range, gate and rail columns and crowded wires; the kit's
+DRC and LVS on all 13 cells; the new schematics against their sticks; the
+ladder's units, edges, limits and swapped-table test; the figures of
+``miss:fo4_load_interpolation``; the coupling and pin access of
+``cleat_inv_4``; Metal1 density of 33 to 39% in the new cells; the pins of
+``cleat_buf_2``; the block's arithmetic and its use of the new cells; and the
+area goals.

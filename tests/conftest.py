@@ -30,6 +30,23 @@ def require(path, target):
         pytest.fail(f"{path} is missing, run {target}")
 
 
+# test files that write under the repository, or check that nothing does
+REPOSITORY_WRITERS = ("test_build.py", "test_library_deck.py", "test_lvs_command.py", "test_qa_deck.py")
+
+
+def pytest_collection_modifyitems(config, items):
+    """Under xdist's loadgroup, each test file stays on one worker, so that its fixtures are made once.
+
+    The files that write under the repository share one worker with test_build.py, which checks
+    that a build writes nothing there, so that they never run at the same time.
+    """
+    if not config.pluginmanager.hasplugin("xdist"):
+        return
+    for item in items:
+        name = item.path.name
+        item.add_marker(pytest.mark.xdist_group("repository" if name in REPOSITORY_WRITERS else name))
+
+
 def cell_paths():
     return sorted(CELLS.glob("*.stick"))
 

@@ -81,7 +81,7 @@ the block and its platform.
 | `signoff` | the project's sign-off; only SIGNOFF PASS is signed off |
 | KLayout, Magic, Netgen, ngspice | called by signoff for the kit's DRC, extraction, LVS and simulation; ngspice also runs our characterisation |
 | OpenROAD, OpenROAD-flow-scripts in `$FLOW_HOME`, Yosys | the routed block; the flow's own `make lvs` is not used |
-| Python 3.11 with `venv` | the `cleat` package (klayout and liberty-parser from PyPI) and, in a second environment, hdl21 and ihp-hdl21 |
+| Python 3.11 with `venv` | the `cleat` package (klayout and liberty-parser from PyPI, with pytest and pytest-xdist for the tests, which run one worker a core) and, in a second environment, hdl21 and ihp-hdl21 |
 | the IHP SG13G2 PDK under `$PDK_ROOT` | rule values, layer map, device models |
 
 We never run the kit's DRC or LVS scripts ourselves: signoff runs the kit's KLayout DRC deck and
