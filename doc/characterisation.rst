@@ -139,7 +139,7 @@ but still exits 0. ``cleat char`` therefore fails a run on an error line in the
 log or a missing measurement as well as on a non-zero exit, and writes no
 Liberty when any run failed. The folder is emptied at the start of each
 ``cleat char``, so it holds the last set of runs only. For the thirteen cells
-of this issue, ``cleat char --jobs 2`` under ``taskset -c 0,1`` made 754
+of commit bc40f63, ``cleat char --jobs 2`` under ``taskset -c 0,1`` made 754
 ngspice runs: 23 or 24 table runs for each logic cell and corner, 21 more for
 filter loads at ss that needed a second window, 27 leakage runs, 32 sweep runs
 and the SET filter's 119 glitch runs (below). It took 1265 ngspice-seconds
@@ -294,9 +294,8 @@ every corner. The sweep then judges the new, shorter intervals.
 missing.
 
 With the kit's seven points every swept point passes, so the index adds none.
-The table below comes from ``make liberty`` on 8 workers with this issue's
-cells, code and load index, run on the sources of the commit that brought the
-ladder's load point (its parent is 84cbed2). It judged 144 points, and the
+The table below comes from ``make liberty`` on 8 workers, run on the sources
+of commit bc40f63, which brought the load index's point. It judged 144 points, and the
 worst, 8.2 ps (1.73%), used about a third of what it was allowed. The table
 gives the worst point of each cell, edge and load, in ps, and
 ``slew_sweep.txt`` holds all of them. An earlier run on the netlists of commit

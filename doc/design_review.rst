@@ -1618,9 +1618,9 @@ protection probe or the slew sweep. Each row says how it was shown.
        an ``AttributeError``, and its Liberty files were made by a run with
        absolute paths, not by ``make liberty``. Shown by a run.
      - blocks
-     - Fixed. The sweep and its index landed in the next commit with the
-       rest of ``cleat char``, and the Liberty files were made again by
-       ``make views``.
+     - Fixed. The sweep and its index landed in the next commit (bc40f63)
+       with the rest of ``cleat char``, and the committed Liberty files were
+       made again by ``make liberty`` and copied into ``liberty/``.
      - ``.ci/run`` on a clean clone of this issue's last commit.
    * - N2
      - The kit's load axis has no point between 1 fF and 23.4 fF times the

@@ -309,8 +309,7 @@ corner. ``.ci/run``'s times on 8 and 2 cores are in the closing note of the
 issue that added the search.
 
 Each table run's window now follows its load and slew (doc/characterisation.rst,
-Runs). ``cleat char --jobs 2`` under ``taskset -c 0,1``, on the sources of the
-commit that added ``cleat_inv_2`` to ``_8`` and ``cleat_buf_2`` with the load
-index's point (13 cells), took 1265 ngspice-seconds and 634 s. The filter's
+Runs). ``cleat char --jobs 2`` under ``taskset -c 0,1``, on the sources of
+commit bc40f63 (13 cells), took 1265 ngspice-seconds and 634 s. The filter's
 tables and leakage took 285 s of them over the three corners, its glitch search
 275 s and the other cells 705 s, the slew sweep included.
