@@ -895,7 +895,7 @@ def characterise(cells, corners, grid, pdk_root, extracted_dir, lef_dir, run_dir
     return results, found, tally
 
 
-# the slew index
+# the table indices
 
 def index_points(path, kit_points, key, unit):
     """Points of one table axis: the kit's, which the file must repeat, and those that it adds,

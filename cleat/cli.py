@@ -189,7 +189,8 @@ def _char(args):
     output = Path(args.output)
     output.mkdir(parents=True, exist_ok=True)
     report = output / "slew_sweep.txt"
-    source = f"{Path(args.slew_index).as_posix()} and {Path(args.cells).as_posix()}"
+    source = (f"{Path(args.slew_index).as_posix()}, {Path(args.load_index).as_posix()} and"
+              f" {Path(args.cells).as_posix()}")
     report.write_text(char.sweep_report(points, source))
     for line in char.sweep_lines(points):
         print(f"cleat char: {line}")

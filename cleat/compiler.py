@@ -168,7 +168,6 @@ class Compiler:
 
     def check_splits(self):
         """A split column holds its net's contacts in both strips; wires join the two straps."""
-        self.split_columns = set()
         for split in self.stick.splits:
             if split.column >= len(self.kinds) or any(
                     self.stick.token(row, split.column).kind != "contact"

@@ -1081,15 +1081,11 @@ def run(path, template="tmpl/dense.toml", generic=False, lef=None, liberty=None,
     cells, findings = run_deck(views.gds, None if generic else template, run_dir, klayout)
     findings += views_findings(cells, macros, libraries, modules, None if generic else corners)
     findings += lef_findings(macros, sites, grid)
-    judged = {}
     for file, library in libraries.items():
         findings += ladder_findings(library, Path(file).stem)
-        for base, members in families(library).items():
-            judged.setdefault(base, set()).update(members)
     if not generic:
         findings += template_findings(template, macros, sites, grid, tech_path)
-    judged = {base: sorted(members, key=lambda name: int(name.rsplit("_", 1)[1]))
-              for base, members in sorted(judged.items())}
+    judged = families(set().union(*libraries.values()))
     return Result(views, tech_path, tuple(cells), findings, judged)
 
 
