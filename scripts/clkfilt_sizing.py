@@ -20,15 +20,24 @@ MODELS = KIT / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
 DEFAULT_WORK = Path("build/clkfilt_sizing")
 WORK = DEFAULT_WORK
 
-# corner: model section, VDD, temperature; sf and fs are used for the keeper check only
+# corner: model section, VDD, temperature
 CORNERS = {
     "ff": ("mos_ff", 1.32, -40),
     "tt": ("mos_tt", 1.20, 25),
     "ss": ("mos_ss", 1.08, 125),
-    "sf": ("mos_sf", 1.08, 125),
-    "fs": ("mos_fs", 1.08, 125),
 }
 GLITCH_CORNERS = ("ff", "tt", "ss")
+
+# The keeper check runs at every crossing of the corners' supplies and temperatures, with the
+# corners' transistors and with sf and fs, which are no corners of the specification. A stack is
+# weakest at low supply and cold, and a hot slow corner hides that.
+SPEC_PROCESSES = ("tt", "ss", "ff")
+SKEWED_PROCESSES = ("sf", "fs")
+KEEPER_CROSSINGS = {f"{process}_{vdd:.2f}V_{temp}C": (f"mos_{process}", vdd, temp)
+                    for process, vdd, temp in itertools.product(SPEC_PROCESSES + SKEWED_PROCESSES,
+                                                                (1.08, 1.20, 1.32), (-40, 25, 125))}
+CORNERS.update(KEEPER_CROSSINGS)
+KEEPER_CORNERS = tuple(KEEPER_CROSSINGS)
 
 SHORT_L = 0.13
 NMOS_WIDEST = 0.74
@@ -562,10 +571,26 @@ def row(name, result):
                   if entry[polarity]["note"]]
     fights = result.get("keeper", {})
     if fights:
-        cells.append("keeper " + " ".join(f"{corner} {levels['fall'] - levels['trip']:+.2f}/"
-                                           f"{levels['rise'] - levels['trip']:+.2f}"
-                                           for corner, levels in fights.items()))
+        cells.append("keeper " + " ".join(f"{label} {flip} {margin:+.3f} at {corner}"
+                                           for label, flip, margin, corner in keeper_worst(fights)))
     return " | ".join(cells)
+
+
+def keeper_margins(levels):
+    """Y past the trip point as a share of VDD, for Y falling and rising; negative where the keeper wins."""
+    return {"fall": levels["trip"] - levels["fall"], "rise": levels["rise"] - levels["trip"]}
+
+
+def keeper_worst(fights):
+    """The least margin of each flip and the crossing where it is found, for the specification's
+    transistors and for sf and fs."""
+    found = []
+    for label, processes in (("spec", SPEC_PROCESSES), ("sf/fs", SKEWED_PROCESSES)):
+        chosen = [corner for corner in fights if corner.split("_")[0] in processes]
+        for flip in ("fall", "rise"):
+            corner = min(chosen, key=lambda name: keeper_margins(fights[name])[flip])
+            found.append((label, flip, keeper_margins(fights[corner])[flip], corner))
+    return found
 
 
 def main():
@@ -626,14 +651,14 @@ def main():
                     for name in names for corner in corners}
         fights = {(name, corner): pool.submit(keeper_fight, folder_of(name) / "keeper" / corner, corner,
                                               pool_of[name])
-                  for name in names for corner in CORNERS}
+                  for name in names for corner in KEEPER_CORNERS}
         results = {}
         for name in names:
             results[name] = {
                 "sizes": pool_of[name],
                 "length_sum_um": round(length_sum(pool_of[name]), 3),
                 "corners": {corner: glitches[name, corner].result() for corner in corners},
-                "keeper": {corner: fights[name, corner].result() for corner in CORNERS},
+                "keeper": {corner: fights[name, corner].result() for corner in KEEPER_CORNERS},
             }
 
     key = {name: folder_of(name).name for name in names}
