@@ -11,18 +11,18 @@ va A 0 pwl(0 0 1n 0 1.03n {vdd} 4n {vdd} 4.03n 0)
 
 * d1 and d2
 xnmos_d1 d1 A 0 0 sg13_lv_nmos w=0.33u l=0.35u
-xpmos_d1 d1 A VDD VDD sg13_lv_pmos w=0.33u l=0.35u
-xnmos_d2 B d1 0 0 sg13_lv_nmos w=0.40u l=1.20u
+xpmos_d1 d1 A VDD VDD sg13_lv_pmos w=0.36u l=0.35u
+xnmos_d2 B d1 0 0 sg13_lv_nmos w=0.74u l=1.20u
 xpmos_d2 B d1 VDD VDD sg13_lv_pmos w=1.04u l=1.20u
 
 * the C-element's B devices, as gate load only
 xnmos_b VSS_B B 0 0 sg13_lv_nmos w=0.33u l=0.13u
-xpmos_b VDD_B B VDD VDD sg13_lv_pmos w=1.04u l=0.13u
+xpmos_b VDD_B B VDD VDD sg13_lv_pmos w=0.94u l=0.13u
 vss_b VSS_B 0 0
 vdd_b VDD_B 0 {vdd}
 
 * a self-biased copy of d2 for its switching threshold
-xnmos_trip trip trip 0 0 sg13_lv_nmos w=0.40u l=1.20u
+xnmos_trip trip trip 0 0 sg13_lv_nmos w=0.74u l=1.20u
 xpmos_trip trip trip VDD VDD sg13_lv_pmos w=1.04u l=1.20u
 
 .tran 1p 8n 0 2p

@@ -133,11 +133,24 @@ BALANCE = {
     "b6": shared((0.74, 0.33), (0.50, 0.33, 0.35), (0.40, 1.04, 1.20), (0.33, 1.04), 0.56),
 }
 
-RULES = {**dict.fromkeys(CANDIDATES, "budget"), **dict.fromkeys(OVER_BUDGET, None),
-         **dict.fromkeys(SHARED, "shared"), **dict.fromkeys(BALANCE, "shared")}
-EVERY = {**CANDIDATES, **OVER_BUDGET, **SHARED, **BALANCE}
+# fourth round: b2's NMOS stack loses to the keeper PMOS at ss, 1.08 V and -40 C. The keeper
+# takes the floorplan's last 0.16 um of length, and the C-element's P strip narrows to weaken
+# the keeper PMOS further, with the delay stage rebalanced for each
+KEEPER = {
+    "k1": shared((0.74, 0.33), (0.33, 0.33, 0.35), (0.40, 1.04, 1.20), (0.33, 1.04), 0.72),
+    "k2": shared((0.74, 0.33), (0.33, 0.33, 0.35), (0.60, 1.04, 1.20), (0.33, 1.04), 0.72),
+    "k3": shared((0.74, 0.33), (0.33, 0.33, 0.35), (0.74, 1.04, 1.20), (0.33, 1.04), 0.72),
+    "k4": shared((0.74, 0.33), (0.33, 0.33, 0.35), (0.74, 1.04, 1.20), (0.33, 0.99), 0.72),
+    "k5": shared((0.74, 0.33), (0.33, 0.33, 0.35), (0.74, 1.04, 1.20), (0.33, 0.94), 0.72),
+    "k6": shared((0.74, 0.33), (0.33, 0.36, 0.35), (0.74, 1.04, 1.20), (0.33, 0.94), 0.72),
+    "k7": shared((0.74, 0.33), (0.33, 0.38, 0.35), (0.74, 1.04, 1.20), (0.33, 0.94), 0.72),
+}
 
-CHOSEN = "b2"
+RULES = {**dict.fromkeys(CANDIDATES, "budget"), **dict.fromkeys(OVER_BUDGET, None),
+         **dict.fromkeys(SHARED, "shared"), **dict.fromkeys(BALANCE, "shared"), **dict.fromkeys(KEEPER, "shared")}
+EVERY = {**CANDIDATES, **OVER_BUDGET, **SHARED, **BALANCE, **KEEPER}
+
+CHOSEN = "k6"
 
 
 def grid():
@@ -597,7 +610,7 @@ def main():
     parser = argparse.ArgumentParser(
         description="Glitch window, gray band, delays and keeper of cleat_clkfilt_2 candidates.")
     parser.add_argument("candidates", nargs="*",
-                        help="names from CANDIDATES, OVER_BUDGET or SHARED (default: CANDIDATES)")
+                        help="names from CANDIDATES, OVER_BUDGET, SHARED, BALANCE or KEEPER (default: CANDIDATES)")
     parser.add_argument("--corners", nargs="+", default=list(GLITCH_CORNERS), choices=GLITCH_CORNERS)
     parser.add_argument("--grid", action="store_true", help="the first round's delay-stage grid at ff instead")
     parser.add_argument("--shared-grid", action="store_true",

@@ -8,7 +8,7 @@ module cleat_clkfilt_2 (CLK, X);
   assign X = CLK;
 
   specify
-    (CLK => X) = (1.157, 1.215);
+    (CLK => X) = (1.089, 1.132);
   endspecify
 endmodule
 `endcelldefine
