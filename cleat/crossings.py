@@ -6,6 +6,7 @@ from pathlib import Path
 
 from . import char
 from .char import CharError, Corner, Run
+from .glitch import instance
 
 BUFFER = "cleat_clkbuf_2"
 LOADS = 2
@@ -61,10 +62,6 @@ def _checked(cells):
     return kept
 
 
-def _instance(name, ports, nodes):
-    return f"{name} " + " ".join(nodes.get(port, f"{name}_{port.lower()}") for port in ports)
-
-
 def reads(cells):
     """What one run measures: each output before the first edge and READ_NS after each edge."""
     edges = (("start", START_NS, 0), ("rise", START_NS + READ_NS, 1),
@@ -88,20 +85,19 @@ def deck(crossing, cells, buffer_ports, pdk_root, netlists):
     lines += [f".temp {crossing.temp:g}", ".option reltol=1e-4", f"vdd VDD 0 {vdd:g}",
               f"vclk clk 0 pulse(0 {vdd:g} {START_NS:g}n {EDGE_NS:g}n {EDGE_NS:g}n"
               f" {HALF_PERIOD_NS - EDGE_NS:g}n {2 * HALF_PERIOD_NS:g}n)"]
-    supplies = {"VDD": "VDD", "VSS": "0"}
     for cell in cells:
-        nodes = dict(supplies)
+        nodes = {"VDD": "VDD"}
         if cell.inputs:
             [pin] = cell.inputs
             nodes[pin] = f"in_{cell.name}"
-            lines.append(_instance(f"xdrive_{cell.name}", buffer_ports,
-                                   {**supplies, "A": "clk", "X": nodes[pin]}) + f" {BUFFER}")
+            lines.append(instance(f"xdrive_{cell.name}", BUFFER, buffer_ports,
+                                  {"VDD": "VDD", "A": "clk", "X": nodes[pin]}))
         for output in cell.outputs:
             nodes[output] = f"out_{cell.name}_{output}"
             for load in range(LOADS):
-                lines.append(_instance(f"xload{load}_{cell.name}_{output}", buffer_ports,
-                                       {**supplies, "A": nodes[output]}) + f" {BUFFER}")
-        lines.append(_instance(f"xdut_{cell.name}", cell.ports, nodes) + f" {cell.name}")
+                lines.append(instance(f"xload{load}_{cell.name}_{output}", BUFFER, buffer_ports,
+                                      {"VDD": "VDD", "A": nodes[output]}))
+        lines.append(instance(f"xdut_{cell.name}", cell.name, cell.ports, nodes))
     stop = START_NS + 2 * HALF_PERIOD_NS
     lines.append(f".tran 10p {stop:g}n 0 {MAX_STEP_NS * 1000:g}p")
     measured = reads(cells)

@@ -179,7 +179,7 @@ def bench(corner, header, netlist, buffer_netlist, cell="cleat_clkfilt_2", pin="
 
 # decks
 
-def _instance(name, cell, ports, nodes):
+def instance(name, cell, ports, nodes):
     return f"{name} " + " ".join(nodes.get(port, "0" if port == "VSS" else f"{name}_{port.lower()}")
                                  for port in ports) + f" {cell}"
 
@@ -211,12 +211,12 @@ def deck(setup, settings, labels, settle_ps=None):
         source, clk, out = f"in_{label}", f"clk_{label}", f"x_{label}"
         lines.append(f"vsrc_{label} {source} 0 exp({rest:g} {peak:g} {start:g}p {settings.rise_tau_ps:g}p"
                      f" {start + duration:.6g}p {settings.fall_tau_ps:g}p)")
-        lines.append(_instance(f"xdrive_{label}", setup.buffer, setup.buffer_ports,
+        lines.append(instance(f"xdrive_{label}", setup.buffer, setup.buffer_ports,
                                {setup.buffer_pin: source, setup.buffer_output: clk, "VDD": "VDD"}))
-        lines.append(_instance(f"xdut_{label}", setup.cell, setup.cell_ports,
+        lines.append(instance(f"xdut_{label}", setup.cell, setup.cell_ports,
                                {setup.pin: clk, setup.output: out, "VDD": "VDD"}))
         for load in range(settings.loads):
-            lines.append(_instance(f"xload{load}_{label}", setup.buffer, setup.buffer_ports,
+            lines.append(instance(f"xload{load}_{label}", setup.buffer, setup.buffer_ports,
                                    {setup.buffer_pin: out, "VDD": "VDD"}))
         first, second = ("rise", "fall") if polarity == "high" else ("fall", "rise")
         extreme = "max" if polarity == "high" else "min"
