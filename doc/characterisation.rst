@@ -36,6 +36,10 @@ The corners are read from the specification's limits
      - 1.32 V
      - −40 C
 
+The cells are checked for function at every crossing of the corners' supply
+(1.08 to 1.32 V) and temperature (−40 to 125 C) with tt, ss and ff
+transistors (``tests/test_crossings.py``).
+
 A cell's netlist is ``build/extracted/CELL.spice``, which
 ``signoff extract signoff/cleat.toml`` writes from the layout with Magic. It
 holds the transistors with their diffusion areas and perimeters and the wiring

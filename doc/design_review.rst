@@ -1707,3 +1707,22 @@ ladder's units, edges, limits and swapped-table test; the figures of
 ``cleat_inv_4``; Metal1 density of 33 to 39% in the new cells; the pins of
 ``cleat_buf_2``; the block's arithmetic and its use of the new cells; and the
 area goals.
+
+Faults found in the landed library
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 9 28 30
+
+   * - #
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run that covers it
+   * - U1
+     - At ss, 1.08 V and −40 C the filter's NMOS stack lost to its keeper, so
+       X never rose.
+     - wrong result
+     - Keeper l 0.72 um, C-element PMOS 0.94 um (k6 in doc/clkfilt.rst).
+     - ``tests/test_crossings.py`` at 27 crossings.

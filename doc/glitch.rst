@@ -56,7 +56,7 @@ its 4196 ps pulses.
 
 Every run is one ngspice process with one thread in its own folder. The ends
 run lets X settle for 5 ns after its longest pulse, and every later run for
-three times the slower edge's delay (2.3 ns at ff, 5.7 ns at ss). The two
+three times the slower edge's delay (2.1 ns at ff, 5.2 ns at ss). The two
 bisections of a polarity ask for the same durations until one of them meets a
 partly passed pulse, and such a run is made once and shared, since its deck
 is the same. A corner made 37 to 40 runs in ``make liberty`` at 335f016,
@@ -93,11 +93,11 @@ search that is wrong. The second simulation below checks the search itself.
 Results
 -------
 
-The figures below come from ``cleat char`` in ``make liberty`` on the
-extracted cell at commit 97271c2, and the same run at 335f016 gave the same
-figures. In ``.ci/run`` on a clean clone of 4f4d5f7, signoff's glitch bench
-printed the same window and gray figures at every corner, and
-``cleat pulse-check`` found each Liberty width within 0.01 ps of the bench's.
+The figures below come from ``cleat char`` in ``make check`` on the build of
+commit 6fedb87. In the same ``make check``, signoff's glitch bench printed
+exactly these figures at every corner, ``spec/values.csv`` holds the same
+window and gray, and ``cleat pulse-check`` found each Liberty width within
+0.01 ps of the bench's.
 
 .. list-table:: Window of the extracted cell (ps, gray in %)
    :header-rows: 1
@@ -112,53 +112,117 @@ printed the same window and gray figures at every corner, and
      - min_pulse_width (ns)
    * - tt
      - high
-     - **871.3**
-     - 954.3
-     - 9.5
-     - 1071.8 rising
-     - 0.9543
+     - **831.3**
+     - 900.3
+     - 8.3
+     - 1022.0 rising
+     - 0.9003
    * - tt
      - low
-     - 982.9
-     - 1035.9
-     - 5.4
-     - 1130.7 falling
-     - 1.0359
+     - 897.9
+     - 955.9
+     - 6.5
+     - 1051.0 falling
+     - 0.9559
    * - ss
      - high
-     - 1567.3
-     - 1716.3
-     - 9.5
-     - 1905.5 rising
-     - 1.7163
+     - 1407.3
+     - 1524.3
+     - 8.3
+     - 1719.1 rising
+     - 1.5243
    * - ss
      - low
-     - **1533.7**
-     - 1602.7
-     - 4.5
-     - 1757.5 falling
-     - 1.6027
+     - **1399.7**
+     - 1476.7
+     - 5.5
+     - 1631.9 falling
+     - 1.4767
    * - ff
      - high
-     - **566.7**
-     - 626.7
-     - 10.6
-     - 703.3 rising
-     - 0.6267
+     - **552.7**
+     - 603.8
+     - 9.2
+     - 682.3 rising
+     - 0.6038
    * - ff
      - low
-     - 653.1
-     - 691.0
-     - 5.8
-     - 752.5 falling
-     - 0.6910
+     - 590.1
+     - 632.0
+     - 7.1
+     - 693.6 falling
+     - 0.6320
 
-The window (bold) is 871 ps at tt, 1534 ps at ss and 567 ps at ff, so
-``filter_window`` holds with 67 ps to spare at ff. Gray is at most 10.6%,
-against 25%. At tt and ff the high pulse is the weaker one, because it passes
-only once two 0.33 um NMOS in series beat the 1.04 um keeper PMOS. At ss the
-low pulse is weaker, because d1's PMOS charges d2's gate slowly when hot and
-at 1.08 V, while the C-element's fight is about the same on both sides.
+The window (bold) is 831 ps at tt, 1400 ps at ss and 553 ps at ff, so
+``filter_window`` holds with 53 ps to spare at ff. Gray is at most 9.2%,
+against 25%.
+
+Each polarity's window is roughly the A-to-B delay of its edge plus the time
+the stack then needs to pull Y past the output inverter's threshold against
+the keeper, and the two polarities differ in both parts. A rising A gets
+through the stage sooner, because d1's NMOS discharges d2's gate faster than
+d1's 0.36 um PMOS charges it. The high pulse is the slower one to flip Y,
+because two 0.33 um NMOS in series must beat the keeper PMOS (0.94 um wide,
+0.72 um long), while a low pulse has the 0.94 um PMOS stack against the
+0.33/0.72 um keeper NMOS. To see which part wins at each corner, we ran a copy
+of the search's ends deck of each corner again, keeping its 4196 ps pulses and
+timing A, B and Y on their edges (ngspice in a scratch folder on the build of
+commit 6fedb87, the copy not committed). The four parts add up to the CLK-to-X
+edges above.
+
+.. list-table:: Ordinary edges of the extracted cell, split at A, B and Y (ps)
+   :header-rows: 1
+   :widths: 12 12 15 15 15 15
+
+   * - corner
+     - edge
+     - CLK to A
+     - A to B
+     - B to Y
+     - Y to X
+   * - tt
+     - rising
+     - 93.3
+     - 503.6
+     - 286.1
+     - 139.1
+   * - tt
+     - falling
+     - 84.8
+     - 681.6
+     - 159.9
+     - 124.7
+   * - ss
+     - rising
+     - 148.6
+     - 819.0
+     - 514.1
+     - 237.4
+   * - ss
+     - falling
+     - 138.4
+     - 1066.2
+     - 241.4
+     - 185.8
+   * - ff
+     - rising
+     - 60.2
+     - 347.6
+     - 186.4
+     - 88.1
+   * - ff
+     - falling
+     - 53.7
+     - 462.1
+     - 98.0
+     - 79.9
+
+At tt the falling stage is 178 ps slower than the rising one, and the high
+pulse's flip only 126 ps slower than the low pulse's. At ff the two
+differences are 114 and 88 ps. In both the stage wins, so the high pulse is
+the weaker one. At ss (1.08 V, 125 C) the NMOS stack loses the most against
+the keeper, and the high flip is 273 ps slower against a stage that is 247 ps
+faster, so the low pulse is the weaker one there, by 7.6 ps.
 
 Transients of 100 to 500 ps
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -167,9 +231,9 @@ The scan cell proposal (Radiation-Hardened Mux-Type Scan Cell, Full-Custom
 Design: Thesis Proposal, section 3.1) models a strike by a double-exponential
 pulse of 100 to 500 ps. A transient of that width on the clock net at the
 filter's input is swallowed at every corner, of either polarity. The margin
-is smallest at ff, where the high window is 567 ps, 67 ps past the widest such
-transient. At tt the margin is 371 ps and at ss 1034 ps. A transient between
-567 and 627 ps at ff falls in the gray band and can reach X as a short pulse,
+is smallest at ff, where the high window is 553 ps, 53 ps past the widest such
+transient. At tt the margin is 331 ps and at ss 900 ps. A transient between
+553 and 604 ps at ff falls in the gray band and can reach X as a short pulse,
 and one wider than that passes as a clock pulse.
 
 The hardened flip-flop paper (The Design of a SEE Hardened D Flip-Flop,
@@ -181,12 +245,14 @@ Clocking cost
 ~~~~~~~~~~~~~
 
 A clock that must pass the filter needs each phase longer than that
-polarity's ``min_pulse_width``: at ss 1.72 ns high and 1.60 ns low, so a clock
-of 50% duty needs a period of at least 3.43 ns there (about 290 MHz). At tt
-the bound is 2.07 ns and at ff 1.38 ns. The CLK-to-X delay (1.9 ns at ss into
-four clock-buffer inputs) comes on top of the tree's own. The block's virtual
-3 ns clock (doc/block.rst) does not time the filter's input as a clock, so
-this bound is not checked there.
+polarity's ``min_pulse_width``: at ss 1.52 ns high and 1.48 ns low, so a clock
+of 50% duty needs a period of at least 3.05 ns there (about 328 MHz). At tt
+the bound is 1.91 ns (523 MHz) and at ff 1.26 ns (791 MHz), both set by the
+low phase. The CLK-to-X delay (1.72 ns rising and 1.63 ns falling at ss into
+four clock-buffer inputs) comes on top of the tree's own. Note that a 3 ns
+clock of 50% duty, such as the block's virtual clock (doc/block.rst), has
+1.5 ns phases, shorter than the ss high figure. That clock does not time the
+filter's input as a clock, so this bound is not checked there.
 
 Sweep
 -----
@@ -194,11 +260,19 @@ Sweep
 ``scripts/glitch_sweep.py --corner C`` runs 40 pulses of each polarity, from
 the search's floor to 2800 ps of source duration, and draws X's peak
 excursion, as a share of VDD away from its rest rail, against the width on
-CLK into ``build/glitch_sweep/C.svg`` (and ``C.csv``). In its runs at tt, ss
-and ff the excursion stayed under 0.01 VDD for short pulses, crept up just
-before the window and then jumped to a full swing within one or two points
-(69 ps apart). Both polarities rose monotonically at all three corners, as the
-bisection assumes. Only one partial point was seen at tt and three at ss.
+CLK into ``build/glitch_sweep/C.svg`` (and ``C.csv``). We ran it at tt, ss and
+ff with ``--jobs 2`` on the build of commit 6fedb87, 80 ngspice runs and about
+50 s a corner. The source durations are 69.2 ps apart, and so are the widths
+on CLK, except for the first step at ss (76.5 ps high and 78.3 ps low). The
+excursion stayed under 0.01 VDD for short pulses and crept up just before the
+window, to between 0.012 and 0.034 VDD at the last swallowed point. The next
+point was partial, and X swung fully at the point after that, or at ss one
+point later. That makes one partial point for each polarity at tt and ff and
+two at ss. Every verdict agrees with the search's figures for its corner. The
+excursion rose monotonically with width for both polarities at every corner,
+as the bisection assumes, except between the two shortest low pulses at ss
+(148 and 227 ps on CLK), where it fell from 0.0054 to 0.0049 VDD, far inside
+the swallowed band.
 
 Second simulation
 -----------------
@@ -215,8 +289,8 @@ three pulses of each polarity, taken from the search's figures
 * 1.1 times ``min_pulse_width``, which must swing X fully and let it come
   back.
 
-``pytest -s tests/test_glitch_second.py`` on the build of 335f016 gave these
-extremes of X (VDD is 1.2, 1.08 and 1.32 V, and the 10% bands are 0.12,
+``pytest -s tests/test_glitch_second.py`` on the build of commit 6fedb87 gave
+these extremes of X (VDD is 1.2, 1.08 and 1.32 V, and the 10% bands are 0.12,
 0.108 and 0.132 V from each rail):
 
 .. list-table:: Second simulation, width on CLK in ps and X's extreme in V
@@ -231,44 +305,49 @@ extremes of X (VDD is 1.2, 1.08 and 1.32 V, and the 10% bands are 0.12,
      - low, 0.97 × mpw
      - low, 1.1 × mpw
    * - tt
-     - 784.2: 0.027
-     - 925.6: 0.316
-     - 1049.7: 1.220
-     - 884.6: 1.190
-     - 1004.8: 0.956
-     - 1139.5: −0.009
+     - 748.2: 0.015
+     - 873.3: 0.309
+     - 990.3: 1.223
+     - 808.1: 1.190
+     - 927.2: 0.891
+     - 1051.5: −0.014
    * - ss
-     - 1410.6: 0.030
-     - 1664.8: 0.280
-     - 1887.9: 1.099
-     - 1380.3: 1.073
-     - 1554.6: 0.899
-     - 1762.9: −0.007
+     - 1266.6: 0.016
+     - 1478.6: 0.281
+     - 1676.8: 1.102
+     - 1259.7: 1.074
+     - 1432.4: 0.841
+     - 1624.3: −0.011
    * - ff
-     - 510.0: 0.033
-     - 607.9: 0.352
-     - 689.4: 1.341
-     - 587.8: 1.310
-     - 670.3: 1.015
-     - 760.1: −0.011
+     - 497.5: 0.018
+     - 585.6: 0.351
+     - 664.1: 1.345
+     - 531.1: 1.311
+     - 613.1: 0.938
+     - 695.3: −0.016
 
-Every pulse did what its figure says. The pulses at 0.97 and 1.1 times
-``min_pulse_width`` put each polarity's full-swing width between two runs of
-another method, 3% below and 10% above it. The two polarities'
-``min_pulse_width`` differ by 8.6% at tt, 6.6% at ss and 10.3% at ff, so a
-search that swapped them would fail here at every corner. The same test run
-with each polarity's figures taken from the other one fails at all three
-corners, as it must.
+Every pulse did what its figure says, and all six tests passed. The pulses at
+0.97 and 1.1 times ``min_pulse_width`` put each polarity's full-swing width
+between two runs of another method, 3% below and 10% above it. The two
+polarities' ``min_pulse_width`` differ by 6.2% at tt, 3.2% at ss and 4.7% at
+ff, so a search that swapped them would fail here at every corner, but at ss
+only just. There the low pulse at 0.97 times the high figure is 1478.6 ps,
+1.9 ps past the low ``min_pulse_width``. The same test also runs every corner
+with each polarity's figures taken from the other one, and each of those runs
+gave one wrong verdict, as it must. At tt and ff the high pulse at 0.97 times
+the low figure (927.2 and 613.1 ps) swung X fully, and at ss the low pulse of
+1478.6 ps did.
 
 The window is also set beside the delay stage worked by hand (doc/clkfilt.rst,
 Window by hand). The stage's delay plus the time the stack needs to flip Y
-against the keeper gives 264 ps (high) and 402 ps (low) at ff with step edges,
-0.47 and 0.62 of the search's windows, and 412 and 752 ps (0.73 and 1.15) when
-d2 and the stack are taken to act only at the end of their input's ramp. The
-hand figures thus spread over more than a factor of two between them, so they
-confirm the order of magnitude and that the high window is the shorter at ff,
-but on their own they would not show a window off by a factor of two. The
-second simulation does that.
+against the keeper gives 267 ps (high) and 431 ps (low) at ff with step edges,
+0.48 and 0.73 of the search's windows on the build of commit 6fedb87, and 436
+and 807 ps (0.79 and 1.37) when d2 and the stack are taken to act only at the
+end of their input's ramp. The high window with step edges falls outside a
+factor of two on its own, and the hand figures spread over more than a factor
+of two between them (0.48 to 1.37). They confirm the order of magnitude and
+that the high window is the shorter at ff, but on their own they would not show
+a window off by a factor of two. The second simulation does that.
 
 Cost in CI
 ----------

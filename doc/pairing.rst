@@ -116,21 +116,23 @@ the unit values of the kit's Magic extraction rules (the nominal style):
   unless a conductor of a third net lies in the gap.
 
 There is no resistance and no fringe from an edge to the layer below. On the
-drawn filter each net ends up with 0 to 17% more capacitance than in Magic's
-extraction. The table sums each net's capacitors in
+drawn filter the deck gives each net between 4% less (d1) and 17% more (Ab)
+capacitance than Magic's extraction. The table sums each net's capacitors in
 build/extracted/cleat_clkfilt_2.spice (``signoff extract``) and in the deck's
-``runs/cleat_clkfilt_2/cell.sp``, both at b91dff6:
+``runs/cleat_clkfilt_2/cell.sp``, both from the build of commit 6fedb87. The
+deck's file comes from the run of tests/test_pairing_window.py below, whose
+eight deck runs all extracted the same netlist.
 
 =====  ==========  =========  =====
 net    Magic (fF)  deck (fF)  ratio
 =====  ==========  =========  =====
 CLK    0.438       0.499      1.14
 Ab     0.849       0.991      1.17
-A      2.146       2.170      1.01
-d1     1.463       1.463      1.00
-B      0.784       0.900      1.15
-Y      1.254       1.331      1.06
-X      1.447       1.533      1.06
+A      2.177       2.199      1.01
+d1     1.462       1.398      0.96
+B      0.755       0.877      1.16
+Y      1.226       1.293      1.05
+X      1.550       1.628      1.05
 =====  ==========  =========  =====
 
 The test bench puts four copies of the cell in one ngspice run (one thread, in
@@ -146,28 +148,32 @@ edge. The run's four figures land in ``runs/CELL/figures.txt``.
 Against the glitch search
 -------------------------
 
-The pulse test is a simulation that signoff does not make, so we compared it
-once with the glitch search that ``cleat char`` runs at ff on signoff's
-extraction (build/char/ff/cleat_clkfilt_2/glitch/figures.txt): high pulses
-swallowed up to 566.7 ps and passed in full from 626.7 ps, low pulses
-swallowed up to 653.1 ps and passed in full from 691.0 ps.
-tests/test_pairing_window.py runs the deck with the window set to 5% under each
-polarity's longest swallowed pulse and 5% over its full-swing width. The
-figures below are from that bench at b91dff6.
+The pulse test is a simulation that signoff does not make, so we compare it
+with the glitch search that ``cleat char`` runs at ff on signoff's extraction
+(build/char/ff/cleat_clkfilt_2/glitch/figures.txt). On the build of commit
+6fedb87 the search swallowed high pulses up to 552.729 ps and passed them in
+full from 603.755 ps, and swallowed low pulses up to 590.063 ps and passed
+them in full from 632.048 ps. tests/test_pairing_window.py runs the deck with
+the window set to 5% under each polarity's longest swallowed pulse and 5% over
+its full-swing width, rounded to 0.1 ps. The figures below are from
+``pytest -s tests/test_pairing_window.py`` on that build, where all five tests
+passed.
 
 ==========================  ==========  ======================  ==========
 pulse                       width (ps)  X off its rail          must
 ==========================  ==========  ======================  ==========
-high, 0.95 x 566.7          538.4       4.5% of VDD             under 10%
-low, 0.95 x 653.1           620.4       1.6%                    under 10%
-high, 1.05 x 626.7          658.0       101.5%                  over 90%
-low, 1.05 x 691.0           725.6       100.8%                  over 90%
+high, 0.95 x 552.729        525.1       3.1% of VDD             under 10%
+low, 0.95 x 590.063         560.6       1.9%                    under 10%
+high, 1.05 x 603.755        633.9       101.8%                  over 90%
+low, 1.05 x 632.048         663.7       101.2%                  over 90%
 ==========================  ==========  ======================  ==========
 
-With the polarities' figures exchanged, the high pulse of 620.4 ps moves X by
-30.4% and the low one of 658.0 ps by only 10.1%, so two of the four verdicts
-fail, and a swapped polarity would show. An extraction off by a factor of two
-in capacitance would move both windows by far more than 5%.
+With the polarities' figures exchanged, the high pulse of 560.6 ps moves X by
+11.0% and the low one of 633.9 ps by only 52.6%, so two of the four verdicts
+fail, and a swapped polarity would show. Note that the high pulse fails by
+only 1.0% of VDD, because 560.6 ps is only 1.4% longer than the longest
+swallowed high pulse. An extraction off by a factor of two in capacitance
+would move both windows by far more than 5%.
 
 The cases ``stage_above`` and ``stage_below`` (d2 at 1.03 and 1.01 um) show the
 other side of the comparison. On the deck's extraction a 500 ps high pulse

@@ -495,7 +495,7 @@ def devices(folder, corner, lengths):
 # output stage w, both fingers
 OUTPUT_WIDTHS = (2 * 0.60, 2 * 1.04)
 # net y's wiring in build/extracted/cleat_clkfilt_2.spice, summed
-Y_WIRING_FF = 1.25
+Y_WIRING_FF = 1.23
 
 
 def by_hand(table, candidate, vdd):

@@ -101,7 +101,7 @@ cut while the pending list holds a row.
 | --- | --- |
 | `cells/` | stick diagrams, one per cell |
 | `block/` | the routed block: structural netlist, SDC, flow configuration and its Tcl hooks |
-| `cleat/` | template and rule loaders, stick parser, compiler (plan, packing, drawing, net check), LEF writer, characteriser, the SET filter's glitch search and pulse check, Liberty and Verilog writers, the block's platform and usage check, the deck drivers, the QA rules on LEF, Liberty and Verilog, the `cleat` command |
+| `cleat/` | template and rule loaders, stick parser, compiler (plan, packing, drawing, net check), LEF writer, characteriser, the function check at every crossing of the corners' supplies and temperatures, the SET filter's glitch search and pulse check, Liberty and Verilog writers, the block's platform and usage check, the deck drivers, the QA rules on LEF, Liberty and Verilog, the `cleat` command |
 | `decks/` | the library deck, the pairing deck and the QA deck, KLayout Ruby scripts that `cleat drc`, `cleat lvs` and `cleat qa` run in batch |
 | `char/` | each cell's output functions, drive and role, for the characteriser |
 | `benches/` | signoff's own benches (the clock cells' rise and fall balance), the SET filter's stage and heavy-load decks and the second simulation of its window |
