@@ -77,7 +77,7 @@ def reads(cells):
 
 
 def deck(crossing, cells, buffer_ports, pdk_root, netlists):
-    """One run at one crossing: the clock, and for each cell a driver, the cell and two loads a output."""
+    """One run at one crossing: the clock, and for each cell a driver, the cell and two loads on each output."""
     vdd = crossing.vdd
     lines = [f"* function at {crossing.name}",
              f".lib {char.mos_models(pdk_root)} mos_{crossing.process}"]
