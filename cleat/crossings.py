@@ -51,7 +51,7 @@ def _checked(cells):
     """The cells with a function: logic cells of one input and ties."""
     kept = []
     for cell in cells:
-        if cell.role not in ("logic", "tie"):
+        if cell.role in char.PHYSICAL:
             continue
         if cell.role == "logic" and len(cell.inputs) != 1:
             raise CrossingError(f"{cell.name}: {len(cell.inputs)} inputs; only one-input cells and ties are"

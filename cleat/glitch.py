@@ -212,12 +212,12 @@ def deck(setup, settings, labels, settle_ps=None):
         lines.append(f"vsrc_{label} {source} 0 exp({rest:g} {peak:g} {start:g}p {settings.rise_tau_ps:g}p"
                      f" {start + duration:.6g}p {settings.fall_tau_ps:g}p)")
         lines.append(instance(f"xdrive_{label}", setup.buffer, setup.buffer_ports,
-                               {setup.buffer_pin: source, setup.buffer_output: clk, "VDD": "VDD"}))
+                              {setup.buffer_pin: source, setup.buffer_output: clk, "VDD": "VDD"}))
         lines.append(instance(f"xdut_{label}", setup.cell, setup.cell_ports,
-                               {setup.pin: clk, setup.output: out, "VDD": "VDD"}))
+                              {setup.pin: clk, setup.output: out, "VDD": "VDD"}))
         for load in range(settings.loads):
             lines.append(instance(f"xload{load}_{label}", setup.buffer, setup.buffer_ports,
-                                   {setup.buffer_pin: out, "VDD": "VDD"}))
+                                  {setup.buffer_pin: out, "VDD": "VDD"}))
         first, second = ("rise", "fall") if polarity == "high" else ("fall", "rise")
         extreme = "max" if polarity == "high" else "min"
         lines += [
