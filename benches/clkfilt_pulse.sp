@@ -3,7 +3,9 @@
 * as in the glitch search. tests/test_glitch_second.py puts in the models, the cells, vdd and
 * the six widths: 0.9 times each polarity's longest swallowed pulse (hs, ls), which must be
 * swallowed, 0.97 times each polarity's min_pulse_width (hb, lb), which must not swing X fully,
-* and 1.1 times it (hp, lp), which must. It also sets stop, long enough for X to come back.
+* and 1.1 times it (hp, lp), which must. The min_pulse_width pulses carry on X the capacitor
+* that the search added where it found that polarity's figure, {cload_h} and {cload_l}. The test
+* also sets stop, long enough for X to come back.
 
 .param edge=30p start=500p
 
@@ -23,6 +25,7 @@ xload1_hp x_hp o1_hp VDD 0 cleat_clkbuf_2
 xload2_hp x_hp o2_hp VDD 0 cleat_clkbuf_2
 xload3_hp x_hp o3_hp VDD 0 cleat_clkbuf_2
 xload4_hp x_hp o4_hp VDD 0 cleat_clkbuf_2
+cadded_hp x_hp 0 {cload_h}
 
 vhb clk_hb 0 pwl(0 0 {start-edge/2} 0 {start+edge/2} {vdd} {start+w_hb-edge/2} {vdd} {start+w_hb+edge/2} 0)
 xdut_hb clk_hb x_hb VDD 0 cleat_clkfilt_2
@@ -30,6 +33,7 @@ xload1_hb x_hb o1_hb VDD 0 cleat_clkbuf_2
 xload2_hb x_hb o2_hb VDD 0 cleat_clkbuf_2
 xload3_hb x_hb o3_hb VDD 0 cleat_clkbuf_2
 xload4_hb x_hb o4_hb VDD 0 cleat_clkbuf_2
+cadded_hb x_hb 0 {cload_h}
 
 * low pulses on a high clock
 vls clk_ls 0 pwl(0 {vdd} {start-edge/2} {vdd} {start+edge/2} 0 {start+w_ls-edge/2} 0 {start+w_ls+edge/2} {vdd})
@@ -45,6 +49,7 @@ xload1_lp x_lp o1_lp VDD 0 cleat_clkbuf_2
 xload2_lp x_lp o2_lp VDD 0 cleat_clkbuf_2
 xload3_lp x_lp o3_lp VDD 0 cleat_clkbuf_2
 xload4_lp x_lp o4_lp VDD 0 cleat_clkbuf_2
+cadded_lp x_lp 0 {cload_l}
 
 vlb clk_lb 0 pwl(0 {vdd} {start-edge/2} {vdd} {start+edge/2} 0 {start+w_lb-edge/2} 0 {start+w_lb+edge/2} {vdd})
 xdut_lb clk_lb x_lb VDD 0 cleat_clkfilt_2
@@ -52,6 +57,7 @@ xload1_lb x_lb o1_lb VDD 0 cleat_clkbuf_2
 xload2_lb x_lb o2_lb VDD 0 cleat_clkbuf_2
 xload3_lb x_lb o3_lb VDD 0 cleat_clkbuf_2
 xload4_lb x_lb o4_lb VDD 0 cleat_clkbuf_2
+cadded_lb x_lb 0 {cload_l}
 
 .tran 1p {stop} 0 5p
 .meas tran width_hs trig v(clk_hs) val={vdd/2} rise=1 targ v(clk_hs) val={vdd/2} fall=1

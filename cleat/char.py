@@ -62,6 +62,8 @@ class CellSpec:
     dont_touch: bool = False
     # the input whose min_pulse_width the glitch search gives (a SET filter's clock), or None
     pulse_pin: str = None
+    # the outputs' max_capacitance in pF, where it lies below the last load of the cell's axis
+    max_capacitance: float = None
 
     @property
     def inputs(self):
@@ -78,6 +80,25 @@ class Grid:
     def loads_for(self, drive):
         """The load axis of a cell of this drive; as in the kit, the first point stays put."""
         return (self.loads[0],) + tuple(round(load * drive, 6) for load in self.loads[1:])
+
+    def max_capacitance(self, drive, limit=None):
+        """An output's max_capacitance: the last load of its axis, or `limit` (pF) within the axis."""
+        loads = self.loads_for(drive)
+        if limit is None:
+            return max(loads)
+        if not min(loads) < limit <= max(loads):
+            raise CharError(f"max_capacitance {limit:g} pF lies outside the drive-{drive} load axis"
+                            f" ({min(loads):g} to {max(loads):g} pF)")
+        return limit
+
+    def pulse_loads(self, drive, limit=None):
+        """The loads that a pulse filter's min_pulse_width search adds to its bench's own: each
+        point of the output's axis up to its max_capacitance, and that itself. The axis's first
+        point (the kit's 0.001 pF at every drive) is left out, because the bench's own loads
+        already weigh more than it."""
+        top = self.max_capacitance(drive, limit)
+        points = [load for load in self.loads_for(drive)[1:] if load <= top]
+        return tuple(points if points and points[-1] == top else [*points, top])
 
     @property
     def slew_share(self):
@@ -140,6 +161,33 @@ def subckt_ports(netlist_path, cell):
     raise CharError(f"{path}: no .subckt {cell}")
 
 
+def _drive(path, name, entry):
+    drive = entry.get("drive", 1)
+    if isinstance(drive, bool) or not isinstance(drive, int) or drive < 1:
+        raise CharError(f"{path}: {name}: drive must be a whole number from 1")
+    return drive
+
+
+def output_limit(path, name, entry):
+    """A cell's max_capacitance in pF from its entry, or None."""
+    limit = entry.get("max_capacitance")
+    if limit is None:
+        return None
+    if isinstance(limit, bool) or not isinstance(limit, (int, float)) or not math.isfinite(limit) or limit <= 0:
+        raise CharError(f"{path}: {name}: max_capacitance must be a capacitance in pF above 0")
+    return float(limit)
+
+
+def pulse_setting(spec_path, name):
+    """(drive, max_capacitance or None) of one cell of the spec file, for the glitch bench,
+    which runs without the other cells' netlists."""
+    path = Path(spec_path)
+    entry = _toml(path).get(name)
+    if not isinstance(entry, dict):
+        raise CharError(f"{path}: no cell {name}")
+    return _drive(path, name, entry), output_limit(path, name, entry)
+
+
 def load_cells(spec_path, extracted_dir):
     path = Path(spec_path)
     data = _toml(path)
@@ -148,9 +196,7 @@ def load_cells(spec_path, extracted_dir):
         role = entry.get("role", "logic")
         if role not in ROLES:
             raise CharError(f"{path}: {name}: role {role!r} is not one of {', '.join(ROLES)}")
-        drive = entry.get("drive", 1)
-        if not isinstance(drive, int) or drive < 1:
-            raise CharError(f"{path}: {name}: drive must be a whole number from 1")
+        drive = _drive(path, name, entry)
         if "hold_ns" in entry:
             raise CharError(f"{path}: {name}: hold_ns is retired, because each run's window now follows its"
                             f" load and slew; delete the line")
@@ -168,8 +214,12 @@ def load_cells(spec_path, extracted_dir):
         pulse_pin = entry.get("pulse_pin")
         if pulse_pin is not None and not isinstance(pulse_pin, str):
             raise CharError(f"{path}: {name}: pulse_pin must name an input")
+        limit = output_limit(path, name, entry)
+        if limit is not None and role != "logic":
+            raise CharError(f"{path}: {name}: max_capacitance belongs to a logic cell's outputs")
         ports = subckt_ports(Path(extracted_dir) / f"{name}.spice", name)
-        cell = CellSpec(name, ports, outputs, drive, role, flags["dont_use"], flags["dont_touch"], pulse_pin)
+        cell = CellSpec(name, ports, outputs, drive, role, flags["dont_use"], flags["dont_touch"], pulse_pin,
+                        limit)
         if pulse_pin is not None and pulse_pin not in cell.inputs:
             raise CharError(f"{path}: {name}: pulse_pin {pulse_pin} is not an input port")
         for pin, function in outputs.items():

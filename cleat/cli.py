@@ -106,6 +106,9 @@ def main(argv=None):
     pulses.add_argument("--header", help="model and temperature lines of the corner (signoff's $SIGNOFF_HEADER);"
                         " default: the kit's MOS models")
     pulses.add_argument("--runs", help="one folder a run (default: build/glitch/CORNER)")
+    pulses.add_argument("--cells", default="char/cells.toml",
+                        help="the filter's drive and max_capacitance, which set the loads of min_pulse_width")
+    pulses.add_argument("--load-index", default="char/load_index.toml", help="the load axis at drive 1")
     pulses.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)),
                         help="ngspice runs at once (default: the cores this process may use)")
 
@@ -174,7 +177,7 @@ def _char(args):
         raise char.CharError(f"{args.limits}: no corner {char.SWEEP_CORNER} for the slew sweep")
     sweeps = {cell.name: char.sweep_plan(cell, slow[0], grid, pdk_root, args.extracted, args.runs)
               for cell in swept}
-    searches = glitch.char_searches(cells, corners, pdk_root, args.extracted, args.runs)
+    searches = glitch.char_searches(cells, corners, grid, pdk_root, args.extracted, args.runs)
     results, found, tally = char.characterise(cells, corners, grid, pdk_root, args.extracted, args.lef,
                                               args.runs, args.jobs, searches,
                                               [run for made in sweeps.values() for run in made.values()])
@@ -220,8 +223,11 @@ def _glitch(args):
     corner = corners[args.corner]
     header = glitch.read_header(args.header, corner) if args.header else glitch.model_header(corner, pdk_root)
     setup = glitch.bench(corner, header, args.netlist, args.buffer)
+    kit = liberty.kit_grid(pdk_root)
+    grid = dataclasses.replace(kit, loads=char.load_index(args.load_index, kit.loads))
+    loads = grid.pulse_loads(*char.pulse_setting(args.cells, setup.cell))
     runs = Path(args.runs or f"build/glitch/{corner.name}")
-    figures = glitch.search(setup, runs, glitch.simulator(pdk_root, char.Gate(args.jobs)))
+    figures = glitch.pulse_figures(setup, runs, glitch.simulator(pdk_root, char.Gate(args.jobs)), loads)
     for line in glitch.printed(figures):
         print(line)
     return 0

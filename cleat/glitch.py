@@ -4,9 +4,12 @@ A source drives the filter's input through a clock buffer and the output drives 
 inputs. For a high pulse on a low clock and a low pulse on a high clock, one bisection finds the
 longest pulse after which the output stays within 10% of its rail and another the shortest that
 swings it fully and lets it come back. Widths are measured on the filter's input at half VDD, and
-the window and gray figures follow from them (doc/glitch.rst).
+the window and gray figures follow from them (doc/glitch.rst). The shortest full-swing pulse is
+searched again with a capacitor added to the four loads, at each load up to the output's
+max_capacitance, and min_pulse_width is the widest of them (pulse_figures).
 """
 
+import dataclasses
 import functools
 import math
 import re
@@ -43,6 +46,8 @@ class Settings:
     least_settle_ps: float = 1000.0
     max_step_ps: float = 5.0
     loads: int = 4
+    # a capacitor on the output beside the loads, in pF (0: none)
+    added_pf: float = 0.0
 
     @property
     def resolution_ps(self):
@@ -194,6 +199,8 @@ def deck(setup, settings, labels, settle_ps=None):
     for label, polarity, duration in labels:
         if not re.fullmatch(r"[a-z][a-z0-9_]*", label) or polarity not in POLARITIES or duration <= 0:
             raise GlitchError(f"run {label!r}: a label of letters, digits and _, a polarity and a duration")
+    if not (math.isfinite(settings.added_pf) and settings.added_pf >= 0):
+        raise GlitchError(f"an added capacitor of {settings.added_pf!r} pF on the output is not a load")
     corner = setup.corner
     vdd = corner.vdd
     start = settings.start_ps
@@ -218,6 +225,8 @@ def deck(setup, settings, labels, settle_ps=None):
         for load in range(settings.loads):
             lines.append(instance(f"xload{load}_{label}", setup.buffer, setup.buffer_ports,
                                   {setup.buffer_pin: out, "VDD": "VDD"}))
+        if settings.added_pf > 0:
+            lines.append(f"cadded_{label} {out} 0 {settings.added_pf:.6g}p")
         first, second = ("rise", "fall") if polarity == "high" else ("fall", "rise")
         extreme = "max" if polarity == "high" else "min"
         lines += [
@@ -392,15 +401,19 @@ def bracket(setup, settings, folder, simulate):
     return searches, delays
 
 
-def search(setup, folder, simulate, settings=SETTINGS):
+def search(setup, folder, simulate, settings=SETTINGS, kinds=SEARCHES):
     """Every figure of one corner, as name -> value in ps or percent.
 
     The ends run comes first. The four bisections then go on side by side, each in its own
     thread, with a settle time after each pulse of a few times the slower edge's delay. How
     many ngspice runs go at once is the simulator's business (simulator(), with a gate that
-    the caller may share with other work).
+    the caller may share with other work). With kinds ("full",) only the shortest full-swing
+    pulse of each polarity is searched, and only {polarity}_full_ps and the delays come back.
     """
+    if not kinds or any(kind not in SEARCHES for kind in kinds):
+        raise GlitchError(f"searches {kinds!r}: some of {', '.join(SEARCHES)}")
     searches, delays = bracket(setup, settings, folder, simulate)
+    searches = [bisection for bisection in searches if bisection.kind in kinds]
     settle = max(settings.settle_delays * max(delays.values()), settings.least_settle_ps)
     pulses = Pulses(setup, settings, folder, simulate, settle)
     with ThreadPoolExecutor(max_workers=len(searches)) as pool:
@@ -415,8 +428,51 @@ def search(setup, folder, simulate, settings=SETTINGS):
                 errors.append(str(error))
     if errors:
         raise GlitchError(errors[0] + (f" (and {len(errors) - 1} more)" if len(errors) > 1 else ""))
-    lines = summary(figures)
+    if set(kinds) == set(SEARCHES):
+        lines = summary(figures)
+    else:
+        lines = {f"{polarity}_{kind}_ps": figures[polarity][kind] for polarity in POLARITIES for kind in kinds}
     lines.update(delays)
+    return lines
+
+
+def pulse_figures(setup, folder, simulate, loads_pf=(), settings=SETTINGS):
+    """search() at the bench's own load, and the shortest full-swing pulse of each polarity again
+    with each of loads_pf (pF) added on the output, in FOLDER/load_N; all side by side.
+
+    Beside search()'s figures come load{N}_pf, load{N}_high_full_ps and load{N}_low_full_ps for
+    each added load (N from 1), and {polarity}_min_pulse_ps, the widest full-swing pulse of that
+    polarity over the bench's own load and every added one: the min_pulse_width that holds at
+    each of them.
+    """
+    loads = list(loads_pf)
+    for load in loads:
+        if isinstance(load, bool) or not isinstance(load, (int, float)) or not math.isfinite(load) or load <= 0:
+            raise GlitchError(f"added load {load!r}: a capacitance above 0 pF")
+    folder = Path(folder)
+    with ThreadPoolExecutor(max_workers=1 + len(loads)) as pool:
+        own = pool.submit(search, setup, folder, simulate, settings)
+        loaded = [pool.submit(search, setup, folder / f"load_{number}", simulate,
+                              dataclasses.replace(settings, added_pf=load), ("full",))
+                  for number, load in enumerate(loads, 1)]
+        errors = []
+        for future in (own, *loaded):
+            try:
+                future.result()
+            except GlitchError as error:
+                errors.append(str(error))
+    if errors:
+        raise GlitchError(errors[0] + (f" (and {len(errors) - 1} more)" if len(errors) > 1 else ""))
+    lines = own.result()
+    widest = {polarity: lines[f"{polarity}_full_ps"] for polarity in POLARITIES}
+    for number, (load, future) in enumerate(zip(loads, loaded), 1):
+        lines[f"load{number}_pf"] = load
+        for polarity in POLARITIES:
+            width = future.result()[f"{polarity}_full_ps"]
+            lines[f"load{number}_{polarity}_full_ps"] = width
+            widest[polarity] = max(widest[polarity], width)
+    for polarity in POLARITIES:
+        lines[f"{polarity}_min_pulse_ps"] = widest[polarity]
     return lines
 
 
@@ -432,9 +488,22 @@ ORDER = ("window_ps", "gray_pct",
          "delay_rise_ps", "delay_fall_ps")
 
 
+def _loads(figures):
+    """How many added loads pulse_figures searched."""
+    number = 0
+    while f"load{number + 1}_pf" in figures:
+        number += 1
+    return number
+
+
 def printed(figures):
-    """The lines that signoff reads, name = number, in a fixed order."""
-    return [f"{name} = {figures[name]:.6g}" for name in ORDER]
+    """The lines that signoff reads, name = number, in a fixed order: ORDER, then each added
+    load's figures and the min_pulse_width of each polarity, where pulse_figures gave them."""
+    names = list(ORDER)
+    for number in range(1, _loads(figures) + 1):
+        names += [f"load{number}_pf", *(f"load{number}_{polarity}_full_ps" for polarity in POLARITIES)]
+    names += [name for name in (f"{polarity}_min_pulse_ps" for polarity in POLARITIES) if name in figures]
+    return [f"{name} = {figures[name]:.6g}" for name in names]
 
 
 # cleat char: min_pulse_width from the search on the extracted cell
@@ -442,9 +511,10 @@ def printed(figures):
 BUFFER = "cleat_clkbuf_2"
 
 
-def char_searches(cells, corners, pdk_root, extracted_dir, run_dir):
+def char_searches(cells, corners, grid, pdk_root, extracted_dir, run_dir):
     """A search for each cell with a pulse_pin at each corner, keyed (corner, cell), each in
-    RUN_DIR/CORNER/CELL/glitch, for char.characterise to run beside the tables."""
+    RUN_DIR/CORNER/CELL/glitch, for char.characterise to run beside the tables; each searches
+    the shortest full-swing pulse again at every load of grid.pulse_loads for the cell."""
     extracted_dir = Path(extracted_dir)
     found = {}
     for corner in corners:
@@ -457,22 +527,133 @@ def char_searches(cells, corners, pdk_root, extracted_dir, run_dir):
                           extracted_dir / f"{BUFFER}.spice", cell=cell.name, pin=cell.pulse_pin,
                           output=next(iter(cell.outputs)), buffer=BUFFER)
             folder = Path(run_dir) / corner.name / cell.name / "glitch"
-            found[(corner.name, cell.name)] = functools.partial(search, setup, folder)
+            try:
+                loads = grid.pulse_loads(cell.drive, cell.max_capacitance)
+            except CharError as error:
+                raise GlitchError(f"{cell.name}: {error}") from None
+            found[(corner.name, cell.name)] = functools.partial(pulse_figures, setup, folder, loads_pf=loads)
     return found
 
 
 def attach(results, found, run_dir):
-    """Put each search's shortest full-swing widths on its cell's result as min_pulse_width (ns),
-    write its figures beside its runs, and return a line for each."""
+    """Put each search's widest full-swing widths over its loads on its cell's result as
+    min_pulse_width (ns), write its figures beside its runs, and return a line for each."""
     lines = []
     for (corner, name), figures in sorted(found.items()):
         matches = [result for result in results.get(corner, []) if result.cell.name == name]
         if len(matches) != 1:
             raise GlitchError(f"{name} at {corner}: no characterised cell for the glitch figures")
-        matches[0].min_pulse_width = {polarity: figures[f"{polarity}_full_ps"] / 1000 for polarity in POLARITIES}
+        matches[0].min_pulse_width = {polarity: figures[f"{polarity}_min_pulse_ps"] / 1000
+                                      for polarity in POLARITIES}
         folder = Path(run_dir) / corner / name / "glitch"
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "figures.txt").write_text("\n".join(printed(figures)) + "\n")
         lines.append(f"{name} at {corner}: window {figures['window_ps']:.1f} ps, min_pulse_width high"
-                     f" {figures['high_full_ps'] / 1000:.4f} ns, low {figures['low_full_ps'] / 1000:.4f} ns")
+                     f" {figures['high_min_pulse_ps'] / 1000:.4f} ns, low {figures['low_min_pulse_ps'] / 1000:.4f} ns"
+                     f" (widest over the loads up to {figures.get(f'load{_loads(figures)}_pf', 0):g} pF added)")
+    return lines
+
+
+# min_pulse_width against the output's load: a pulse of the stated width, filter beside buffer
+
+@dataclass
+class LoadPoint:
+    """One pulse through the filter and through the plain clock buffer in its place."""
+    polarity: str
+    added_pf: float
+    width_ps: float          # on the filter's input, at half VDD
+    found: str               # the filter's output: 'swallowed', 'partial' or 'full'
+    swing_pct: float         # how far the filter's output moved towards the other rail, % of VDD
+    reference: str           # the buffer's output
+    reference_swing_pct: float
+
+    @property
+    def judged(self):
+        """Only where the buffer swings fully is the filter held to it."""
+        return self.reference == "full"
+
+    @property
+    def passed(self):
+        return not self.judged or self.found == "full"
+
+
+def reference_of(setup):
+    """The glitch bench with the plain clock buffer in the filter's place."""
+    return dataclasses.replace(setup, cell=setup.buffer, cell_ports=setup.buffer_ports, pin=setup.buffer_pin,
+                               output=setup.buffer_output)
+
+
+def load_check(setup, widths_ps, loads_pf, folder, simulate, settings=SETTINGS, tolerance_ps=1.0):
+    """A LoadPoint for each polarity of widths_ps and each added load of loads_pf (pF, 0 for the
+    four loads alone), in FOLDER/CELL/POLARITY_N.
+
+    The pulse is widths_ps[polarity] wide on the input of the filter and of the buffer alike. One
+    run a cell and polarity at the bench's own load finds how much wider the input's pulse is than
+    the source's duration, and every run after it uses that; a run whose pulse is more than
+    tolerance_ps off the width fails the check. Each run settles for settings.settle_ps after the
+    pulse and SETTLE_NS_PER_PF more for each pF added, and an output that does not come back
+    fails it too.
+    """
+    if set(widths_ps) != set(POLARITIES):
+        raise GlitchError(f"widths {sorted(widths_ps)}: one for each of {', '.join(POLARITIES)}")
+    for polarity, width in widths_ps.items():
+        if isinstance(width, bool) or not isinstance(width, (int, float)) or not math.isfinite(width) or width <= 0:
+            raise GlitchError(f"{polarity} width {width!r} is not a width")
+    loads = list(loads_pf)
+    if not loads:
+        raise GlitchError("no load to check")
+    for load in loads:
+        if isinstance(load, bool) or not isinstance(load, (int, float)) or not math.isfinite(load) or load < 0:
+            raise GlitchError(f"added load {load!r}: a capacitance of 0 pF or more")
+    vdd = setup.corner.vdd
+    benches = {"filter": setup, "reference": reference_of(setup)}
+
+    def run(role, polarity, duration, load, where):
+        bench_ = benches[role]
+        loaded = dataclasses.replace(settings, added_pf=load)
+        settle = settings.settle_ps + char.SETTLE_NS_PER_PF * 1000 * load
+        text, expected = deck(bench_, loaded, [(polarity, polarity, duration)], settle)
+        folder_ = Path(folder) / bench_.cell / where
+        return folder_, _run(simulate, folder_, text, expected)
+
+    def offset(role, polarity):
+        _, values = run(role, polarity, widths_ps[polarity], 0.0, f"{polarity}_probe")
+        return values[f"width_{polarity}"] * 1e12 - widths_ps[polarity]
+
+    def point(role, polarity, number, load, shift):
+        target = widths_ps[polarity]
+        where, values = run(role, polarity, target - shift, load, f"{polarity}_{number}")
+        width = values[f"width_{polarity}"] * 1e12
+        if abs(width - target) > tolerance_ps:
+            raise GlitchError(f"{where}: the pulse on {benches[role].pin} is {width:.2f} ps wide, not"
+                              f" {target:.2f} ps")
+        rest = rest_level(polarity, vdd)
+        swing = abs(values[f"peak_{polarity}"] - rest) / vdd * 100
+        return judge(polarity, values, polarity, vdd, where), swing, width
+
+    with ThreadPoolExecutor(max_workers=4 * (1 + len(loads))) as pool:
+        shifts = {(role, polarity): pool.submit(offset, role, polarity)
+                  for role in benches for polarity in POLARITIES}
+        shifts = {key: future.result() for key, future in shifts.items()}
+        runs = {(role, polarity, number): pool.submit(point, role, polarity, number, load,
+                                                      shifts[(role, polarity)])
+                for role in benches for polarity in POLARITIES for number, load in enumerate(loads)}
+        found = {key: future.result() for key, future in runs.items()}
+    points = []
+    for polarity in POLARITIES:
+        for number, load in enumerate(loads):
+            verdict, swing, width = found[("filter", polarity, number)]
+            reference, reference_swing, _ = found[("reference", polarity, number)]
+            points.append(LoadPoint(polarity, load, width, verdict, swing, reference, reference_swing))
+    return points
+
+
+def load_lines(points):
+    """A line for each LoadPoint, for a test's or a study's log."""
+    lines = [f"{'pulse':<6}{'added (pF)':>11}{'width (ps)':>12}{'filter':>10}{'swing':>8}{'buffer':>10}{'swing':>8}"
+             "  verdict"]
+    for item in points:
+        verdict = ("pass" if item.found == "full" else "FAIL") if item.judged else "not judged: the buffer fails"
+        lines.append(f"{item.polarity:<6}{item.added_pf:>11.4g}{item.width_ps:>12.2f}{item.found:>10}"
+                     f"{item.swing_pct:>7.1f}%{item.reference:>10}{item.reference_swing_pct:>7.1f}%  {verdict}")
     return lines

@@ -186,7 +186,7 @@ def _cell(result, grid, shape):
                   f"      function : \"{function.text}\";"]
         arcs = [arc for arc in result.arcs if arc.output == output]
         if cell.role == "logic":
-            lines += [f"      max_capacitance : {_number(max(loads))};",
+            lines += [f"      max_capacitance : {_number(grid.max_capacitance(cell.drive, cell.max_capacitance))};",
                       f"      min_capacitance : {_number(min(loads))};"]
         for arc in arcs:
             lines += ["      timing () {", f"        related_pin : \"{arc.pin}\";",

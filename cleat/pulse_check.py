@@ -2,10 +2,12 @@
 
 signoff's arcs check does not simulate a pulse width on a cell whose function copies its input,
 so this compares each corner's min_pulse_width_high and _low on the filter's input with the
-shortest full-swing pulse of that polarity from the glitch bench's run in the same signoff
-report. report.json keeps only each row's worst figure, so the per-corner, per-polarity widths
-are read from the bench's own logs in that report folder. The window in each log must equal
-what signoff judged at that corner (spec/values.csv), which ties the logs to the report.
+bench's {polarity}_min_pulse_ps: the widest of the shortest full-swing pulses of that polarity
+over the bench's own load and each load it added on the output, which must reach the Liberty's
+max_capacitance. report.json keeps only each row's worst figure, so the per-corner,
+per-polarity widths are read from the bench's own logs in that report folder. The window in each
+log must equal what signoff judged at that corner (spec/values.csv), which ties the logs to the
+report.
 """
 
 import csv
@@ -91,8 +93,8 @@ def judged_windows(report_dir, row):
     return found
 
 
-def liberty_widths(path, cell, pin):
-    """min_pulse_width_high and _low of the pin, in ps."""
+def _pin(path, cell, pin):
+    """The library group and the cell's pin group of a Liberty file."""
     path = Path(path)
     try:
         library = parse_liberty(path.read_text())
@@ -100,17 +102,22 @@ def liberty_widths(path, cell, pin):
         raise GlitchError(f"{path}: unreadable ({error.strerror})") from None
     except Exception as error:
         raise GlitchError(f"{path}: not Liberty ({error})") from None
-    unit = library["time_unit"]
-    scale = {"1ns": 1000.0, "1ps": 1.0}.get(str(unit).strip('"') if unit is not None else None)
-    if scale is None:
-        raise GlitchError(f"{path}: time_unit {unit!r} is not 1ns or 1ps")
     groups = library.get_groups("cell", cell)
     if len(groups) != 1:
         raise GlitchError(f"{path}: {len(groups)} cells {cell}, not one" if groups else f"{path}: no cell {cell}")
     pins = groups[0].get_groups("pin", pin)
     if len(pins) != 1:
         raise GlitchError(f"{path}: {cell} has {len(pins)} pins {pin}" if pins else f"{path}: {cell} has no pin {pin}")
-    pin_group = pins[0]
+    return library, pins[0]
+
+
+def liberty_widths(path, cell, pin):
+    """min_pulse_width_high and _low of the pin, in ps."""
+    library, pin_group = _pin(path, cell, pin)
+    unit = library["time_unit"]
+    scale = {"1ns": 1000.0, "1ps": 1.0}.get(str(unit).strip('"') if unit is not None else None)
+    if scale is None:
+        raise GlitchError(f"{path}: time_unit {unit!r} is not 1ns or 1ps")
     widths = {}
     for polarity in POLARITIES:
         value = pin_group[f"min_pulse_width_{polarity}"]
@@ -123,27 +130,72 @@ def liberty_widths(path, cell, pin):
     return widths
 
 
+def liberty_max_capacitance(path, cell, pin):
+    """max_capacitance of an output pin, in pF."""
+    library, pin_group = _pin(path, cell, pin)
+    unit = library["capacitive_load_unit"]
+    scales = {"pf": 1.0, "ff": 1e-3}
+    try:
+        scale = float(unit[0]) * scales[str(unit[1]).lower()]
+    except (TypeError, ValueError, IndexError, KeyError):
+        raise GlitchError(f"{path}: capacitive_load_unit {unit!r} is not a number of pf or ff") from None
+    value = pin_group["max_capacitance"]
+    if value is None:
+        raise GlitchError(f"{path}: {cell} pin {pin} has no max_capacitance")
+    try:
+        limit = float(value) * scale
+    except (TypeError, ValueError):
+        raise GlitchError(f"{path}: {cell} max_capacitance {value!r} is not a number") from None
+    if not math.isfinite(limit) or limit <= 0:
+        raise GlitchError(f"{path}: {cell} max_capacitance {value!r} is not a capacitance")
+    return limit
+
+
+def widest_of(log, where):
+    """Each polarity's {polarity}_min_pulse_ps, which must be the widest of the full-swing widths
+    that the log prints for that polarity, and the greatest load added (0 pF with none)."""
+    loads = []
+    while f"load{len(loads) + 1}_pf" in log:
+        loads.append(log[f"load{len(loads) + 1}_pf"])
+    widths = {}
+    for polarity in POLARITIES:
+        names = [f"{polarity}_full_ps", *(f"load{number}_{polarity}_full_ps" for number in range(1, len(loads) + 1))]
+        missing = [name for name in (*names, f"{polarity}_min_pulse_ps") if name not in log]
+        if missing:
+            raise GlitchError(f"{where}: the bench printed no {', '.join(missing)}")
+        widest = max(log[name] for name in names)
+        if not math.isclose(log[f"{polarity}_min_pulse_ps"], widest, rel_tol=1e-5):
+            raise GlitchError(f"{where}: {polarity}_min_pulse_ps is {log[f'{polarity}_min_pulse_ps']:g} ps, but the"
+                              f" widest full-swing {polarity} pulse it printed is {widest:g} ps")
+        widths[polarity] = widest
+    return widths, max(loads, default=0.0)
+
+
 def compare(report_dir, liberty_paths, cell, pin, bench="glitch", row="filter_window",
-            limit_ps=SETTINGS.resolution_ps):
-    """A Comparison for each corner and polarity; liberty_paths maps corner -> Liberty file."""
+            limit_ps=SETTINGS.resolution_ps, output="X"):
+    """A Comparison for each corner and polarity; liberty_paths maps corner -> Liberty file. The
+    bench must have searched with a load on the output up to the Liberty's max_capacitance."""
     report_dir = Path(report_dir)
     windows = judged_windows(report_dir, row)
     comparisons = []
     for corner, library in liberty_paths.items():
-        log = read_log(report_dir / "spec" / bench / corner / "command.log")
-        missing = [name for name in ("window_ps", *(f"{polarity}_full_ps" for polarity in POLARITIES))
-                   if name not in log]
-        if missing:
-            raise GlitchError(f"{report_dir / 'spec' / bench / corner}: the bench printed no {', '.join(missing)}")
+        where = report_dir / "spec" / bench / corner
+        log = read_log(where / "command.log")
+        if "window_ps" not in log:
+            raise GlitchError(f"{where}: the bench printed no window_ps")
+        widest, greatest = widest_of(log, where)
         if corner not in windows:
             raise GlitchError(f"{report_dir}: signoff judged {row} at no corner {corner}")
         if not math.isclose(windows[corner], log["window_ps"], rel_tol=1e-5):
             raise GlitchError(f"{report_dir}: at {corner} signoff judged a window of {windows[corner]:g} ps,"
                               f" but the bench's log says {log['window_ps']:g} ps")
         widths = liberty_widths(library, cell, pin)
+        allowed = liberty_max_capacitance(library, cell, output)
+        if greatest < allowed * (1 - 1e-6):
+            raise GlitchError(f"{where}: the bench added at most {greatest:g} pF on {output}, but {library} allows"
+                              f" {allowed:g} pF")
         for polarity in POLARITIES:
-            comparisons.append(Comparison(corner, polarity, widths[polarity], log[f"{polarity}_full_ps"],
-                                          limit_ps))
+            comparisons.append(Comparison(corner, polarity, widths[polarity], widest[polarity], limit_ps))
     if not comparisons:
         raise GlitchError("no corner to compare")
     return comparisons

@@ -134,7 +134,50 @@ def test_filter_keys(tmp_path):
 
 def test_filter_keys_default_off():
     nand2, _ = char.load_cells(CHAR / "cells.toml", CHAR)
-    assert (nand2.dont_use, nand2.dont_touch, nand2.pulse_pin) == (False, False, None)
+    assert (nand2.dont_use, nand2.dont_touch, nand2.pulse_pin, nand2.max_capacitance) == (False, False, None, None)
+
+
+def test_max_capacitance_is_read(tmp_path):
+    spec = tmp_path / "cells.toml"
+    spec.write_text('[char_nand2]\ndrive = 2\noutputs = { Y = "!(A&B)" }\nmax_capacitance = 0.0468\n')
+    [nand2] = char.load_cells(spec, CHAR)
+    assert nand2.max_capacitance == 0.0468
+    assert char.pulse_setting(spec, "char_nand2") == (2, 0.0468)
+
+
+def test_pulse_setting_of_a_cell_without_limit_or_entry(tmp_path):
+    spec = tmp_path / "cells.toml"
+    spec.write_text('[char_nand2]\noutputs = { Y = "!(A&B)" }\n')
+    assert char.pulse_setting(spec, "char_nand2") == (1, None)
+    with pytest.raises(CharError, match="no cell char_nor2"):
+        char.pulse_setting(spec, "char_nor2")
+    spec.write_text('[char_nand2]\ndrive = 0\n')
+    with pytest.raises(CharError, match="drive must be a whole number from 1"):
+        char.pulse_setting(spec, "char_nand2")
+
+
+# an output's max_capacitance: the axis's last load, or a limit within the axis
+
+GRID = char.Grid((0.1,), (0.001, 0.012, 0.0234, 0.039), {})
+
+
+@pytest.mark.parametrize("drive, limit, greatest, loads", [
+    (1, None, 0.039, (0.012, 0.0234, 0.039)),
+    (2, None, 0.078, (0.024, 0.0468, 0.078)),
+    (2, 0.0468, 0.0468, (0.024, 0.0468)),
+    (2, 0.03, 0.03, (0.024, 0.03)),
+    (2, 0.0011, 0.0011, (0.0011,)),
+])
+def test_max_capacitance_and_pulse_loads(drive, limit, greatest, loads):
+    assert GRID.max_capacitance(drive, limit) == greatest
+    assert GRID.pulse_loads(drive, limit) == loads
+
+
+# just outside the axis at either end
+@pytest.mark.parametrize("limit", [0.001, 0.0781])
+def test_max_capacitance_off_the_axis_fails(limit):
+    with pytest.raises(CharError, match="lies outside the drive-2 load axis"):
+        GRID.max_capacitance(2, limit)
 
 
 @pytest.mark.parametrize("line, words", [
@@ -143,6 +186,11 @@ def test_filter_keys_default_off():
     ("pulse_pin = 1", "pulse_pin must name an input"),
     ('pulse_pin = "Y"', "pulse_pin Y is not an input port"),
     ('pulse_pin = "C"', "pulse_pin C is not an input port"),
+    ("max_capacitance = 0", "max_capacitance must be a capacitance in pF above 0"),
+    ("max_capacitance = -0.01", "max_capacitance must be a capacitance in pF above 0"),
+    ('max_capacitance = "0.05"', "max_capacitance must be a capacitance in pF above 0"),
+    ("max_capacitance = true", "max_capacitance must be a capacitance in pF above 0"),
+    ('role = "tie"\nmax_capacitance = 0.05', "max_capacitance belongs to a logic cell's outputs"),
 ])
 def test_filter_keys_garbled(tmp_path, line, words):
     spec = tmp_path / "cells.toml"

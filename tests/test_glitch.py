@@ -1,5 +1,6 @@
 # the glitch search's own code, on a stand-in filter that needs no ngspice
 
+import dataclasses
 import os
 import re
 import stat
@@ -11,7 +12,7 @@ from cleat import char, glitch
 from cleat.char import Corner
 from cleat.glitch import GlitchError, Settings
 
-from conftest import CASES
+from conftest import CASES, THRESHOLDS
 
 GLITCH = CASES / "glitch"
 TT = Corner("tt", "tt", 1.2, 25.0)
@@ -35,6 +36,10 @@ class StandIn:
         self.stops = []
         self.lock = threading.Lock()
 
+    def thresholds(self, deck, label):
+        """(swallows, passes) of one instance of a deck."""
+        return self.swallows, self.passes
+
     def __call__(self, run):
         with self.lock:
             self.runs += 1
@@ -50,9 +55,10 @@ class StandIn:
                 self.pulses.add((label, duration))
             rest = glitch.rest_level(polarity, self.vdd)
             other = self.vdd - rest
-            if duration <= self.swallows[polarity]:
+            swallows, passes = self.thresholds(run.deck, label)
+            if duration <= swallows[polarity]:
                 peak = rest
-            elif duration >= self.passes[polarity]:
+            elif duration >= passes[polarity]:
                 peak = other
             else:
                 peak = (rest + other) / 2
@@ -290,12 +296,34 @@ def extracted_folder(folder):
     return extracted
 
 
+GRID = char.Grid((0.1, 0.5), (0.001, 0.012, 0.0234, 0.039), THRESHOLDS)
+
+
 def test_char_searches_one_per_corner_and_filter(tmp_path):
     corners = [TT, Corner("ss", "ss", 1.08, 125.0)]
     plain = char.CellSpec("cleat_inv_1", ["A", "Y", "VDD", "VSS"], {}, 1)
-    found = glitch.char_searches([plain, filter_spec()], corners, os.environ["PDK_ROOT"], extracted_folder(tmp_path),
-                                 tmp_path / "runs")
+    found = glitch.char_searches([plain, filter_spec()], corners, GRID, os.environ["PDK_ROOT"],
+                                 extracted_folder(tmp_path), tmp_path / "runs")
     assert sorted(found) == [("ss", "cleat_clkfilt_2"), ("tt", "cleat_clkfilt_2")]
+    # drive 2 and no max_capacitance: every point of the axis but the first
+    assert found[("tt", "cleat_clkfilt_2")].keywords["loads_pf"] == (0.024, 0.0468, 0.078)
+
+
+@pytest.mark.parametrize("limit, loads", [
+    (0.0468, (0.024, 0.0468)),
+    (0.03, (0.024, 0.03)),
+    (0.01, (0.01,)),
+])
+def test_char_searches_stop_at_max_capacitance(tmp_path, limit, loads):
+    found = glitch.char_searches([filter_spec(max_capacitance=limit)], [TT], GRID, os.environ["PDK_ROOT"],
+                                 extracted_folder(tmp_path), tmp_path / "runs")
+    assert found[("tt", "cleat_clkfilt_2")].keywords["loads_pf"] == loads
+
+
+def test_char_searches_refuse_a_limit_off_the_axis(tmp_path):
+    with pytest.raises(GlitchError, match="lies outside the drive-2 load axis"):
+        glitch.char_searches([filter_spec(max_capacitance=0.1)], [TT], GRID, os.environ["PDK_ROOT"],
+                             extracted_folder(tmp_path), tmp_path / "runs")
 
 
 def test_char_search_needs_one_output(tmp_path):
@@ -303,22 +331,119 @@ def test_char_search_needs_one_output(tmp_path):
     spec = char.CellSpec("cleat_clkfilt_2", ["CLK", "X", "XN", "VDD", "VSS"],
                          {"X": Function("CLK"), "XN": Function("!CLK")}, 2, pulse_pin="CLK")
     with pytest.raises(GlitchError, match="needs one output, not 2"):
-        glitch.char_searches([spec], [TT], os.environ["PDK_ROOT"], extracted_folder(tmp_path), tmp_path / "runs")
+        glitch.char_searches([spec], [TT], GRID, os.environ["PDK_ROOT"], extracted_folder(tmp_path), tmp_path / "runs")
 
 
-FIGURES = {"window_ps": 871.299, "gray_pct": 9.52, "high_swallowed_ps": 871.299, "high_full_ps": 954.27,
-           "high_gray_pct": 9.52, "low_swallowed_ps": 982.9, "low_full_ps": 1035.92, "low_gray_pct": 5.39,
-           "delay_rise_ps": 1071.8, "delay_fall_ps": 1130.7}
+FIGURES = {"window_ps": 871.299, "gray_pct": 9.52, "high_swallowed_ps": 871.299, "high_full_ps": 920.27,
+           "high_gray_pct": 9.52, "low_swallowed_ps": 982.9, "low_full_ps": 1000.92, "low_gray_pct": 5.39,
+           "delay_rise_ps": 1071.8, "delay_fall_ps": 1130.7,
+           "load1_pf": 0.024, "load1_high_full_ps": 940.27, "load1_low_full_ps": 1020.92,
+           "load2_pf": 0.0468, "load2_high_full_ps": 954.27, "load2_low_full_ps": 1035.92,
+           "high_min_pulse_ps": 954.27, "low_min_pulse_ps": 1035.92}
 
 
-def test_attach_gives_each_polarity_its_own_width(tmp_path):
+def test_attach_gives_each_polarity_its_own_widest_width(tmp_path):
     result = char.CellResult(filter_spec(), 29.6)
     lines = glitch.attach({"tt": [result]}, {("tt", "cleat_clkfilt_2"): FIGURES}, tmp_path)
     assert result.min_pulse_width == {"high": pytest.approx(0.95427), "low": pytest.approx(1.03592)}
-    assert "min_pulse_width high 0.9543 ns, low 1.0359 ns" in lines[0]
+    assert "min_pulse_width high 0.9543 ns, low 1.0359 ns (widest over the loads up to 0.0468 pF added)" in lines[0]
     written = (tmp_path / "tt" / "cleat_clkfilt_2" / "glitch" / "figures.txt").read_text().splitlines()
     assert written[:2] == ["window_ps = 871.299", "gray_pct = 9.52"]
-    assert "low_full_ps = 1035.92" in written
+    assert written[10:] == ["load1_pf = 0.024", "load1_high_full_ps = 940.27", "load1_low_full_ps = 1020.92",
+                            "load2_pf = 0.0468", "load2_high_full_ps = 954.27", "load2_low_full_ps = 1035.92",
+                            "high_min_pulse_ps = 954.27", "low_min_pulse_ps = 1035.92"]
+
+
+# the shortest full-swing pulse again with a load added on the output
+
+class ByLoad(StandIn):
+    """passes[polarity] grows by slopes[polarity] ps for each pF added on the output."""
+
+    def __init__(self, swallows, passes, slopes, **keys):
+        super().__init__(swallows, passes, **keys)
+        self.slopes = slopes
+        self.added = []
+
+    def thresholds(self, deck, label):
+        found = re.search(rf"^cadded_{label} \S+ 0 ([0-9.e+-]+)p", deck, re.M)
+        added = float(found.group(1)) if found else 0.0
+        with self.lock:
+            self.added.append(added)
+        return self.swallows, {polarity: self.passes[polarity] + self.slopes[polarity] * added
+                               for polarity in glitch.POLARITIES}
+
+
+def test_deck_adds_a_capacitor_on_the_output_only_when_asked():
+    text, _ = glitch.deck(stand_in_bench(), SMALL, [("high", "high", 300.0)])
+    assert "cadded" not in text
+    text, _ = glitch.deck(stand_in_bench(), dataclasses.replace(SMALL, added_pf=0.0468), [("high", "high", 300.0)])
+    assert "cadded_high x_high 0 0.0468p" in text.splitlines()
+
+
+@pytest.mark.parametrize("added", [-0.001, float("nan"), float("inf")])
+def test_deck_refuses_a_garbled_added_load(added):
+    with pytest.raises(GlitchError, match="is not a load"):
+        glitch.deck(stand_in_bench(), dataclasses.replace(SMALL, added_pf=added), [("high", "high", 300.0)])
+
+
+def test_full_only_search_gives_the_full_widths_and_delays(tmp_path):
+    stand_in = StandIn({"high": 500.3, "low": 640.7}, {"high": 560.2, "low": 700.9})
+    figures = glitch.search(stand_in_bench(), tmp_path, stand_in, SMALL, ("full",))
+    assert sorted(figures) == ["delay_fall_ps", "delay_rise_ps", "high_full_ps", "low_full_ps"]
+    assert 560.2 <= figures["high_full_ps"] - 10.0 < 560.2 + SMALL.resolution_ps
+
+
+@pytest.mark.parametrize("kinds", [(), ("full", "widest")])
+def test_search_refuses_unknown_kinds(tmp_path, kinds):
+    stand_in = StandIn({"high": 500.3, "low": 640.7}, {"high": 560.2, "low": 700.9})
+    with pytest.raises(GlitchError, match="some of swallowed, full"):
+        glitch.search(stand_in_bench(), tmp_path, stand_in, SMALL, kinds)
+
+
+@pytest.mark.parametrize("slopes, widest", [
+    # high grows with the load and low shrinks, then the other way round
+    ({"high": 1000.0, "low": -1000.0}, {"high": "load2", "low": "own"}),
+    ({"high": -1000.0, "low": 1000.0}, {"high": "own", "low": "load2"}),
+])
+def test_min_pulse_is_the_widest_over_the_loads(tmp_path, slopes, widest):
+    stand_in = ByLoad({"high": 500.3, "low": 500.3}, {"high": 560.2, "low": 560.2}, slopes)
+    figures = glitch.pulse_figures(stand_in_bench(), tmp_path, stand_in, (0.01, 0.1), SMALL)
+    assert 0.1 in stand_in.added and 0.01 in stand_in.added
+    assert figures["load1_pf"] == 0.01 and figures["load2_pf"] == 0.1
+    for polarity in glitch.POLARITIES:
+        name = f"{polarity}_full_ps" if widest[polarity] == "own" else f"load2_{polarity}_full_ps"
+        assert figures[f"{polarity}_min_pulse_ps"] == figures[name]
+        others = [figures[f"{polarity}_full_ps"], figures[f"load1_{polarity}_full_ps"],
+                  figures[f"load2_{polarity}_full_ps"]]
+        assert figures[f"{polarity}_min_pulse_ps"] == max(others) > min(others)
+    # 0.1 pF adds 100 ps where the width grows
+    grown = [polarity for polarity in glitch.POLARITIES if slopes[polarity] > 0][0]
+    assert figures[f"load2_{grown}_full_ps"] - figures[f"{grown}_full_ps"] == pytest.approx(100.0, abs=2.0)
+    # the window and gray come from the bench's own load alone
+    assert figures["window_ps"] < 520.0
+
+
+def test_min_pulse_without_added_loads_is_the_own_width(tmp_path):
+    stand_in = StandIn({"high": 500.3, "low": 640.7}, {"high": 560.2, "low": 700.9})
+    figures = glitch.pulse_figures(stand_in_bench(), tmp_path, stand_in, (), SMALL)
+    assert figures["high_min_pulse_ps"] == figures["high_full_ps"]
+    assert "load1_pf" not in figures
+    assert glitch.printed(figures)[-2:] == [f"high_min_pulse_ps = {figures['high_full_ps']:.6g}",
+                                            f"low_min_pulse_ps = {figures['low_full_ps']:.6g}"]
+
+
+@pytest.mark.parametrize("load", [0.0, -0.01, float("nan"), True, "0.1"])
+def test_pulse_figures_refuse_a_garbled_load(tmp_path, load):
+    stand_in = StandIn({"high": 500.3, "low": 640.7}, {"high": 560.2, "low": 700.9})
+    with pytest.raises(GlitchError, match="a capacitance above 0 pF"):
+        glitch.pulse_figures(stand_in_bench(), tmp_path, stand_in, (0.01, load), SMALL)
+
+
+def test_a_loaded_search_that_fails_fails_the_figures(tmp_path):
+    # with 0.5 pF the high pulse needs 5560 ps, past the span
+    stand_in = ByLoad({"high": 500.3, "low": 500.3}, {"high": 560.2, "low": 560.2}, {"high": 10000.0, "low": 0.0})
+    with pytest.raises(GlitchError, match="no high pulse at tt passes"):
+        glitch.pulse_figures(stand_in_bench(), tmp_path, stand_in, (0.01, 0.5), SMALL)
 
 
 def test_attach_without_the_cell_fails(tmp_path):

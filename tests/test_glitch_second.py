@@ -1,4 +1,5 @@
-# benches/clkfilt_pulse.sp at each corner: a second simulation of the glitch search's figures
+# benches/clkfilt_pulse.sp at each corner: a second simulation of the glitch search's figures,
+# min_pulse_width at the load where the search found it
 
 import os
 
@@ -24,6 +25,19 @@ def liberty_of(corner):
     return ROOT / "build" / "liberty" / f"cleat_dense_{corner}.lib"
 
 
+def widest_load(figures, polarity):
+    """The capacitor (pF) that the search added where it found the polarity's min_pulse_width,
+    0 at the bench's own load."""
+    number = 1
+    found = 0.0 if figures[f"{polarity}_full_ps"] == figures[f"{polarity}_min_pulse_ps"] else None
+    while f"load{number}_pf" in figures:
+        if figures[f"load{number}_{polarity}_full_ps"] == figures[f"{polarity}_min_pulse_ps"]:
+            found = figures[f"load{number}_pf"]
+        number += 1
+    assert found is not None, f"no {polarity} width of the search is its min_pulse_ps"
+    return found
+
+
 def widths(corner, swapped=False):
     """0.9 times each polarity's longest swallowed pulse, 0.97 and 1.1 times its
     min_pulse_width, in ps; swapped takes each polarity's figures from the other one."""
@@ -37,7 +51,7 @@ def widths(corner, swapped=False):
             "hp": 1.1 * liberty[high], "lp": 1.1 * liberty[low]}
 
 
-def bench_run(folder, corner, pulses):
+def bench_run(folder, corner, pulses, swapped=False):
     require(FILTER, "make extracted")
     require(BUFFER, "make extracted")
     pdk_root = os.environ["PDK_ROOT"]
@@ -45,9 +59,14 @@ def bench_run(folder, corner, pulses):
     corner = CORNERS[corner]
     lines = [title, *char.header(corner, pdk_root, FILTER), f".include {BUFFER}", f".param vdd={corner.vdd:g}"]
     lines += [f".param w_{label}={pulses[label]:.3f}p" for label in LABELS]
-    # three of the slower edge's delays after the longest pulse, as in the glitch search
     figures = pulse_check.read_log(figures_of(corner.name))
-    settle = 3 * max(figures["delay_rise_ps"], figures["delay_fall_ps"])
+    # each min_pulse_width pulse with the load of its figure; swapped, with the other polarity's
+    high, low = ("low", "high") if swapped else ("high", "low")
+    lines.append(f".param cload_h={widest_load(figures, high):g}p cload_l={widest_load(figures, low):g}p")
+    # three of the slower edge's delays after the longest pulse, as in the glitch search, and
+    # 20 ns for each pF added
+    added = max(widest_load(figures, polarity) for polarity in ("high", "low"))
+    settle = 3 * max(figures["delay_rise_ps"], figures["delay_fall_ps"]) + char.SETTLE_NS_PER_PF * 1000 * added
     lines.append(f".param stop={500 + max(pulses.values()) + settle:.0f}p")
     names = [f"width_{label}" for label in LABELS] + [f"peak_{label}" for label in LABELS] + ["end_hp", "end_lp"]
     return Run(folder, "\n".join(lines) + "\n" + body, names)
@@ -62,7 +81,7 @@ def runs(tmp_path_factory):
         for swapped in (False, True):
             pulses = widths(corner, swapped)
             made[(corner, swapped)] = (pulses, bench_run(folder / f"{corner}_{'swapped' if swapped else 'own'}",
-                                                         corner, pulses))
+                                                         corner, pulses, swapped))
     pdk_root = os.environ["PDK_ROOT"]
     char.run_all([run for _, run in made.values()], char.spiceinit(pdk_root), len(os.sched_getaffinity(0)),
                  pdk_root=pdk_root)

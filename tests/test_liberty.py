@@ -151,6 +151,24 @@ def test_max_capacitance_and_transition(slews, loads, greatest, least):
     assert cell.get_group("pin", "Y")["min_capacitance"] == least
 
 
+# a cell's own max_capacitance, within its axis, replaces the last load
+@pytest.mark.parametrize("limit, written", [(None, 0.6), (0.02, 0.02)])
+def test_cell_max_capacitance(limit, written):
+    grid = Grid((0.1, 0.4, 2.5), (0.001, 0.02, 0.3), THRESHOLDS)
+    result = inverter(grid, drive=2)
+    result.cell.max_capacitance = limit
+    text = writer.library("lib_tt", TT, grid, [result], "test")
+    assert read_cell(text, "lib_inv").get_group("pin", "Y")["max_capacitance"] == written
+
+
+def test_cell_max_capacitance_off_its_axis_fails():
+    grid = Grid((0.1, 0.4, 2.5), (0.001, 0.02, 0.3), THRESHOLDS)
+    result = inverter(grid, drive=2)
+    result.cell.max_capacitance = 0.61
+    with pytest.raises(CharError, match="lies outside the drive-2 load axis"):
+        writer.library("lib_tt", TT, grid, [result], "test")
+
+
 # A drive-4 buffer driving one drive-1 inverter (about 3 fF) must not break min_capacitance,
 # so the first load stays at the kit's 1 fF whatever the drive, as in the kit's own tables.
 @pytest.mark.parametrize("drive", [1, 2, 4, 8])

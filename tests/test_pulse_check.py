@@ -96,14 +96,44 @@ def test_command_fails_on_a_swapped_liberty(case, tmp_path, capsys):
 
 # missing and garbled inputs
 
+def own_load_only(case):
+    """The tt log as a bench that added no load would print it."""
+    path = case / "report" / "spec" / "glitch" / "tt" / "command.log"
+    lines = [line for line in path.read_text().splitlines() if not line.startswith("load")]
+    text = "\n".join(lines) + "\n"
+    path.write_text(text.replace("high_min_pulse_ps = 954.27", "high_min_pulse_ps = 920.27")
+                    .replace("low_min_pulse_ps = 1035.92", "low_min_pulse_ps = 1000.92"))
+
+
 @pytest.mark.parametrize("plant, words", [
     (lambda case: (case / "report" / "spec" / "glitch" / "ss" / "command.log").unlink(), "no log"),
     (lambda case: edit(case / "report" / "spec" / "glitch" / "tt" / "command.log",
-                       "low_full_ps = 1035.92", "low_full_ps = 1035,92"), "not a number"),
+                       "low_min_pulse_ps = 1035.92", "low_min_pulse_ps = 1035,92"), "not a number"),
     (lambda case: edit(case / "report" / "spec" / "glitch" / "tt" / "command.log",
-                       "low_full_ps = 1035.92", "low full = 1035.92"), "not a 'name = number' line"),
+                       "low_min_pulse_ps = 1035.92", "low min pulse = 1035.92"), "not a 'name = number' line"),
     (lambda case: edit(case / "report" / "spec" / "glitch" / "tt" / "command.log",
-                       "low_full_ps = 1035.92\n", ""), "printed no low_full_ps"),
+                       "low_min_pulse_ps = 1035.92\n", ""), "printed no low_min_pulse_ps"),
+    (lambda case: edit(case / "report" / "spec" / "glitch" / "tt" / "command.log",
+                       "load2_low_full_ps = 1020.92\n", ""), "printed no load2_low_full_ps"),
+    (lambda case: edit(case / "report" / "spec" / "glitch" / "tt" / "command.log",
+                       "window_ps = 871.299\n", ""), "printed no window_ps"),
+    # the widest is at the last load at tt and at the middle one for low pulses at ss
+    (lambda case: edit(case / "report" / "spec" / "glitch" / "tt" / "command.log",
+                       "high_min_pulse_ps = 954.27", "high_min_pulse_ps = 940.27"),
+     "high_min_pulse_ps is 940.27 ps, but the widest full-swing high pulse it printed is 954.27 ps"),
+    (lambda case: edit(case / "report" / "spec" / "glitch" / "ss" / "command.log",
+                       "low_min_pulse_ps = 1650.68", "low_min_pulse_ps = 1649.68"),
+     "low_min_pulse_ps is 1649.68 ps, but the widest full-swing low pulse it printed is 1650.68 ps"),
+    # the bench stopped short of max_capacitance, or added nothing
+    (lambda case: edit(case / "case_tt.lib", "max_capacitance : 0.0468", "max_capacitance : 0.04681"),
+     "added at most 0.0468 pF on X, but"),
+    (lambda case: edit(case / "case_tt.lib", "capacitive_load_unit (1, pf)", "capacitive_load_unit (2, pf)"),
+     "added at most 0.0468 pF on X, but"),
+    (own_load_only, "added at most 0 pF on X"),
+    (lambda case: edit(case / "case_tt.lib", "      max_capacitance : 0.0468;\n", ""), "has no max_capacitance"),
+    (lambda case: edit(case / "case_tt.lib", "max_capacitance : 0.0468", "max_capacitance : x"), "is not a number"),
+    (lambda case: edit(case / "case_tt.lib", "capacitive_load_unit (1, pf)", "capacitive_load_unit (1, nf)"),
+     "is not a number of pf or ff"),
     (lambda case: edit(case / "report" / "spec" / "glitch" / "tt" / "command.log",
                        "gray_pct = 9.52275\n", "gray_pct = 9.52275\nwindow_ps = 871.299\n"), "printed twice"),
     (lambda case: edit(case / "report" / "spec" / "glitch" / "ss" / "command.log",

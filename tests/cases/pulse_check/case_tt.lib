@@ -1,6 +1,8 @@
-/* a filter's input pin with the min_pulse_width that the glitch bench gives at tt */
+/* a filter's input pin with the min_pulse_width that the glitch bench gives at tt, the widest over
+   the loads it added on X up to X's max_capacitance */
 library (case_tt) {
   time_unit : "1ns";
+  capacitive_load_unit (1, pf);
   cell (cleat_clkfilt_2) {
     area : 29.6352;
     pin (CLK) {
@@ -12,6 +14,7 @@ library (case_tt) {
     pin (X) {
       direction : output;
       function : "CLK";
+      max_capacitance : 0.0468;
     }
   }
 }
