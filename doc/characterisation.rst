@@ -248,7 +248,7 @@ corner's ``min_pulse_width_high`` or ``min_pulse_width_low`` on CLK, in ns. The
 ``max_capacitance`` to the third point of its axis instead of the last
 (0.6 pF), so the stated ``min_pulse_width`` holds for every load on X up to
 0.0468 pF: the search's last run carries that capacitor on top of the four
-loads' 10.5 fF, and tests/test_clkfilt_loads.py passes 1.05 times the figure
+loads' 11 fF or so, and tests/test_clkfilt_loads.py passes 1.05 times the figure
 at each corner with 0, 1/3, 2/3 and all of it added. The Liberty writer stops
 when a cell with a ``pulse_pin`` has no such figures, so they are never typed
 in or left out.

@@ -1084,7 +1084,11 @@ on the extracted cell at ss (0.6 pF on X, run from the project's root after
 ``make extracted``) gives 3.60 ns from CLK rising to X rising and 3.52 ns for
 the falling edge on the build of commit 6fedb87 (b2 took 4.57 and 3.73 ns). Y
 is at 0.06 V 3 ns after the rising edge, and X gets within 2% of VDD 6.8 ns
-after it. ``cleat
+after it. The same fight makes the shortest pulse that passes grow with X's
+load, so the Liberty gives X a ``max_capacitance`` of 0.0468 pF, the third
+point of its axis, and the stated ``min_pulse_width`` holds for every load on
+X up to that 0.0468 pF (doc/glitch.rst, Loads on X). The tables still run to
+0.6 pF, past that limit. ``cleat
 char`` once gave this cell a fixed 16 ns settle window where every other cell
 had 8 ns. Each run's window now follows its load and slew, and most of the
 filter's ss runs settle in their second, longer window

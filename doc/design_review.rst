@@ -1726,3 +1726,10 @@ Faults found in the landed library
      - wrong result
      - Keeper l 0.72 um, C-element PMOS 0.94 um (k6 in doc/clkfilt.rst).
      - ``tests/test_crossings.py`` at 27 crossings.
+   * - U2
+     - ``min_pulse_width``, taken on a near-empty X, failed with 0.2 pF on X,
+       which Liberty allowed.
+     - wrong result
+     - X's ``max_capacitance`` 0.0468 pF; ``min_pulse_width`` the widest up
+       to it.
+     - ``tests/test_clkfilt_loads.py``, ``cleat pulse-check``.

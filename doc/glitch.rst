@@ -66,23 +66,39 @@ processes to the cores given.
 
 The search runs in three places:
 
+Beside the search at the bench's own load, the shortest full-swing pulse of
+each polarity is searched again with a capacitor on X added to the four
+loads, once for each point of X's load axis above the first up to X's
+``max_capacitance`` (0.024 and 0.0468 pF). These searches bisect for the
+full swing alone, with their own ends run and settle time, in ``load_N/``
+beside the others. ``{polarity}_min_pulse_ps``, the widest full-swing pulse
+of that polarity over the bench's own load and the added ones, is the
+``min_pulse_width`` (Loads on X below). The window and gray stay at the
+bench's own load, where the window is smallest.
+
+The search runs in three places:
+
 * ``cleat glitch NETLIST --corner C`` on any netlist of the filter, with the
   kit's MOS models at that corner or with ``--header`` a header that another
-  tool wrote for the corner. It prints every figure as ``name = number``.
+  tool wrote for the corner. It reads the filter's drive and
+  ``max_capacitance`` from ``char/cells.toml`` and the load axis from
+  ``char/load_index.toml``, and prints every figure as ``name = number``.
 * Signoff's bench ``glitch`` in ``signoff/cleat.toml`` calls the same command
   once per corner, on the netlist that signoff extracts and with signoff's own
   header, and judges ``window_ps`` and ``gray_pct``. The clock buffer comes
   from ``build/extracted/``, which signoff extract wrote.
 * ``cleat char`` runs it on ``build/extracted/cleat_clkfilt_2.spice`` at each
-  corner beside the tables and writes each polarity's shortest full-swing
-  width into that corner's Liberty as ``min_pulse_width_high`` and
+  corner beside the tables and writes each polarity's ``min_pulse_ps`` into
+  that corner's Liberty as ``min_pulse_width_high`` and
   ``min_pulse_width_low`` on CLK (doc/characterisation.rst).
 
 ``cleat pulse-check`` runs in ``make check`` after ``signoff run``. It reads
 the glitch bench's log of each corner in signoff's report folder, checks that
 the log's window is the one signoff judged at that corner
-(``spec/values.csv``), and compares each polarity's full-swing width with
+(``spec/values.csv``), and compares each polarity's ``min_pulse_ps`` with
 that corner's Liberty. Each must lie within one bisection step (1 ps). The
+log's ``min_pulse_ps`` must be the widest full-swing width it prints, and its
+last added load must reach the Liberty's ``max_capacitance`` on X. The
 bench's figures have to be read from its logs, because ``report.json`` keeps
 only each row's worst value. ``tests/test_pulse_check.py`` applies a swapped
 and a doubled copy of the built Liberty, and both fail every comparison. Note
@@ -94,10 +110,13 @@ Results
 -------
 
 The figures below come from ``cleat char`` in ``make check`` on the build of
-commit 6fedb87. In the same ``make check``, signoff's glitch bench printed
-exactly these figures at every corner, ``spec/values.csv`` holds the same
-window and gray, and ``cleat pulse-check`` found each Liberty width within
-0.01 ps of the bench's.
+commit 7d29d27 (the cell drawn in 6fedb87). In the same ``make check``,
+signoff's glitch bench printed exactly these figures at every corner,
+``spec/values.csv`` holds the same window and gray, and ``cleat pulse-check``
+found each Liberty width within 0.01 ps of the bench's. The last column is
+the widest full-swing width over X's loads up to its ``max_capacitance``
+(Loads on X), so it lies above the shortest full swing at the bench's own
+load.
 
 .. list-table:: Window of the extracted cell (ps, gray in %)
    :header-rows: 1
@@ -116,42 +135,42 @@ window and gray, and ``cleat pulse-check`` found each Liberty width within
      - 900.3
      - 8.3
      - 1022.0 rising
-     - 0.9003
+     - 0.9763
    * - tt
      - low
      - 897.9
      - 955.9
      - 6.5
      - 1051.0 falling
-     - 0.9559
+     - 1.0489
    * - ss
      - high
      - 1407.3
      - 1524.3
      - 8.3
      - 1719.1 rising
-     - 1.5243
+     - 1.6653
    * - ss
      - low
      - **1399.7**
      - 1476.7
      - 5.5
      - 1631.9 falling
-     - 1.4767
+     - 1.6027
    * - ff
      - high
      - **552.7**
      - 603.8
      - 9.2
      - 682.3 rising
-     - 0.6038
+     - 0.6517
    * - ff
      - low
      - 590.1
      - 632.0
      - 7.1
      - 693.6 falling
-     - 0.6320
+     - 0.6920
 
 The window (bold) is 831 ps at tt, 1400 ps at ss and 553 ps at ff, so
 ``filter_window`` holds with 53 ps to spare at ff. Gray is at most 9.2%,
@@ -241,17 +260,95 @@ section 3) finds that clock pulses under 1.42 ns do not flip its output, with
 a 1 ns delay stage at 0.5 um and 5 V. That is the same idea at a much older
 node, so its figures serve only as context.
 
+Loads on X
+~~~~~~~~~~
+
+The keeper is driven from X, so it fights the stack that flips Y until X has
+moved (doc/clkfilt.rst, Heavy loads), and the heavier X's load, the longer A
+and B must agree before Y stays flipped. ``tests/test_clkfilt_loads.py`` puts
+1.05 times each corner's ``min_pulse_width`` of each polarity through the
+search's setting with 0, 1/3, 2/3 and all of X's ``max_capacitance`` added to
+the four loads, and requires a full swing wherever a plain ``cleat_clkbuf_2``
+in the filter's place swings fully. On the build of commit 5650465, whose
+Liberty took ``min_pulse_width`` at the bench's own load and allowed 0.6 pF,
+it failed at every corner. With 0.2 pF added the filter swallowed those
+pulses, X moving 8.2 and 7.6% of VDD at tt (high, low), 7.1 and 8.4% at ss and
+9.4 and 8.7% at ff, while the buffer swung 96.3 to 99.6%. At 0.4 and 0.6 pF
+the buffer itself reached only 51 to 79%.
+
+So X's ``max_capacitance`` is now 0.0468 pF, the third point of its axis, and
+``min_pulse_width`` is the widest full-swing pulse over the bench's own load
+(about 11 fF of four clock-buffer inputs) and the two added loads. The stated
+``min_pulse_width`` holds for every load on X up to that ``max_capacitance``
+of 0.0468 pF, at every corner. The widths below come from ``cleat char`` in
+``make check`` on the build of commit 7d29d27, and signoff's bench printed the
+same in that run.
+
+.. list-table:: Shortest full-swing pulse against the load added on X (ps)
+   :header-rows: 1
+   :widths: 10 10 16 16 16 16
+
+   * - corner
+     - pulse
+     - own load
+     - 0.024 pF added
+     - 0.0468 pF added
+     - min_pulse_width (ns)
+   * - tt
+     - high
+     - 900.3
+     - 942.3
+     - 976.3
+     - 0.9763
+   * - tt
+     - low
+     - 955.9
+     - 1005.9
+     - 1048.9
+     - 1.0489
+   * - ss
+     - high
+     - 1524.3
+     - 1603.3
+     - 1665.3
+     - 1.6653
+   * - ss
+     - low
+     - 1476.7
+     - 1543.7
+     - 1602.7
+     - 1.6027
+   * - ff
+     - high
+     - 603.8
+     - 629.7
+     - 651.7
+     - 0.6517
+   * - ff
+     - low
+     - 632.0
+     - 664.1
+     - 692.0
+     - 0.6920
+
+The width grows by 1.6 to 2.0 ps per fF at tt, 2.7 to 3.0 at ss and 1.0 to
+1.3 at ff, so the figure rose 8 to 10% over the bench's own load. In the same
+``make check``, ``tests/test_clkfilt_loads.py`` passed at every corner: at
+each added load and both polarities the filter swung X fully, as the buffer
+did. The routed block's filter drives two ``cleat_clkbuf_2`` inputs and
+1.4 fF of wire, 6.6 fF in the SPEF of ``make block`` on the same build.
+
 Clocking cost
 ~~~~~~~~~~~~~
 
 A clock that must pass the filter needs each phase longer than that
-polarity's ``min_pulse_width``: at ss 1.52 ns high and 1.48 ns low, so a clock
-of 50% duty needs a period of at least 3.05 ns there (about 328 MHz). At tt
-the bound is 1.91 ns (523 MHz) and at ff 1.26 ns (791 MHz), both set by the
+polarity's ``min_pulse_width``: at ss 1.67 ns high and 1.60 ns low, so a clock
+of 50% duty needs a period of at least 3.33 ns there (about 300 MHz). At tt
+the bound is 2.10 ns (477 MHz) and at ff 1.38 ns (723 MHz), both set by the
 low phase. The CLK-to-X delay (1.72 ns rising and 1.63 ns falling at ss into
 four clock-buffer inputs) comes on top of the tree's own. Note that a 3 ns
 clock of 50% duty, such as the block's virtual clock (doc/block.rst), has
-1.5 ns phases, shorter than the ss high figure. That clock does not time the
+1.5 ns phases, shorter than both ss figures. That clock does not time the
 filter's input as a clock, so this bound is not checked there.
 
 Sweep
@@ -289,7 +386,11 @@ three pulses of each polarity, taken from the search's figures
 * 1.1 times ``min_pulse_width``, which must swing X fully and let it come
   back.
 
-``pytest -s tests/test_glitch_second.py`` on the build of commit 6fedb87 gave
+The last two carry on X the capacitor that the search added where it found
+that polarity's ``min_pulse_width``, 0.0468 pF for both polarities at every
+corner, and the first none.
+
+``pytest -s tests/test_glitch_second.py`` on the build of commit 7d29d27 gave
 these extremes of X (VDD is 1.2, 1.08 and 1.32 V, and the 10% bands are 0.12,
 0.108 and 0.132 V from each rail):
 
@@ -306,37 +407,38 @@ these extremes of X (VDD is 1.2, 1.08 and 1.32 V, and the 10% bands are 0.12,
      - low, 1.1 × mpw
    * - tt
      - 748.2: 0.015
-     - 873.3: 0.309
-     - 990.3: 1.223
+     - 947.0: 0.347
+     - 1073.9: 1.216
      - 808.1: 1.190
-     - 927.2: 0.891
-     - 1051.5: −0.014
+     - 1017.5: 0.772
+     - 1153.8: −0.012
    * - ss
      - 1266.6: 0.016
-     - 1478.6: 0.281
-     - 1676.8: 1.102
+     - 1615.4: 0.318
+     - 1831.8: 1.094
      - 1259.7: 1.074
-     - 1432.4: 0.841
-     - 1624.3: −0.011
+     - 1554.6: 0.713
+     - 1762.9: −0.010
    * - ff
      - 497.5: 0.018
-     - 585.6: 0.351
-     - 664.1: 1.345
+     - 632.2: 0.386
+     - 716.9: 1.337
      - 531.1: 1.311
-     - 613.1: 0.938
-     - 695.3: −0.016
+     - 671.3: 0.831
+     - 761.3: −0.013
 
 Every pulse did what its figure says, and all six tests passed. The pulses at
-0.97 and 1.1 times ``min_pulse_width`` put each polarity's full-swing width
-between two runs of another method, 3% below and 10% above it. The two
-polarities' ``min_pulse_width`` differ by 6.2% at tt, 3.2% at ss and 4.7% at
-ff, so a search that swapped them would fail here at every corner, but at ss
-only just. There the low pulse at 0.97 times the high figure is 1478.6 ps,
-1.9 ps past the low ``min_pulse_width``. The same test also runs every corner
-with each polarity's figures taken from the other one, and each of those runs
-gave one wrong verdict, as it must. At tt and ff the high pulse at 0.97 times
-the low figure (927.2 and 613.1 ps) swung X fully, and at ss the low pulse of
-1478.6 ps did.
+0.97 and 1.1 times ``min_pulse_width`` put each polarity's full-swing width at
+its load between two runs of another method, 3% below and 10% above it. The
+two polarities' ``min_pulse_width`` differ by 7.4% at tt, 3.9% at ss and 6.2%
+at ff, so a search that swapped them would fail here at every corner, at ss
+by the least. There the low pulse at 0.97 times the high figure is
+1615.4 ps, 12.7 ps past the low ``min_pulse_width``. The same test also runs
+every corner with each polarity's figures taken from the other one, and each
+of those runs gave one wrong verdict, as it must. At tt and ff the high pulse
+at 0.97 times the low figure (1017.5 and 671.3 ps) swung X fully, and at ss
+the low pulse of 1615.4 ps did (a run from a scratch script of the test's own
+functions on the same build, which prints what the test only asserts).
 
 The window is also set beside the delay stage worked by hand (doc/clkfilt.rst,
 Window by hand). The stage's delay plus the time the stack needs to flip Y
