@@ -894,6 +894,11 @@ def collect(cells, corner, grid, runs, areas):
     return results
 
 
+def first_of(errors):
+    """The first of several error messages, and how many more there were."""
+    return errors[0] + (f" (and {len(errors) - 1} more)" if len(errors) > 1 else "")
+
+
 @dataclass
 class Tally:
     runs: int             # ngspice runs, the glitch searches' included
@@ -938,7 +943,7 @@ def characterise(cells, corners, grid, pdk_root, extracted_dir, lef_dir, run_dir
             except CharError as error:
                 errors.append(str(error))
     if errors:
-        raise CharError(errors[0] + (f" (and {len(errors) - 1} more)" if len(errors) > 1 else ""))
+        raise CharError(first_of(errors))
     retried = sum(1 for run in ordered if isinstance(run, ArcRun) and len(run.runs) > 1)
     tally = Tally(gate.runs, retried, gate.seconds, time.monotonic() - started)
     results = {corner.name: collect(cells, corner, grid, runs, areas) for corner in corners}

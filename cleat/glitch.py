@@ -427,7 +427,7 @@ def search(setup, folder, simulate, settings=SETTINGS, kinds=SEARCHES):
             except GlitchError as error:
                 errors.append(str(error))
     if errors:
-        raise GlitchError(errors[0] + (f" (and {len(errors) - 1} more)" if len(errors) > 1 else ""))
+        raise GlitchError(char.first_of(errors))
     if set(kinds) == set(SEARCHES):
         lines = summary(figures)
     else:
@@ -462,7 +462,7 @@ def pulse_figures(setup, folder, simulate, loads_pf=(), settings=SETTINGS):
             except GlitchError as error:
                 errors.append(str(error))
     if errors:
-        raise GlitchError(errors[0] + (f" (and {len(errors) - 1} more)" if len(errors) > 1 else ""))
+        raise GlitchError(char.first_of(errors))
     lines = own.result()
     widest = {polarity: lines[f"{polarity}_full_ps"] for polarity in POLARITIES}
     for number, (load, future) in enumerate(zip(loads, loaded), 1):

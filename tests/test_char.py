@@ -687,3 +687,8 @@ def test_gate_counts_runs_and_seconds(tmp_path):
 def test_gate_without_slots_is_refused():
     with pytest.raises(CharError):
         char.Gate(0)
+
+
+def test_first_of_several_errors():
+    assert char.first_of(["one"]) == "one"
+    assert char.first_of(["one", "two", "three"]) == "one (and 2 more)"
