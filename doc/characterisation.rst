@@ -246,7 +246,7 @@ four loads and is left out). Each polarity's widest such pulse becomes that
 corner's ``min_pulse_width_high`` or ``min_pulse_width_low`` on CLK, in ns. The
 ``max_capacitance = 0.0468`` key in ``char/cells.toml`` sets X's
 ``max_capacitance`` to the third point of its axis instead of the last
-(0.6 pF), so the stated ``min_pulse_width`` holds for every load on X up to
+(0.6 pF), so the stated ``min_pulse_width`` holds for loads on X up to
 0.0468 pF: the search's last run carries that capacitor on top of the four
 loads' 11 fF or so, and tests/test_clkfilt_loads.py passes 1.05 times the figure
 at each corner with 0, 1/3, 2/3 and all of it added. The Liberty writer stops

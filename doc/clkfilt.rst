@@ -1086,7 +1086,7 @@ the falling edge on the build of commit 6fedb87 (b2 took 4.57 and 3.73 ns). Y
 is at 0.06 V 3 ns after the rising edge, and X gets within 2% of VDD 6.8 ns
 after it. The same fight makes the shortest pulse that passes grow with X's
 load, so the Liberty gives X a ``max_capacitance`` of 0.0468 pF, the third
-point of its axis, and the stated ``min_pulse_width`` holds for every load on
+point of its axis, and the stated ``min_pulse_width`` holds for loads on
 X up to that 0.0468 pF (doc/glitch.rst, Loads on X). The tables still run to
 0.6 pF, past that limit. ``cleat
 char`` once gave this cell a fixed 16 ns settle window where every other cell

@@ -279,8 +279,9 @@ the buffer itself reached only 51 to 79%.
 So X's ``max_capacitance`` is now 0.0468 pF, the third point of its axis, and
 ``min_pulse_width`` is the widest full-swing pulse over the bench's own load
 (about 11 fF of four clock-buffer inputs) and the two added loads. The stated
-``min_pulse_width`` holds for every load on X up to that ``max_capacitance``
-of 0.0468 pF, at every corner. The widths below come from ``cleat char`` in
+``min_pulse_width`` holds for loads on X up to that ``max_capacitance``
+of 0.0468 pF, at every corner, as far as the three loads searched and the
+four that the test runs show. The widths below come from ``cleat char`` in
 ``make check`` on the build of commit 7d29d27, and signoff's bench printed the
 same in that run.
 
