@@ -462,6 +462,9 @@ def test_deck_refuses_a_bad_run(label):
     (["--corner", "tt", "--jobs", "0"], "--jobs 0: at least one worker"),
     (["--corner", "zz"], "no corner zz"),
     (["--corner", "tt", "--header", str(GLITCH / "header_no_models.spice")], "no .lib"),
+    (["--corner", "tt", "--cells", str(GLITCH / "no_cells.toml")], "no_cells.toml"),
+    (["--corner", "tt", "--cells", str(GLITCH / "cells_off_axis.toml")], "lies outside the drive-2 load axis"),
+    (["--corner", "tt", "--cells", str(GLITCH / "cells_other.toml")], "no cell cleat_clkfilt_2"),
 ])
 def test_command_refuses_bad_arguments(capsys, arguments, words):
     from cleat import cli
