@@ -92,13 +92,11 @@ class Grid:
         return limit
 
     def pulse_loads(self, drive, limit=None):
-        """The loads that a pulse filter's min_pulse_width search adds to its bench's own: each
-        point of the output's axis up to its max_capacitance, and that itself. The axis's first
-        point (the kit's 0.001 pF at every drive) is left out, because the bench's own loads
-        already weigh more than it."""
-        top = self.max_capacitance(drive, limit)
-        points = [load for load in self.loads_for(drive)[1:] if load <= top]
-        return tuple(points if points and points[-1] == top else [*points, top])
+        """The loads that a pulse filter's min_pulse_width search adds to its bench's own: the
+        output's max_capacitance. The shortest pulse that passes grows with the load, so it is
+        widest there; points of the axis below it would cost a search each and never set the
+        figure (doc/glitch.rst, Loads on X)."""
+        return (self.max_capacitance(drive, limit),)
 
     @property
     def slew_share(self):

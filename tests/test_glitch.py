@@ -305,14 +305,13 @@ def test_char_searches_one_per_corner_and_filter(tmp_path):
     found = glitch.char_searches([plain, filter_spec()], corners, GRID, os.environ["PDK_ROOT"],
                                  extracted_folder(tmp_path), tmp_path / "runs")
     assert sorted(found) == [("ss", "cleat_clkfilt_2"), ("tt", "cleat_clkfilt_2")]
-    # drive 2 and no max_capacitance: every point of the axis but the first
-    assert found[("tt", "cleat_clkfilt_2")].keywords["loads_pf"] == (0.024, 0.0468, 0.078)
+    # drive 2 and no max_capacitance: the last point of the axis
+    assert found[("tt", "cleat_clkfilt_2")].keywords["loads_pf"] == (0.078,)
 
 
 @pytest.mark.parametrize("limit, loads", [
-    (0.0468, (0.024, 0.0468)),
-    (0.03, (0.024, 0.03)),
-    (0.01, (0.01,)),
+    (0.0468, (0.0468,)),
+    (0.03, (0.03,)),
 ])
 def test_char_searches_stop_at_max_capacitance(tmp_path, limit, loads):
     found = glitch.char_searches([filter_spec(max_capacitance=limit)], [TT], GRID, os.environ["PDK_ROOT"],
