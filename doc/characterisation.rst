@@ -239,11 +239,10 @@ keys in ``char/cells.toml`` say otherwise: ``dont_use`` and ``dont_touch``
 write those attributes into the cell's Liberty, and ``pulse_pin = "CLK"``
 makes ``cleat char`` run the glitch search (doc/glitch.rst) on the extracted
 cell at each corner. The shortest full-swing pulse grows with X's load, because
-the keeper is driven from X, so the search looks for it again with a capacitor
-added to its four loads, at each point of X's load axis up to X's
-``max_capacitance`` (the axis's first point, 0.001 pF, weighs less than the
-four loads and is left out). Each polarity's widest such pulse becomes that
-corner's ``min_pulse_width_high`` or ``min_pulse_width_low`` on CLK, in ns. The
+the keeper is driven from X, so the search looks for it again with X's
+``max_capacitance`` added to its four loads as a capacitor. Each polarity's
+wider pulse of the two becomes that corner's ``min_pulse_width_high`` or
+``min_pulse_width_low`` on CLK, in ns. The
 ``max_capacitance = 0.0468`` key in ``char/cells.toml`` sets X's
 ``max_capacitance`` to the third point of its axis instead of the last
 (0.6 pF), so the stated ``min_pulse_width`` holds for loads on X up to
@@ -258,7 +257,7 @@ takes a slot of one gate, and the gate serves the search's runs first,
 because each of its runs waits on the one before while the table runs are
 independent and can fill the cores in any order. Each search leaves its runs
 and its printed figures (``figures.txt``) in
-``build/char/CORNER/cleat_clkfilt_2/glitch/``, the loaded ones in ``load_N/``,
+``build/char/CORNER/cleat_clkfilt_2/glitch/``, the loaded one in ``load_1/``,
 and ``cleat char`` prints the window and both widths of each corner.
 
 The slew index

@@ -67,13 +67,11 @@ processes to the cores given.
 The search runs in three places:
 
 Beside the search at the bench's own load, the shortest full-swing pulse of
-each polarity is searched again with a capacitor on X added to the four
-loads, once for each point of X's load axis above the first up to X's
-``max_capacitance`` (0.024 and 0.0468 pF). These searches bisect for the
-full swing alone, with their own ends run and settle time, in ``load_N/``
-beside the others. ``{polarity}_min_pulse_ps``, the widest full-swing pulse
-of that polarity over the bench's own load and the added ones, is the
-``min_pulse_width`` (Loads on X below). The window and gray stay at the
+each polarity is searched again with X's ``max_capacitance`` (0.0468 pF) added
+to the four loads as a capacitor. That search bisects for the full swing
+alone, with its own ends run and settle time, in ``load_1/`` beside the
+others. ``{polarity}_min_pulse_ps``, the wider full-swing pulse of that
+polarity of the two loads, is the ``min_pulse_width`` (Loads on X below). The window and gray stay at the
 bench's own load, where the window is smallest.
 
 The search runs in three places:
@@ -110,7 +108,7 @@ Results
 -------
 
 The figures below come from ``cleat char`` in ``make check`` on the build of
-commit 7d29d27 (the cell drawn in 6fedb87). In the same ``make check``,
+commit 28f8fa6 (the cell drawn in 6fedb87). In the same ``make check``,
 signoff's glitch bench printed exactly these figures at every corner,
 ``spec/values.csv`` holds the same window and gray, and ``cleat pulse-check``
 found each Liberty width within 0.01 ps of the bench's. The last column is
@@ -277,13 +275,16 @@ pulses, X moving 8.2 and 7.6% of VDD at tt (high, low), 7.1 and 8.4% at ss and
 the buffer itself reached only 51 to 79%.
 
 So X's ``max_capacitance`` is now 0.0468 pF, the third point of its axis, and
-``min_pulse_width`` is the widest full-swing pulse over the bench's own load
-(about 11 fF of four clock-buffer inputs) and the two added loads. The stated
-``min_pulse_width`` holds for loads on X up to that ``max_capacitance``
-of 0.0468 pF, at every corner, as far as the three loads searched and the
-four that the test runs show. The widths below come from ``cleat char`` in
-``make check`` on the build of commit 7d29d27, and signoff's bench printed the
-same in that run.
+``min_pulse_width`` is the wider full-swing pulse of the bench's own load
+(about 11 fF of four clock-buffer inputs) and that load with 0.0468 pF added.
+The stated ``min_pulse_width`` holds for loads on X up to that
+``max_capacitance`` of 0.0468 pF, at every corner, as far as the loads
+searched and the four that the test runs show. The widths below come from
+``cleat char`` in ``make check`` on the build of commit 7d29d27, when the
+search also added 0.024 pF, and signoff's bench printed the same in that run.
+That width lay between the other two at every corner and never set the
+figure, so the search no longer runs it. ``make check`` on the build of
+commit 28f8fa6 gave the same widths at the own load and at 0.0468 pF.
 
 .. list-table:: Shortest full-swing pulse against the load added on X (ps)
    :header-rows: 1
@@ -333,10 +334,10 @@ same in that run.
      - 0.6920
 
 The width grows by 1.6 to 2.0 ps per fF at tt, 2.7 to 3.0 at ss and 1.0 to
-1.3 at ff, so the figure rose 8 to 10% over the bench's own load. In the same
-``make check``, ``tests/test_clkfilt_loads.py`` passed at every corner: at
-each added load and both polarities the filter swung X fully, as the buffer
-did. The routed block's filter drives two ``cleat_clkbuf_2`` inputs and
+1.3 at ff, so the figure rose 8 to 10% over the bench's own load. In both
+runs of ``make check``, ``tests/test_clkfilt_loads.py`` passed at every
+corner: at each added load and both polarities the filter swung X fully, as
+the buffer did. The routed block's filter drives two ``cleat_clkbuf_2`` inputs and
 1.4 fF of wire, 6.6 fF in the SPEF of ``make block`` on the same build.
 
 Clocking cost
@@ -391,7 +392,7 @@ The last two carry on X the capacitor that the search added where it found
 that polarity's ``min_pulse_width``, 0.0468 pF for both polarities at every
 corner, and the first none.
 
-``pytest -s tests/test_glitch_second.py`` on the build of commit 7d29d27 gave
+``pytest -s tests/test_glitch_second.py`` on the build of commit 28f8fa6 gave
 these extremes of X (VDD is 1.2, 1.08 and 1.32 V, and the 10% bands are 0.12,
 0.108 and 0.132 V from each rail):
 
@@ -439,7 +440,8 @@ every corner with each polarity's figures taken from the other one, and each
 of those runs gave one wrong verdict, as it must. At tt and ff the high pulse
 at 0.97 times the low figure (1017.5 and 671.3 ps) swung X fully, and at ss
 the low pulse of 1615.4 ps did (a run from a scratch script of the test's own
-functions on the same build, which prints what the test only asserts).
+functions on the build of commit 7d29d27, whose figures are the same, which
+prints what the test only asserts).
 
 The window is also set beside the delay stage worked by hand (doc/clkfilt.rst,
 Window by hand). The stage's delay plus the time the stack needs to flip Y
