@@ -488,19 +488,19 @@ ORDER = ("window_ps", "gray_pct",
          "delay_rise_ps", "delay_fall_ps")
 
 
-def _loads(figures):
-    """How many added loads pulse_figures searched."""
-    number = 0
-    while f"load{number + 1}_pf" in figures:
-        number += 1
-    return number
+def added_loads(figures):
+    """The loads in pF that pulse_figures added, as figures name them load1_pf, load2_pf, ..."""
+    loads = []
+    while f"load{len(loads) + 1}_pf" in figures:
+        loads.append(figures[f"load{len(loads) + 1}_pf"])
+    return loads
 
 
 def printed(figures):
     """The lines that signoff reads, name = number, in a fixed order: ORDER, then each added
     load's figures and the min_pulse_width of each polarity, where pulse_figures gave them."""
     names = list(ORDER)
-    for number in range(1, _loads(figures) + 1):
+    for number in range(1, len(added_loads(figures)) + 1):
         names += [f"load{number}_pf", *(f"load{number}_{polarity}_full_ps" for polarity in POLARITIES)]
     names += [name for name in (f"{polarity}_min_pulse_ps" for polarity in POLARITIES) if name in figures]
     return [f"{name} = {figures[name]:.6g}" for name in names]
@@ -550,7 +550,7 @@ def attach(results, found, run_dir):
         (folder / "figures.txt").write_text("\n".join(printed(figures)) + "\n")
         lines.append(f"{name} at {corner}: window {figures['window_ps']:.1f} ps, min_pulse_width high"
                      f" {figures['high_min_pulse_ps'] / 1000:.4f} ns, low {figures['low_min_pulse_ps'] / 1000:.4f} ns"
-                     f" (widest over the loads up to {figures.get(f'load{_loads(figures)}_pf', 0):g} pF added)")
+                     f" (widest over the loads up to {max(added_loads(figures), default=0):g} pF added)")
     return lines
 
 

@@ -19,7 +19,7 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from .glitch import POLARITIES, SETTINGS, GlitchError
+from .glitch import POLARITIES, SETTINGS, GlitchError, added_loads
 
 _LINE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 
@@ -154,9 +154,7 @@ def liberty_max_capacitance(path, cell, pin):
 def widest_of(log, where):
     """Each polarity's {polarity}_min_pulse_ps, which must be the widest of the full-swing widths
     that the log prints for that polarity, and the greatest load added (0 pF with none)."""
-    loads = []
-    while f"load{len(loads) + 1}_pf" in log:
-        loads.append(log[f"load{len(loads) + 1}_pf"])
+    loads = added_loads(log)
     widths = {}
     for polarity in POLARITIES:
         names = [f"{polarity}_full_ps", *(f"load{number}_{polarity}_full_ps" for number in range(1, len(loads) + 1))]

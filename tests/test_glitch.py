@@ -470,3 +470,10 @@ def test_command_refuses_bad_arguments(capsys, arguments, words):
     assert cli.main(["glitch", str(GLITCH / "filter.spice"), "--buffer", str(GLITCH / "buffer.spice"),
                      *arguments]) == 1
     assert words in capsys.readouterr().err
+
+
+def test_added_loads_in_their_order():
+    assert glitch.added_loads({"window_ps": 1.0}) == []
+    assert glitch.added_loads(FIGURES) == [0.024, 0.0468]
+    # a gap ends the list: load3 without load2 is not read
+    assert glitch.added_loads({"load1_pf": 0.05, "load3_pf": 0.01}) == [0.05]

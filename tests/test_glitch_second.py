@@ -5,7 +5,7 @@ import os
 
 import pytest
 
-from cleat import char, pulse_check
+from cleat import char, glitch, pulse_check
 from cleat.char import Corner, Run
 
 from conftest import ROOT, require
@@ -28,12 +28,10 @@ def liberty_of(corner):
 def widest_load(figures, polarity):
     """The capacitor (pF) that the search added where it found the polarity's min_pulse_width,
     0 at the bench's own load."""
-    number = 1
     found = 0.0 if figures[f"{polarity}_full_ps"] == figures[f"{polarity}_min_pulse_ps"] else None
-    while f"load{number}_pf" in figures:
+    for number, load in enumerate(glitch.added_loads(figures), 1):
         if figures[f"load{number}_{polarity}_full_ps"] == figures[f"{polarity}_min_pulse_ps"]:
-            found = figures[f"load{number}_pf"]
-        number += 1
+            found = load
     assert found is not None, f"no {polarity} width of the search is its min_pulse_ps"
     return found
 
